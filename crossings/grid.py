@@ -1,0 +1,220 @@
+# NLDM grids and their refinement
+
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise as ch
+from .kit import KitError
+from .measure import Thresholds, bilinear, delay, slew
+
+# Starting grid
+SLEW_RANGE = (5e-12, 1.5e-9)
+FIRST_LOAD = 0.5e-15
+GRID_POINTS = 10
+
+# Output slew that sets the largest load
+LARGEST_OUTPUT_SLEW = 1.5e-9
+
+# Between-point bound of the specification (5% or 2 ps). The kit's own delay and
+# slew, which the Liberty tables carry, are refined to half of it. Other trip points
+# are refined to 0.8 of it, because an interval midpoint carries about the largest
+# interpolation error of the interval and the re-measurement check holds them to
+# the whole bound.
+BOUND_PERCENT = 5.0
+BOUND_PICOSECONDS = 2.0
+OWN_SHARE_OF_BOUND = 0.5
+OTHER_SHARE_OF_BOUND = 0.8
+
+# Delay thresholds the re-measurement must serve besides the kit's own
+EXTRA_DELAY_PAIRS = ((20.0, 50.0), (50.0, 20.0), (20.0, 20.0))
+EXTRA_SLEW_PAIRS = ((10.0, 90.0),)
+
+MAX_ROUNDS = 6
+
+
+def geometric(first, last, count):
+    return list(np.geomspace(first, last, count))
+
+
+def quantity_names(thresholds):
+    names = [f"delay {thresholds.input_rise:g}/{thresholds.output_rise:g}"]
+    names += [f"delay {x:g}/{y:g}" for x, y in EXTRA_DELAY_PAIRS]
+    names += [f"slew {thresholds.lower_rise:g}-{thresholds.upper_rise:g}"]
+    names += [f"slew {lo:g}-{hi:g}" for lo, hi in EXTRA_SLEW_PAIRS]
+    return names
+
+
+def point_quantities(times, start, duration, arc, thresholds):
+    """Delays and slews of one stored point at every threshold pair checked here."""
+    shares = ch.store.SHARES
+    pairs = [(thresholds.input(arc.in_edge), thresholds.output(arc.out_edge)),
+             *EXTRA_DELAY_PAIRS]
+    values = [delay(shares, times, start, duration, arc.in_edge, arc.out_edge, x, y)
+              for x, y in pairs]
+    values.append(slew(shares, times, arc.out_edge, thresholds))
+    for lower, upper in EXTRA_SLEW_PAIRS:
+        values.append(slew(shares, times, arc.out_edge,
+                           Thresholds(50, 50, 50, 50, lower, lower, upper, upper,
+                                      thresholds.derate)))
+    return np.array(values)
+
+
+class Simulations:
+    """Points simulated so far for one cell, keyed by arc, slew and load."""
+
+    def __init__(self, kit, corner, setups, folder, workers, log):
+        self.kit, self.corner, self.setups = kit, corner, setups
+        self.folder, self.workers, self.log = Path(folder), workers, log
+        self.thresholds = Thresholds.from_header(kit.thresholds)
+        self.values = {}
+        self.round = 0
+
+    def run(self, requests):
+        todo = [r for r in dict.fromkeys(requests) if r not in self.values]
+        if not todo:
+            return
+        self.round += 1
+        points = [ch.Point(0, arc, s, c) for arc, s, c in todo]
+        self.log(f"  round {self.round}: {len(points)} transients")
+        results, durations, _ = ch.simulate(self.kit, self.corner, self.setups, points,
+                                            self.folder / f"round{self.round}", self.workers)
+        for (arc, s, c), found, duration in zip(todo, results, durations):
+            if isinstance(found, str):
+                raise KitError(f"{self.setups[0].name} {arc.key} slew {s * 1e12:.2f} ps "
+                               f"load {c * 1e15:.3f} fF failed: {found}")
+            self.values[(arc, s, c)] = point_quantities(found, ch.RAMP_START, duration, arc,
+                                                        self.thresholds)
+
+    def output_slew(self, arc, s, c):
+        return self.values[(arc, s, c)][len(EXTRA_DELAY_PAIRS) + 1]
+
+
+def largest_load(sims, arcs, log):
+    """Load at which the slowest output slew reaches the largest slew, at the fastest input."""
+    fastest = SLEW_RANGE[0]
+
+    def reached(load):
+        sims.run([(arc, fastest, load) for arc in arcs])
+        return max(sims.output_slew(arc, fastest, load) for arc in arcs)
+
+    # secant on a slew that is close to linear in load
+    low, high = 10e-15, 50e-15
+    slew_low, slew_high = reached(low), reached(high)
+    for _ in range(6):
+        slope = (slew_high - slew_low) / (high - low)
+        target = high + (LARGEST_OUTPUT_SLEW - slew_high) / slope
+        low, slew_low = high, slew_high
+        high, slew_high = target, reached(target)
+        if abs(slew_high / LARGEST_OUTPUT_SLEW - 1) < 0.02:
+            break
+    log(f"  largest load {high * 1e15:.2f} fF (output slew {slew_high * 1e12:.0f} ps)")
+    return high
+
+
+def misses(sims, arcs, slews, loads):
+    """Midpoints whose bilinear value misses the simulated one by more than half the bound."""
+    tables = {arc: np.array([[sims.values[(arc, s, c)] for c in loads] for s in slews])
+              for arc in arcs}
+    slew_mids = [(a + b) / 2 for a, b in zip(slews, slews[1:])]
+    load_mids = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
+    own = {0, 1 + len(EXTRA_DELAY_PAIRS)}
+    found = []
+    for arc in arcs:
+        table = tables[arc]
+        for s in slews + slew_mids:
+            for c in loads + load_mids:
+                if s in slews and c in loads:
+                    continue
+                simulated = sims.values[(arc, s, c)]
+                for k in range(table.shape[2]):
+                    estimate = bilinear(slews, loads, table[:, :, k], s, c)
+                    share_of_bound = OWN_SHARE_OF_BOUND if k in own else OTHER_SHARE_OF_BOUND
+                    bound = share_of_bound * max(abs(simulated[k]) * BOUND_PERCENT / 100,
+                                                 BOUND_PICOSECONDS * 1e-12)
+                    if abs(estimate - simulated[k]) > bound:
+                        found.append((arc, s, c, k, estimate, simulated[k]))
+    return found, slew_mids, load_mids
+
+
+def refine(kit, corner_name, cell, build, workers=8, log=print):
+    """Grid of one cell, refined until bilinear interpolation meets half the bound."""
+    corner = kit.corner(corner_name)
+    setups = ch.setup_cells(kit, [cell])
+    folder = Path(build) / "runs" / kit.name / corner.name / f"grid_{cell}"
+    ch.truth_tables(kit, corner, setups, folder / "truth")
+    arcs = setups[0].arcs
+    sims = Simulations(kit, corner, setups, folder, workers, log)
+    names = quantity_names(sims.thresholds)
+
+    slews = geometric(*SLEW_RANGE, GRID_POINTS)
+    loads = geometric(FIRST_LOAD, largest_load(sims, arcs, log), GRID_POINTS)
+    report = []
+    for round_index in range(MAX_ROUNDS):
+        slew_mids = [(a + b) / 2 for a, b in zip(slews, slews[1:])]
+        load_mids = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
+        sims.run([(arc, s, c) for arc in arcs for s in slews + slew_mids
+                  for c in loads + load_mids])
+        found, slew_mids, load_mids = misses(sims, arcs, slews, loads)
+        worst = max(found, key=lambda f: abs(f[4] - f[5]), default=None)
+        line = (f"{cell} {corner.name} pass {round_index + 1}: {len(slews)} x {len(loads)} "
+                f"grid, {len(found)} midpoint misses")
+        if worst:
+            arc, s, c, k, estimate, value = worst
+            line += (f", worst {arc.key} {names[k]} at {s * 1e12:.1f} ps, {c * 1e15:.2f} fF: "
+                     f"bilinear {estimate * 1e12:.2f} ps, ngspice {value * 1e12:.2f} ps")
+        log("  " + line)
+        report.append(line)
+        if not found:
+            return slews, loads, report
+
+        # insert the midpoints that explain the misses
+        new_slews, new_loads = set(), set()
+        for arc, s, c, k, estimate, value in found:
+            if s in slew_mids and c in loads:
+                new_slews.add(s)
+            elif c in load_mids and s in slews:
+                new_loads.add(c)
+            else:
+                new_slews.add(s)
+                new_loads.add(c)
+        slews = sorted(set(slews) | new_slews)
+        loads = sorted(set(loads) | new_loads)
+    raise KitError(f"{cell} {corner.name}: grid still misses after {MAX_ROUNDS} passes: "
+                   + report[-1])
+
+
+def read_grids(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no grids (run python -m crossings grid)")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: not valid TOML ({error})") from None
+    grids = {}
+    for cell, entry in data.items():
+        try:
+            slews = [v * 1e-9 for v in entry["slews_ns"]]
+            loads = [v * 1e-12 for v in entry["loads_pf"]]
+        except (KeyError, TypeError):
+            raise KitError(f"{path}: {cell} lacks slews_ns or loads_pf") from None
+        if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0) or min(slews + loads) <= 0:
+            raise KitError(f"{path}: {cell} axes must be positive and rise strictly")
+        grids[cell] = (slews, loads)
+    return grids
+
+
+def write_grids(path, grids, command, notes):
+    lines = [f"# Generated by: {command}",
+             "# NLDM grids per cell: input slews (ns) and output loads (pF).", ""]
+    for cell in sorted(grids):
+        slews, loads = grids[cell]
+        lines.append(f"[{cell}]")
+        lines.append("slews_ns = [" + ", ".join(f"{s * 1e9:.6g}" for s in slews) + "]")
+        lines.append("loads_pf = [" + ", ".join(f"{c * 1e12:.6g}" for c in loads) + "]")
+        for note in notes.get(cell, []):
+            lines.append(f"# {note}")
+        lines.append("")
+    Path(path).write_text("\n".join(lines))

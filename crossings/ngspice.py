@@ -1,0 +1,126 @@
+# ngspice runner
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+import numpy as np
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from .kit import ROOT
+
+DECKS = ROOT / "decks"
+
+# Lines of an ngspice log that void the whole session
+FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|"
+                   r"no such vector|could not find|unknown (subckt|model)|"
+                   r"doAnalyses: .*(abort|fail)", re.I | re.M)
+
+
+class NgspiceError(Exception):
+    """An ngspice session that failed, did not converge or lacks an output."""
+
+
+def render(template_name, **values):
+    text = (DECKS / template_name).read_text()
+    try:
+        return Template(text).substitute(values)
+    except KeyError as error:
+        raise NgspiceError(f"deck {template_name}: no value for {error}") from None
+
+
+def deck_hash(text):
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def version():
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    match = re.search(r"ngspice-(\S+)", result.stdout + result.stderr)
+    return match.group(1) if match else "unknown"
+
+
+def prepare_folder(kit, folder):
+    """Make a run folder with the kit's start-up file and one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    if kit.spiceinit is not None:
+        lines.append(Path(kit.spiceinit).read_text())
+    if kit.ngbehavior:
+        lines.append(f"set ngbehavior={kit.ngbehavior}")
+    lines += ["set ng_nomodcheck", "set num_threads=1", ""]
+    (folder / ".spiceinit").write_text("\n".join(lines))
+    return folder
+
+
+def run_deck(kit, folder, name, text):
+    """Run one deck through spicelib in its folder and return the log text."""
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder = prepare_folder(kit, folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    log.unlink(missing_ok=True)
+
+    # start ngspice with one thread and the kit's environment
+    environment = {"OMP_NUM_THREADS": "1"}
+    if kit.pdk:
+        environment["PDK"] = kit.pdk
+    saved = {key: os.environ.get(key) for key in environment}
+    os.environ.update(environment)
+    NGspiceSimulator.set_compatibility_mode(kit.ngbehavior or None)
+    try:
+        with open(folder / f"{name}.out", "w") as output:
+            code = NGspiceSimulator.run(deck.name, cwd=folder, stdout=output,
+                                        stderr=subprocess.STDOUT)
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += (folder / f"{name}.out").read_text(errors="replace")
+    if code != 0:
+        raise NgspiceError(f"{deck}: ngspice exited with {code}")
+    fatal = FATAL.search(text)
+    if fatal:
+        raise NgspiceError(f"{deck}: {fatal.group(0).strip()}")
+    if "icy-done" not in text:
+        raise NgspiceError(f"{deck}: the control block did not finish")
+    return text
+
+
+def read_raw(path, names):
+    """Read traces of an ngspice binary raw file as arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{path}: raw file missing")
+    raw = RawRead(str(path), verbose=False)
+    available = {name.lower(): name for name in raw.get_trace_names()}
+    result = {}
+    for name in ("time", *names):
+        if name.lower() not in available:
+            raise NgspiceError(f"{path}: no trace {name}")
+        result[name] = np.real(np.asarray(raw.get_trace(available[name.lower()]).get_wave(),
+                                          dtype=complex if name != "time" else float))
+    return result
+
+
+def echoed(text, tag):
+    """Values that a deck printed as 'tag key value' lines."""
+    values = {}
+    for match in re.finditer(rf"^{tag}\s+(\S+)\s+(\S+)\s*$", text, re.M):
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def number(value):
+    return f"{value:.6e}"

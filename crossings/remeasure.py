@@ -1,0 +1,164 @@
+# Re-measurement against direct ngspice measures
+
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise as ch
+from . import ngspice, store
+from .logic import Arc
+from .measure import (MeasureError, Thresholds, bilinear, delay, ramp_duration, slew,
+                      worst_miss)
+from .ngspice import NgspiceError, number
+
+# Trip-point pairs (input %, output %) and slew pairs (lower %, upper %) compared
+DELAY_PAIRS = ((50.0, 50.0), (20.0, 50.0), (50.0, 20.0), (20.0, 20.0))
+SLEW_PAIRS = ((20.0, 80.0), (10.0, 90.0))
+
+# Bound of the specification for points the tables never saw
+BOUND_PERCENT = 5.0
+BOUND_PICOSECONDS = 2.0
+
+# Steps per faster edge in the direct runs, finer than the store's own rule
+DIRECT_STEPS_PER_EDGE = 100
+
+
+def record_arcs(record):
+    arcs = []
+    for a, key in enumerate(record["arc_keys"]):
+        side_text = str(key).rsplit(":", 1)[1]
+        side = () if side_text == "-" else tuple(
+            (item.split("=")[0], int(item.split("=")[1])) for item in side_text.split(","))
+        arcs.append(Arc(str(record["arc_related"][a]), str(record["arc_pin"][a]),
+                        str(record["arc_in_edge"][a]), str(record["arc_out_edge"][a]), side))
+    return arcs
+
+
+def off_grid_points(slews, loads, count, seed):
+    """Points between grid lines: random ones and one in the last interval of both axes."""
+    generator = np.random.default_rng(seed)
+    points = []
+    for _ in range(count):
+        s = float(np.exp(generator.uniform(np.log(slews[0]), np.log(slews[-1]))))
+        c = float(np.exp(generator.uniform(np.log(loads[0]), np.log(loads[-1]))))
+        points.append((s, c))
+    points.append((0.5 * (slews[-2] + slews[-1]) * 1.013, 0.5 * (loads[-2] + loads[-1]) * 0.987))
+    for s, c in points:
+        if np.any(np.isclose(s, slews, rtol=1e-6, atol=0)) or np.any(np.isclose(c, loads, rtol=1e-6, atol=0)):
+            raise MeasureError(f"point {s:g}, {c:g} lies on a grid line")
+    return points
+
+
+def stored_values(record, arc_index, arc, thresholds, s, c):
+    """Delays and slews of an arc at a point between grid lines, from the store."""
+    shares, crossing = record["shares"], record["crossings"][arc_index]
+    starts, durations = record["ramp_start"][arc_index], record["ramp_duration"][arc_index]
+    rows, columns = crossing.shape[:2]
+    values = {}
+    for x, y in DELAY_PAIRS:
+        table = np.array([[delay(shares, crossing[i, j], starts[i, j], durations[i, j],
+                                 arc.in_edge, arc.out_edge, x, y) for j in range(columns)]
+                          for i in range(rows)])
+        values[f"delay {x:g}/{y:g}"] = bilinear(record["slews"], record["loads"], table, s, c)
+    for lower, upper in SLEW_PAIRS:
+        pair = Thresholds(50, 50, 50, 50, lower, lower, upper, upper, thresholds.derate)
+        table = np.array([[slew(shares, crossing[i, j], arc.out_edge, pair)
+                           for j in range(columns)] for i in range(rows)])
+        values[f"slew {lower:g}-{upper:g}"] = bilinear(record["slews"], record["loads"], table,
+                                                       s, c)
+    estimate = np.array([[crossing[i, j] for j in range(columns)] for i in range(rows)])
+    finish = bilinear(record["slews"], record["loads"], estimate[:, :, -1] - starts, s, c)
+    early = bilinear(record["slews"], record["loads"], estimate[:, :, 2] - starts, s, c)
+    late = bilinear(record["slews"], record["loads"], estimate[:, :, -3] - starts, s, c)
+    return values, finish, late - early
+
+
+def labels():
+    return ([f"delay {x:g}/{y:g}" for x, y in DELAY_PAIRS]
+            + [f"slew {lower:g}-{upper:g}" for lower, upper in SLEW_PAIRS])
+
+
+def measure_lines(setup, arc, vdd, key):
+    """Direct .measure statements of every pair, echoed as 'direct key.n value'."""
+    lines = []
+    in_node, out_node = f"v({setup.node(arc.related_pin)})", f"v({setup.node(arc.pin)})"
+    for n, (x, y) in enumerate(DELAY_PAIRS):
+        lines.append(f"meas tran d{n} trig {in_node} val={x / 100 * vdd:.6g} {arc.in_edge}=1 "
+                     f"targ {out_node} val={y / 100 * vdd:.6g} {arc.out_edge}=1")
+        lines.append(f'echo "direct {key}.{n} $&d{n}"')
+    for n, (lower, upper) in enumerate(SLEW_PAIRS):
+        first, second = (lower, upper) if arc.out_edge == "rise" else (upper, lower)
+        lines.append(f"meas tran s{n} trig {out_node} val={first / 100 * vdd:.6g} "
+                     f"{arc.out_edge}=1 targ {out_node} val={second / 100 * vdd:.6g} "
+                     f"{arc.out_edge}=1")
+        lines.append(f'echo "direct {key}.{len(DELAY_PAIRS) + n} $&s{n}"')
+    return lines
+
+
+def compare(stored, direct):
+    """Pairs of (label, stored, direct); a label missing on either side is an error."""
+    missing = sorted(set(stored) ^ set(direct))
+    if missing:
+        raise MeasureError(f"values missing on one side: {', '.join(missing)}")
+    return [(label, stored[label], direct[label]) for label in sorted(stored)]
+
+
+def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
+    """Compare store re-measurements with direct .measure runs off the grid."""
+    corner = kit.corner(corner_name)
+    thresholds = Thresholds.from_header(kit.thresholds)
+    setups = ch.setup_cells(kit, cells)
+    runs, stored, names = [], {}, {}
+    for setup in setups:
+        record = store.load(store.store_path(build, kit.name, corner.name, setup.name))
+        if record["meta"]["failures"]:
+            raise MeasureError(f"{setup.name}: the store holds failed points")
+        for a, arc in enumerate(record_arcs(record)):
+            for p, (s, c) in enumerate(off_grid_points(record["slews"], record["loads"],
+                                                       count, seed)):
+                name = f"{setup.name} {arc.key} {s * 1e12:.2f} ps {c * 1e15:.3f} fF"
+                key = f"p{len(names)}"
+                names[key] = name
+                values, finish, edge = stored_values(record, a, arc, thresholds, s, c)
+                stored.update({f"{name} {label}": v for label, v in values.items()})
+                duration = ramp_duration(s, thresholds, arc.in_edge)
+                step = min(duration, edge) / DIRECT_STEPS_PER_EDGE
+                stop = ch.RAMP_START + 1.5 * max(duration, finish)
+                point = ch.Point(setup.index, arc, s, c)
+                lines = ch.point_runs(setup, point, len(runs), corner, thresholds,
+                                      ch.RAMP_START, step, stop)
+                lines = lines[:-2] + measure_lines(setup, arc, corner.vdd, key) + ["destroy all"]
+                runs += lines
+    folder = Path(build) / "runs" / kit.name / corner.name / "remeasure"
+    text = ngspice.render("measure.sp", runs="\n".join(runs),
+                          **ch.deck_values(kit, corner, setups))
+    ch.write_cells(kit, setups, folder)
+    output = ngspice.run_deck(kit, folder, "remeasure", text)
+    direct = {}
+    for line in output.splitlines():
+        if line.startswith("direct "):
+            words = line.split()
+            try:
+                key, index = words[1].split(".")
+                direct[f"{names[key]} {labels()[int(index)]}"] = float(words[2])
+            except (ValueError, IndexError, KeyError):
+                raise NgspiceError(f"{folder}: unparsed measure line {line!r}") from None
+    pairs = compare(stored, direct)
+    (label, value, reference), ratio = worst_miss(pairs, BOUND_PERCENT, BOUND_PICOSECONDS)
+    failed = [(l, v, r) for l, v, r in pairs
+              if abs(v - r) > max(abs(r) * BOUND_PERCENT / 100, BOUND_PICOSECONDS * 1e-12)]
+    lines = [f"# Re-measurement against direct .measure, {kit.name} {corner.name}", "",
+             f"Made by: python -m crossings remeasure --kit {kit.name} --corner {corner.name} "
+             f"(seed {seed}, {count} random points and one in the last interval per arc).", "",
+             f"{len(pairs)} values compared, {len(failed)} beyond {BOUND_PERCENT:g}% or "
+             f"{BOUND_PICOSECONDS:g} ps.", "",
+             f"Worst: {label}: store {value * 1e12:.3f} ps, direct {reference * 1e12:.3f} ps "
+             f"({ratio:.2f} of the bound).", ""]
+    lines += [f"- miss {l}: store {v * 1e12:.3f} ps, direct {r * 1e12:.3f} ps" for l, v, r in failed]
+    report = Path(build) / "reports" / "remeasure" / f"{kit.name}_{corner.name}.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    for line in lines:
+        if line:
+            log(line)
+    return not failed, report

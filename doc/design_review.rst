@@ -1,0 +1,245 @@
+Design review
+=============
+
+Before design work began, the plan was reviewed by readings that had only the
+requirements and the plan. The findings of the first review (the review of the
+architecture) were worked as concrete cases with one-point ngspice, OpenSTA and
+Yosys runs, and the plan was fixed for each of them without easing any
+requirement. A second review of the plan was made by reading only, and
+nothing was simulated for it.
+
+Each row of the table below gives a failing case, its severity, the fix or the
+reason why there is none, and the test or run that covers it. Rows DR-1 to DR-10
+come from the first review and rows R2-1 to R2-4 from the second. Where the part
+that covers a row is not built yet, the row says so and gives the name under
+which that part stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - With ``sky130_fd_sc_hd__inv_1`` at ``tt_025C_1v80``, a 1.5 ns input
+       slew and 0.5 fF, the output passes 50% at 1.287 ns, which is before the
+       50% point of the input at 1.350 ns. A rule that looks for the first
+       crossing after the 50% point of the input finds none for shares up to 0.8,
+       and cell_fall (-63 ps) and fall_transition (118.5 ps) are lost.
+     - high
+     - The crossing of a level is the first one in the direction of the
+       transition after the input ramp starts, which is what ``.measure`` with
+       ``RISE=1`` or ``FALL=1`` finds. Negative delays are stored as they are.
+       A point whose output crosses a level back against the transition, or
+       ends before its last crossing, fails and is reported (the plan, section
+       Waveform store).
+     - ``tests/test_crossings.py`` uses synthetic waveforms. A Miller bump
+       passes, and a waveform that crosses a level back against the transition
+       or stops short of its last level must fail.
+
+       ``tests/test_cells.py::test_dr1_negative_cell_fall`` simulates the case
+       on the left and expects the store's negative cell_fall within 0.2 ps of
+       a direct ``.measure FALL=1`` in a second ngspice run.
+   * - DR-2
+     - A falling 20% delay threshold lies at 0.36 V on a 1.8 V supply, but the
+       first plan read it as share 0.2 (1.44 V), and its linear method kept the
+       sign of its shift on a falling edge. For inv_1 driving inv_1 across a
+       falling 50%-to-20% net, ngspice gives +52.7 ps where the plan gave
+       -59.3 ps. A positive delay would have been folded, and all falling
+       tables of the 20% libraries would have been wrong.
+     - high
+     - A single function turns a Liberty percentage p into a share per edge
+       (p/100 for a rising edge, 1 - p/100 for a falling one), and all parts
+       that read a threshold call it. The linear method negates its shift on
+       a falling edge in the same way as the threshold adjustment of OpenSTA (the
+       plan, section Threshold re-measurement and NLDM).
+     - ``tests/test_share.py`` checks the conversion per edge with a library
+       whose rise and fall thresholds differ.
+
+       ``tests/test_cells.py::test_dr2_falling_20_percent`` compares the
+       falling 20% delay and the 20-80 slew from the store with ``.measure``
+       at 0.2 and 0.8 of VDD, at one point of each cell.
+
+       The CI step "re-measurement against direct measures"
+       (``python -m crossings remeasure``) is described under R2-1.
+   * - DR-3
+     - Yosys ``abc -liberty`` aborts on the four sky130 cells with an
+       assertion in ``Nf_ManCutMatch`` and rejects the two sg13g2 cells
+       ("only 2 cell classes"). No written library could be mapped.
+     - high
+     - The design is mapped to NAND gates (sky130) or NOR gates (sg13g2) with
+       ``abc -g`` and then placed on the written cells with ``techmap``. A
+       check fails if any other cell remains (the plan, section Mapping and
+       timed paths).
+     - Not built yet. The mapping run for each written library, with its
+       check on the cells used, is listed on the pending list as
+       ``crossings:mapping:*/present``.
+   * - DR-4
+     - OpenSTA links a cell name to the first library read that holds it.
+       When a 20% and a 50% library hold the same cells, both instances of a
+       chain bind to one library and ``thresholdAdjust`` is not run. The
+       OpenSTA column and the SDF path check would then time a chain with
+       uniform thresholds.
+     - high
+     - The 20% libraries carry separate library names. After
+       ``link_design`` the chain script moves each instance to its intended
+       library with ``replace_cell``, and a check in the same script fails
+       unless each instance reports that library (the plan, section
+       Mixed-threshold study).
+     - Not built yet. The mixed-threshold study and the chain script are
+       listed on the pending list as ``crossings:study:.../present`` and
+       ``crossings:sdf:*/present``. When they are built, the library check
+       runs on each chain, and a chain with swapped libraries must fail it
+       in a test.
+   * - DR-5
+     - ``sky130_fd_sc_hd__nand3_2`` at ``ff_n55C_1v95`` with a 5 ps slew and
+       0.5 fF drives Y to 2.40 V and -0.50 V, beyond device tables that ended
+       0.3 V past the rails. A clamped charge table loses the capacitance that
+       shapes the Miller bump. Deriving negative Vds by swapping source and
+       drain also assumed symmetric devices, whereas the pmos of
+       ``sg13g2_inv_4`` has ad 0.85 against as 1.19 square micrometres.
+     - medium
+     - Tables reach 0.6 V past the rails and negative Vds is swept rather
+       than derived. The p-type grids are mirrored, and a solver run in which
+       any terminal voltage leaves a table fails (the plan, section Device
+       sweep and tables).
+     - Not built yet. Device tables and the solver come in a later issue and
+       are listed on the pending list as ``crossings:tables:.../present`` and
+       ``crossings:solver:*/present``. When they are built, the cover is a
+       solver run at the fastest-slew, lightest-load point of each ff corner,
+       a table-range test just past each edge that must fail, and a swept
+       reversed-bias point compared with a direct ngspice ``op``.
+   * - DR-6
+     - A step limit of a fiftieth of the input ramp gives 50 ps steps at
+       1.5 ns slew, about two steps across a 118.5 ps output edge, and
+       fall_transition reads +5.1%, past the bound. The same limit held over
+       the whole window made one nand3_2 arc table take 15.8 s instead of
+       2.1 s.
+     - medium
+     - The step limit is a fortieth of the faster edge. That edge is either
+       the input ramp or the output's 10%-90% time from a coarse survey run.
+       The rule must be fine enough that halving the limit moves no stored
+       crossing by more than 0.1 ps or 0.1% (the plan, section Waveform
+       store).
+     - ``tests/test_cells.py::test_dr6_step_halving`` halves the step limit
+       at the slowest-slew, lightest-load point and at the fastest-slew,
+       heaviest-load point of each committed grid and applies the bound given
+       in the fix.
+   * - DR-7
+     - The 10 by 10 starting grid misses sign-off's between-point bound at 3
+       of 81 midpoints of inv_1. At a slew of 1148 ps and 2.72 fF, ngspice
+       gives 41.80 ps and bilinear interpolation 37.93 ps (-9.3%). Sign-off
+       samples one interval per axis, and most misses of this kind would have
+       shipped.
+     - high
+     - The refinement run (``python -m crossings grid``) simulates the
+       midpoint of each interval along both axes and the centre of each grid
+       cell. It inserts a point wherever bilinear interpolation misses by
+       more than half the bound (2.5% or 1 ps), for delays at 50/50, 20/50, 50/20 and 20/20 and
+       for slews 20-80 and 10-90. The refined grids are committed with the
+       command that made them (the plan, section Threshold re-measurement and
+       NLDM).
+     - The refinement run, whose result line for each pass is kept as a
+       comment in ``kits/sky130.grids.toml`` and ``kits/sg13g2.grids.toml``.
+
+       Sign-off's ``arcs`` check, which includes one between-point sample per
+       table.
+   * - DR-8
+     - The first budget gave CI 45 minutes, but the items it listed came to about
+       42 minutes before installs, tests, the solver check, the study,
+       playback, mapping and timed paths were counted.
+     - high
+     - Each kit and corner runs in one ngspice session, and the step rule of
+       DR-6 applies. The parts that need tables run on a fixed sample of
+       corners in CI and on all corners in ``make all``. Each CI item has a
+       budget line, and the total is 30 minutes (the plan, section Budgets).
+     - ``.ci/run`` prints the wall time of each step on every landing.
+   * - DR-9
+     - A solver target of 20 times the speed of ngspice cannot be met in
+       NumPy with tricubic tables. One nand3_2 table needs 1,200 device
+       evaluations, about 18 ms per Newton iteration, which leaves room for
+       about 22 backward-Euler steps against the 2.1 s of ngspice.
+     - medium
+     - The speed target was removed from the plan. Each run of a batch has
+       a separate time axis, and the speed ratio is measured and recorded with
+       each solver check (the plan, section Table solver).
+     - Not built yet. The solver is listed on the pending list as
+       ``crossings:solver:*/present``. When it is built, its report must give
+       the measured speed ratio against ngspice on the same points.
+   * - DR-10
+     - When the input ramp was derived from the slew thresholds, the planted
+       10% fault also moved all delays (about -95 ps at 796 ps slew). The
+       entry ``fails = "arcs"`` was then met by the delay tables alone and
+       could not show that the fault fails the slew tables.
+     - medium
+     - The store records the simulated input ramp (start time and
+       rail-to-rail duration), and ``t_in`` is taken from it. The fault entry
+       names the transition items of the ``arcs`` check (the plan, sections
+       Waveform store and Sign-off).
+     - The ``[[fault]]`` entry in ``signoff/sky130.toml`` and
+       ``signoff/sg13g2.toml``. It applies
+       ``tests/faults/slew_lower_threshold.patch``, rebuilds the Liberty
+       files from the store with no new ngspice run, and expects
+       ``fails = "arcs:*/slew/*"``.
+
+       ``tests/test_fault.py::test_slew_fault_moves_transition_tables_only``
+       shows that the patched build changes transition tables only.
+   * - R2-1
+     - No gate compared re-measurement at unequal trip points with ngspice.
+       The kits' thresholds are symmetric (50% maps to itself and 20-80 keeps
+       its length). A ``share()`` that returned p/100 for falling edges would
+       therefore pass all sign-off rows while reading a falling 20% point at
+       80% of VDD.
+     - high
+     - The CI step ``python -m crossings remeasure`` re-measures delays at
+       50/50, 20/50, 50/20 and 20/20 and slews 20-80 and 10-90 for both
+       edges. The points are drawn off the grid with a fixed seed, and one
+       more lies in the last interval of both axes. Each value is compared
+       with a direct ngspice ``.measure`` run, and the step fails beyond 5%
+       or 2 ps.
+     - The CI step "re-measurement against direct measures".
+
+       ``tests/test_remeasure.py`` tests the comparison logic of that step.
+   * - R2-2
+     - Mapping a 2-input NAND onto ``sky130_fd_sc_hd__nand3_2`` with one
+       signal on two pins makes two parallel pMOS switch together (a faster
+       rise) or two series nMOS switch together (a slower fall). The arcs were
+       characterised with one input switching. A chain of NAND and inverter
+       pairs adds these errors on one edge, and the 10% timed-path gate could
+       fail on correct tables.
+     - medium
+     - The rule for the mapping part is that the unused nand3_2 input is tied
+       to constant 1 in the techmap and to VPWR in the path deck. This
+       replaces the doubled input of the plan, section Mapping and timed
+       paths.
+     - Not built yet. Listed on the pending list as
+       ``crossings:mapping:*/present``.
+   * - R2-3
+     - On RC nets the linear method and the playback of the plan took the
+       waveform at the driver rather than at the load pin. For a pi net of
+       1 kohm with 100 fF at the far end, the load pin reaches 50% about
+       69 ps after the driver edge, while a wire delay taken at the driver's
+       20% point gives about 32 ps.
+     - medium
+     - The rule for the study and playback is that the RC net is driven with
+       the stored driver waveform. The crossing at the load threshold, the
+       input slew of the load and the playback waveform are all taken at the load
+       pin.
+     - Not built yet. Listed on the pending list as
+       ``crossings:study:.../present`` and ``crossings:playback:*/present``.
+   * - R2-4
+     - The Vgs range of the device tables started at -0.6 V. A device written
+       with its source on the output (drain on VGND, source on Y) sees
+       Vgs = Vds = -1.95 V when the input is at 0 V and Y is at 1.95 V. The
+       solver would fail at its initial state, and such cells could end up
+       left out.
+     - medium
+     - The rule for the device tables is that Vgs is swept from
+       -(VDDmax + 0.6 V) to VDDmax + 0.6 V for currents and charges, and
+       mirrored for p-type devices. This widens the range given in the plan,
+       section Device sweep and tables.
+     - Not built yet. Device tables are the next issue and are listed on the
+       pending list as ``crossings:tables:.../present``.

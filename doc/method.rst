@@ -1,0 +1,209 @@
+Method
+======
+
+icy-crossings simulates every timing arc of a cell in ngspice on the kit's own
+device models and plain cell netlist, keeps the output waveform of each point as
+a set of crossing times, and measures delays and slews from those crossings at
+whatever trip points you ask for. The Liberty tables are one such measurement, at
+the thresholds of the kit's shipped Liberty header.
+
+Kits
+----
+
+A kit is described once in ``kits/<kit>.toml``. It names the model library and
+its section per process, the cell netlist, the shipped Liberty file whose header
+gives the thresholds, the LEF that gives cell areas, the supply and well pins
+with their ``pg_type``, and the cells built so far at each corner. Corners and
+the cell list are read from the locked ``signoff/<kit>.limits.toml``. A corner
+whose temperature lies outside the temperatures of every shipped header of the
+kit's library is marked as extrapolated (the -55 °C corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - models
+     - netlist
+     - ports of an inverter
+   * - sky130
+     - ``libs.tech/combined/sky130.lib.spice``, sections tt, ss, ff
+     - ``sky130_fd_sc_hd.spice``
+     - ``A VGND VNB VPB VPWR Y``
+   * - sg13g2
+     - ``cornerMOSlv.lib``, sections mos_tt, mos_ss, mos_ff, through the kit's
+       ``.spiceinit`` with ``PDK=ihp-sg13g2``
+     - ``sg13g2_stdcell.spice``
+     - ``Y A VDD VSS``
+
+Every deck connects a cell by the port names of its ``.subckt`` line. A wrong
+kit name, a missing or garbled kit file, netlist or Liberty header stops the
+command with an error that names the file, before anything is written.
+
+Simulation
+----------
+
+All decks are templates in ``decks/`` and run through spicelib, one ngspice
+process with one thread per run folder under ``build/runs/``. The cells of one
+kit and corner are instantiated together in each deck, so the models are loaded
+once per session.
+
+#. ``truth_table.sp`` runs every input vector in DC. Each output must settle
+   within 10% of a rail. The ``function`` string, the unateness of each input
+   and the sensitised arcs (related pin, input edge and side-input state) follow
+   from the table.
+#. ``cell_transient.sp`` runs every grid point of every arc twice. A survey run
+   with a coarse step over a 20 ns window finds the output's 10%-90% time and
+   its last crossing. The stored run then limits the step to a fortieth of the
+   faster edge, input ramp or output, and ends half the settling time after the
+   last crossing.
+#. ``input_capacitance.sp`` ramps each input (50 ps table slew) rising and
+   falling and integrates the source current. Charge over swing gives
+   ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their
+   mean.
+
+A failed ngspice session, a missing raw file or a point whose output does not
+give clean crossings is an error for that point. The point is reported, the cell
+is left out of the written library, and nothing is filled in.
+
+The input is a straight ramp from rail to rail whose time between the lower and
+upper slew thresholds, times ``slew_derate_from_library``, equals the table
+slew. It starts 20 ps into the run, after the DC operating point.
+
+Waveform store
+--------------
+
+For every point the store keeps the time at which the output completes each
+share of its transition,
+
+::
+
+    0.02 0.05 0.10 0.15 ... 0.85 0.90 0.95 0.98
+
+A share is a position along the transition, so a falling output reaches share
+0.2 at 80% of VDD. The crossing of a share is the first crossing of its level in
+the direction of the transition after the input ramp starts, which is what
+``.measure`` with ``RISE=1`` or ``FALL=1`` finds. A Miller bump moves away from
+the final rail and crosses nothing. An output that crosses a level back against
+the transition, is already past a share when the input starts, or does not reach
+share 0.98 before the run ends fails the point. Negative delays are kept as they
+are.
+
+The store is one ``.npz`` per kit, corner and cell under ``build/store/``. It
+holds the grid axes, the shares, the crossing times of every arc and point, the
+start and rail-to-rail duration of every simulated input ramp, the measured
+input capacitances, the functions, the engine that filled it (ngspice), the
+ngspice version and the hashes of the decks. It is build output and is never
+committed.
+
+Re-measurement
+--------------
+
+``crossings.measure.share`` turns a Liberty percentage p of an edge into a share
+(p/100 for a rising signal, 1 - p/100 for a falling one), and every part that
+reads a threshold calls it. A delay at input threshold x and output threshold y
+is ``t_out(share(y)) - t_in(share(x))``. The input time comes from the stored
+ramp, never from the header. The output time is interpolated between stored
+shares with a monotone cubic (PCHIP). A slew is the time between the shares of
+the lower and upper thresholds, divided by ``slew_derate_from_library``. The
+thresholds are read from the shipped header with liberty-parser, in
+``Thresholds.from_header`` alone.
+
+``python -m crossings remeasure`` holds this to direct measurements. For every
+stored arc it draws six points between grid lines (seed 20261219) and adds one in
+the last interval of both axes, interpolates the re-measured delays at 50/50,
+20/50, 50/20 and 20/20 and the 20-80 and 10-90 slews bilinearly from the grid,
+and compares them with ngspice ``.measure`` statements in a separate run whose
+step limit is a hundredth of the faster edge. A value that misses by more than
+5% or 2 ps fails the command, and so does a value missing on either side. The
+report goes to ``build/reports/remeasure/``.
+
+Grids
+-----
+
+``python -m crossings grid`` starts each cell from 10 geometric input slews from
+5 ps to 1.5 ns and 10 geometric loads from 0.5 fF to the load at which the
+slowest output slew reaches 1.5 ns with the fastest input. It then simulates the
+midpoint of every interval along both axes and every cell centre, and compares
+each with bilinear interpolation, which is what OpenSTA and sign-off use between
+points. The kit's own delay and slew must agree within half of 5% or 2 ps, and
+the other trip points of the re-measurement within 0.8 of it. A missed midpoint
+is inserted into its axis (both axes for a missed centre), and the pass is
+repeated, at most six times. The result is committed in ``kits/<kit>.grids.toml``
+with the command that made it and one comment line per pass. CI uses the grids as
+they are.
+
+.. list-table:: Committed grids
+   :header-rows: 1
+
+   * - cell
+     - refined at
+     - grid
+     - largest load
+   * - sky130_fd_sc_hd__inv_1
+     - tt_025C_1v80
+     - 18 slews by 27 loads, after 3 passes
+     - 142.4 fF
+   * - sg13g2_inv_4
+     - typ_1p20V_25C
+     - 24 slews by 25 loads, after 4 passes
+     - 1496.7 fF
+
+Liberty
+-------
+
+``python -m crossings liberty`` writes one library per kit and corner,
+``build/liberty/<kit>/<corner>/icy_<kit library>__<corner>.lib``, from the store
+alone. Its header holds the units (ns, pF, V, mA, kohm, nW), the thresholds and
+``slew_derate_from_library`` copied from the kit's header, ``nom_process``,
+``nom_voltage``, ``nom_temperature``, one ``operating_conditions`` group that is
+also the default, the ``voltage_map`` of every supply pin, and one
+``lu_table_template`` per cell grid. Each cell has its LEF area, its supply and
+well pins as ``pg_pin`` groups, and its signal pins with direction and measured
+capacitance. Each output has its ``function`` and one ``timing`` group per input
+with ``related_pin``, ``timing_sense``, ``timing_type : combinational`` and the
+four tables. Where an arc depends on side inputs, each table point holds the
+slowest side state and the slew of that state.
+
+The typical corner of each kit is committed under ``liberty/`` (``make
+samples``), and sign-off's ``rebuilt`` check compares it with the fresh build.
+
+Sign-off and the pending list
+-----------------------------
+
+``signoff/<kit>.toml`` includes the locked limits, gives ``lib`` only for the
+corners that are built, lists the committed samples and the planted fault. The
+fault, ``tests/faults/slew_lower_threshold.patch``, makes the re-measurement
+read the lower slew threshold as 10% while the header that the writer copies
+stays at 20%. Its build writes Liberty again from the store, so only transition
+tables can move, and the entry names ``arcs:*/slew/*``.
+
+``signoff/pending`` lists every cell, corner and part of the requirements that
+is not built yet. ``python -m crossings pending signoff/pending`` prints it and
+fails on any row that names the ``arcs`` or ``reference`` check, and on any own
+row that does not end in ``/present``.
+
+Parts not built yet
+-------------------
+
+These parts stand on the pending list. The rules below were found in the second
+review of the plan and must hold when each part is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - rule
+   * - device tables
+     - Vgs is swept from -(VDDmax + 0.6 V) to VDDmax + 0.6 V for currents and
+       charges, mirrored for p-type devices, because a device written with its
+       source on the output sees Vgs = Vds = -VDD when its gate is low and its
+       source is high.
+   * - mixed-threshold study and playback
+     - On an RC net the stored driver waveform drives the net, and the
+       load-threshold crossing, the load's input slew and the playback waveform
+       are all taken at the load pin.
+   * - mapping and timed paths
+     - A 2-input NAND is mapped onto ``sky130_fd_sc_hd__nand3_2`` with its unused
+       input tied to constant 1 in the techmap and to VPWR in the path deck. A
+       signal is never put on two pins, because the characterised arcs switch one
+       input at a time.

@@ -1,0 +1,35 @@
+# Shared test set-up
+
+import sys
+from pathlib import Path
+
+import pytest
+
+from crossings import characterise as ch
+from crossings import store
+from crossings.kit import load_kit
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+
+
+# Small grids around the points the tests need
+SMALL = {"sky130": ("tt_025C_1v80", "sky130_fd_sc_hd__inv_1", [5e-12, 1.5e-9], [0.5e-15, 20e-15]),
+         "sg13g2": ("typ_1p20V_25C", "sg13g2_inv_4", [5e-12, 1.5e-9], [0.5e-15, 200e-15])}
+
+
+@pytest.fixture(scope="session")
+def small_build(tmp_path_factory):
+    """Stores of one cell per kit on a 2 x 2 grid."""
+    build = tmp_path_factory.mktemp("build")
+    for kit_name, (corner, cell, slews, loads) in SMALL.items():
+        print(f"characterising {cell} at {corner} on a 2 x 2 grid")
+        ch.characterise(load_kit(kit_name), corner, [cell], {cell: (slews, loads)}, build)
+    return build
+
+
+def record_of(build, kit_name):
+    corner, cell = SMALL[kit_name][:2]
+    return store.load(store.store_path(build, kit_name, corner, cell))
+
+

@@ -1,0 +1,55 @@
+# icy-crossings
+
+icy-crossings characterises standard cells of sky130 and IHP SG13G2 from their transistor netlists with ngspice. It keeps each output waveform as a set of crossing times, so that a delay can be measured again at any pair of trip points instead of being extrapolated. The Liberty tables it writes are re-measured from those stored waveforms at each kit's own thresholds.
+
+## Set-up
+
+You need these tools on the machine:
+
+| tool | used for |
+|---|---|
+| ngspice (45 or later) | every simulation |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty files, through sign-off |
+| the PDKs under `$PDK_ROOT` (`sky130A`, `ihp-sg13g2`) | device models, cell netlists, Liberty headers and LEF |
+| `signoff` | the project's sign-off (see below) |
+| Python 3.11 with a venv | the package `crossings` and its tests |
+
+The Python packages are numpy, scipy, liberty-parser, spicelib and pytest, all installed from PyPI as they are named.
+
+Two commands set everything up and check it:
+
+```
+make
+make check
+```
+
+`make` creates the venv `.venv` with the package and its test extra when it is missing, characterises every built cell of both kits at their built corners, and writes one Liberty file per kit and corner under `build/liberty/`. `make check` runs the tests.
+
+## What is built
+
+| kit | corner | cells written | kit median error against the shipped tables |
+|---|---|---|---|
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | 9.85% over 1728 entries (limit 25%) |
+| sg13g2 | typ_1p20V_25C | sg13g2_inv_4 | 7.79% over 1932 entries (limit 25%) |
+
+The medians are those of `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` on the libraries that `make` built from the committed grids. Every other cell and corner of the specification, and every part that is not built yet, is listed in `signoff/pending`.
+
+## Sign-off
+
+The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state while cells and corners are still missing.
+
+The specification's files (`signoff/*.limits.toml`) are locked copies and must not be edited.
+
+## Common tasks
+
+| command | what it does |
+|---|---|
+| `make` | characterise and write Liberty at the built corners |
+| `make check` | run the tests |
+| `make remeasure` | compare re-measured delays at 50/50, 20/50, 50/20 and 20/20 and slews 20-80 and 10-90 with direct ngspice `.measure` runs off the grid |
+| `make signoff` | run sign-off on both kits |
+| `make grids` | refine the NLDM grids and rewrite `kits/*.grids.toml` |
+| `make samples` | copy the typical-corner libraries to `liberty/` as the committed samples |
+| `make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80` | write Liberty again from the stored waveforms, with no new ngspice run |
+
+The method, the store layout and the rules for each part are described in `doc/method.rst`. The findings of the design review and what covers each are in `doc/design_review.rst`.
