@@ -8,7 +8,7 @@ WORKERS ?= 1
 # Corners written by default: the typical corner of each kit
 BUILT = sky130/tt_025C_1v80 sg13g2/typ_1p20V_25C
 
-.PHONY: all venv check remeasure signoff samples grids liberty-from-store $(BUILT)
+.PHONY: all venv check remeasure remeasure-kit signoff samples grids liberty-from-store $(BUILT)
 
 all: $(BUILT)
 
@@ -33,6 +33,10 @@ liberty-from-store: | $(PYTHON)
 remeasure: | $(PYTHON)
 	$(RUN) remeasure --kit sky130 --corner tt_025C_1v80
 	$(RUN) remeasure --kit sg13g2 --corner typ_1p20V_25C
+
+# One kit and corner of the re-measurement check
+remeasure-kit: | $(PYTHON)
+	$(RUN) remeasure --kit $(KIT) --corner $(CORNER)
 
 signoff:
 	signoff run signoff/sky130.toml

@@ -238,13 +238,13 @@ def simulate(kit, corner, setups, points, folder, workers=1, steps_per_edge=STEP
                     results[i] = value
         return results, digests
 
-    # survey with a coarse step over a long window
+    # Survey each point with a coarse step over a long window
     durations = [ramp_duration(p.slew, thresholds, p.arc.in_edge) for p in points]
     survey_plans = [(SURVEY_SETTLE / SURVEY_STEPS, RAMP_START + d + SURVEY_SETTLE)
                     for d in durations]
     survey, _ = session("survey", survey_plans)
 
-    # store with the step of the faster edge
+    # Store each point with the step of its faster edge
     plans = []
     for duration, found in zip(durations, survey):
         if isinstance(found, str):
@@ -334,7 +334,7 @@ def characterise(kit, corner_name, cells, grids, build, workers=1, log=print):
         results, durations, digests = simulate(kit, corner, setups, points, folder, workers)
         capacitance = capacitance_job.result()
 
-    # assemble one store per cell
+    # Assemble one store per cell
     version = ngspice.version()
     written = []
     cursor = 0

@@ -72,15 +72,15 @@ class Simulations:
         self.round = 0
 
     def run(self, requests):
-        todo = [r for r in dict.fromkeys(requests) if r not in self.values]
-        if not todo:
+        wanted = [r for r in dict.fromkeys(requests) if r not in self.values]
+        if not wanted:
             return
         self.round += 1
-        points = [ch.Point(0, arc, s, c) for arc, s, c in todo]
+        points = [ch.Point(0, arc, s, c) for arc, s, c in wanted]
         self.log(f"  round {self.round}: {len(points)} transients")
         results, durations, _ = ch.simulate(self.kit, self.corner, self.setups, points,
                                             self.folder / f"round{self.round}", self.workers)
-        for (arc, s, c), found, duration in zip(todo, results, durations):
+        for (arc, s, c), found, duration in zip(wanted, results, durations):
             if isinstance(found, str):
                 raise KitError(f"{self.setups[0].name} {arc.key} slew {s * 1e12:.2f} ps "
                                f"load {c * 1e15:.3f} fF failed: {found}")
@@ -99,7 +99,7 @@ def largest_load(sims, arcs, log):
         sims.run([(arc, fastest, load) for arc in arcs])
         return max(sims.output_slew(arc, fastest, load) for arc in arcs)
 
-    # secant on a slew that is close to linear in load
+    # Search by secant, as the output slew is close to linear in load
     low, high = 10e-15, 50e-15
     slew_low, slew_high = reached(low), reached(high)
     for _ in range(6):
@@ -169,7 +169,7 @@ def refine(kit, corner_name, cell, build, workers=8, log=print):
         if not found:
             return slews, loads, report
 
-        # insert the midpoints that explain the misses
+        # Insert the midpoints that explain the misses
         new_slews, new_loads = set(), set()
         for arc, s, c, k, estimate, value in found:
             if s in slew_mids and c in loads:

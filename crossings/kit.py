@@ -125,7 +125,7 @@ def load_kit(name, root=ROOT):
         raise KitError(f"{path}: no such kit {name!r} (known: {', '.join(known)})")
     data = read_toml(path)
 
-    # check keys
+    # Check keys
     required = ("name", "signoff_kit", "limits", "library", "models", "netlist",
                 "header", "lef", "sections", "supplies")
     missing = [key for key in required if key not in data]
@@ -134,7 +134,7 @@ def load_kit(name, root=ROOT):
     if data["name"] != name:
         raise KitError(f"{path}: name {data['name']!r} does not match the file")
 
-    # resolve files
+    # Resolve files
     netlist = Path(expand(data["netlist"], path))
     header = Path(expand(data["header"], path))
     lef = Path(expand(data["lef"], path))
@@ -165,7 +165,7 @@ def load_kit(name, root=ROOT):
               cells=cells, built=built, ngbehavior=data.get("ngbehavior", ""),
               spiceinit=spiceinit, pdk=data.get("pdk", ""))
 
-    # temperatures of the shipped headers
+    # Mark corners outside the temperatures of the shipped headers
     temperatures = header_temperatures(header)
     kit.corners = mark_extrapolated(corners, temperatures)
     return kit

@@ -63,14 +63,14 @@ def cell_text(kit, record, thresholds, template):
     tables = cell_tables(record, thresholds)
     lines = [f"  cell ({name}) {{", f"    area : {cell_area(kit.lef, name):g};"]
 
-    # supply and well pins
+    # Write supply and well pins
     for pin, supply in kit.supplies.items():
         lines += [f"    pg_pin ({pin}) {{", f"      pg_type : {supply['pg_type']};",
                   f"      voltage_name : {pin};", "    }"]
     power = next(p for p, s in kit.supplies.items() if s["pg_type"] == "primary_power")
     ground = next(p for p, s in kit.supplies.items() if s["pg_type"] == "primary_ground")
 
-    # inputs with charge-over-swing capacitance in pF
+    # Write inputs with their charge-over-swing capacitance (pF)
     for k, pin in enumerate(str(p) for p in record["cap_pins"]):
         rise, fall = record["cap_rise"][k] * 1e12, record["cap_fall"][k] * 1e12
         lines += [f"    pin ({pin}) {{", "      direction : input;",
@@ -79,7 +79,7 @@ def cell_text(kit, record, thresholds, template):
                   f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",
                   "    }"]
 
-    # outputs with one timing group per related input
+    # Write outputs with one timing group per related input
     for pin in outputs:
         function = meta["functions"][pin]
         truth = function_table(inputs, function)
@@ -143,7 +143,7 @@ def write_library(kit, corner_name, records, path, command, thresholds=None, suf
               f"    voltage : {corner.vdd:g};", f"    temperature : {corner.temperature:g};",
               "  }", f"  default_operating_conditions : {corner.name};"]
 
-    # one template per cell grid
+    # Add one template per cell grid
     body = []
     for record in records:
         cell = record["meta"]["cell"]

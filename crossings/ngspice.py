@@ -68,7 +68,7 @@ def run_deck(kit, folder, name, text):
     log = deck.with_suffix(".log")
     log.unlink(missing_ok=True)
 
-    # start ngspice with one thread and the kit's environment
+    # Start ngspice with one thread and the kit's environment
     environment = {"OMP_NUM_THREADS": "1"}
     if kit.pdk:
         environment["PDK"] = kit.pdk

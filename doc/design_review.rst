@@ -203,6 +203,10 @@ which that part stands on the pending list.
      - The CI step "re-measurement against direct measures".
 
        ``tests/test_remeasure.py`` tests the comparison logic of that step.
+
+       The ``falling_share`` fault in ``signoff/sg13g2.toml`` plants exactly
+       this case (``tests/faults/falling_share.patch``) and expects the step
+       to print ``FAIL re-measurement``.
    * - R2-2
      - Mapping a 2-input NAND onto ``sky130_fd_sc_hd__nand3_2`` with one
        signal on two pins makes two parallel pMOS switch together (a faster

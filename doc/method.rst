@@ -177,6 +177,12 @@ read the lower slew threshold as 10% while the header that the writer copies
 stays at 20%. Its build writes Liberty again from the store, so only transition
 tables can move, and the entry names ``arcs:*/slew/*``.
 
+A second fault, ``tests/faults/falling_share.patch``, makes ``share`` read a
+falling threshold as it reads a rising one. The kits' 50% delay and 20-80 slew
+thresholds hide it from every sign-off table, so its entry in
+``signoff/sg13g2.toml`` runs the re-measurement check instead and expects it to
+fail.
+
 ``signoff/pending`` lists every cell, corner and part of the requirements that
 is not built yet. ``python -m crossings pending signoff/pending`` prints it and
 fails on any row that names the ``arcs`` or ``reference`` check, and on any own
