@@ -132,7 +132,7 @@ repeated, at most six times. The result is committed in ``kits/<kit>.grids.toml`
 with the command that made it and one comment line per pass. CI uses the grids as
 they are.
 
-The grids below are those of ``make grids``, whose pass lines head each cell's
+The grids below are those of ``make grids``, whose pass lines follow each cell's
 entry in the grids files.
 
 .. list-table:: Committed grids
