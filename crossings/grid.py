@@ -7,7 +7,7 @@ import numpy as np
 
 from . import characterise as ch
 from .kit import KitError
-from .measure import Thresholds, bilinear, delay, slew
+from .measure import Thresholds, allowed, bilinear, delay, slew
 
 # Starting grid
 SLEW_RANGE = (5e-12, 1.5e-9)
@@ -113,12 +113,19 @@ def largest_load(sims, arcs, log):
     return high
 
 
+def midpoints(axis):
+    return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
+
+
+def with_midpoints(axis):
+    return list(axis) + midpoints(axis)
+
+
 def misses(sims, arcs, slews, loads):
     """Midpoints whose bilinear value misses the simulated one by more than half the bound."""
     tables = {arc: np.array([[sims.values[(arc, s, c)] for c in loads] for s in slews])
               for arc in arcs}
-    slew_mids = [(a + b) / 2 for a, b in zip(slews, slews[1:])]
-    load_mids = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
+    slew_mids, load_mids = midpoints(slews), midpoints(loads)
     own = {0, 1 + len(EXTRA_DELAY_PAIRS)}
     found = []
     for arc in arcs:
@@ -131,8 +138,8 @@ def misses(sims, arcs, slews, loads):
                 for k in range(table.shape[2]):
                     estimate = bilinear(slews, loads, table[:, :, k], s, c)
                     share_of_bound = OWN_SHARE_OF_BOUND if k in own else OTHER_SHARE_OF_BOUND
-                    bound = share_of_bound * max(abs(simulated[k]) * BOUND_PERCENT / 100,
-                                                 BOUND_PICOSECONDS * 1e-12)
+                    bound = share_of_bound * allowed(simulated[k], BOUND_PERCENT,
+                                                     BOUND_PICOSECONDS)
                     if abs(estimate - simulated[k]) > bound:
                         found.append((arc, s, c, k, estimate, simulated[k]))
     return found, slew_mids, load_mids
@@ -152,10 +159,8 @@ def refine(kit, corner_name, cell, build, workers=8, log=print):
     loads = geometric(FIRST_LOAD, largest_load(sims, arcs, log), GRID_POINTS)
     report = []
     for round_index in range(MAX_ROUNDS):
-        slew_mids = [(a + b) / 2 for a, b in zip(slews, slews[1:])]
-        load_mids = [(a + b) / 2 for a, b in zip(loads, loads[1:])]
-        sims.run([(arc, s, c) for arc in arcs for s in slews + slew_mids
-                  for c in loads + load_mids])
+        sims.run([(arc, s, c) for arc in arcs for s in with_midpoints(slews)
+                  for c in with_midpoints(loads)])
         found, slew_mids, load_mids = misses(sims, arcs, slews, loads)
         worst = max(found, key=lambda f: abs(f[4] - f[5]), default=None)
         line = (f"{cell} {corner.name} pass {round_index + 1}: {len(slews)} x {len(loads)} "

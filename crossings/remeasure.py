@@ -7,8 +7,8 @@ import numpy as np
 from . import characterise as ch
 from . import ngspice, store
 from .logic import Arc
-from .measure import (MeasureError, Thresholds, bilinear, delay, ramp_duration, slew,
-                      worst_miss)
+from .measure import (MeasureError, Thresholds, allowed, bilinear, delay, ramp_duration,
+                      slew, worst_miss)
 from .ngspice import NgspiceError, number
 
 # Trip-point pairs (input %, output %) and slew pairs (lower %, upper %) compared
@@ -146,7 +146,7 @@ def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
     pairs = compare(stored, direct)
     (label, value, reference), ratio = worst_miss(pairs, BOUND_PERCENT, BOUND_PICOSECONDS)
     failed = [(l, v, r) for l, v, r in pairs
-              if abs(v - r) > max(abs(r) * BOUND_PERCENT / 100, BOUND_PICOSECONDS * 1e-12)]
+              if abs(v - r) > allowed(r, BOUND_PERCENT, BOUND_PICOSECONDS)]
     lines = [f"# Re-measurement against direct .measure, {kit.name} {corner.name}", "",
              f"Made by: python -m crossings remeasure --kit {kit.name} --corner {corner.name} "
              f"(seed {seed}, {count} random points and one in the last interval per arc).", "",
