@@ -8,7 +8,14 @@ WORKERS ?= 1
 # Corners written by default: the typical corner of each kit
 BUILT = sky130/tt_025C_1v80 sg13g2/typ_1p20V_25C
 
-.PHONY: all venv check remeasure remeasure-kit signoff samples grids liberty-from-store $(BUILT)
+# Device sweep sets (kit/process/temperature) of every corner, and the CI sample
+TABLES = sky130/tt/25 sky130/tt/100 sky130/ss/100 sky130/ss/-40 sky130/ff/100 sky130/ff/-40 \
+         sky130/ss/-55 sky130/ff/-55 sg13g2/tt/25 sg13g2/ss/125 sg13g2/ff/-40 sg13g2/ff/-55
+SAMPLE_TABLES = sky130/tt/25 sky130/ff/-55 sg13g2/tt/25 sg13g2/ff/-55
+REPORTS ?= reports
+
+.PHONY: all venv check remeasure remeasure-kit signoff samples grids liberty-from-store $(BUILT) \
+        tables tables-sample reports $(addprefix tables/,$(TABLES))
 
 all: $(BUILT)
 
@@ -51,3 +58,17 @@ samples:
 grids: | $(PYTHON)
 	$(RUN) grid --kit sky130 --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1 --workers 4
 	$(RUN) grid --kit sg13g2 --corner typ_1p20V_25C --cells sg13g2_inv_4 --workers 4
+
+# One device sweep set and its check against direct ngspice runs
+$(addprefix tables/,$(TABLES)): | $(PYTHON)
+	$(RUN) sweep --kit $(word 2,$(subst /, ,$@)) --process $(word 3,$(subst /, ,$@)) --temp $(word 4,$(subst /, ,$@))
+	$(RUN) table-check --kit $(word 2,$(subst /, ,$@)) --process $(word 3,$(subst /, ,$@)) --temp $(word 4,$(subst /, ,$@))
+
+tables: $(addprefix tables/,$(TABLES))
+
+tables-sample: $(addprefix tables/,$(SAMPLE_TABLES))
+
+# Table and alpha-power reports of the sets built so far
+reports: | $(PYTHON)
+	$(RUN) report --kit sky130 --out $(REPORTS)
+	$(RUN) report --kit sg13g2 --out $(REPORTS)

@@ -15,6 +15,7 @@ from .ngspice import NgspiceError
 from .pending import PendingError, read_rows, violations
 from .remeasure import check as remeasure_check
 from .store import CrossingError
+from . import alpha, sweep, tablecheck, tables
 
 
 def command_line(args):
@@ -80,6 +81,41 @@ def run_remeasure(options, argv):
     return 0 if passed else 1
 
 
+def run_sweep(options, argv):
+    kit = load_kit(options.kit)
+    sweep_set = sweep.find_set(kit, options.process, options.temp)
+    started = time.time()
+    summary = sweep.build_set(kit, sweep_set, options.build, command_line(argv))
+    print(f"swept {len(summary['geometries'])} geometries of {kit.name} at {sweep_set.name} "
+          f"in {time.time() - started:.0f} s")
+    return 0
+
+
+def run_table_check(options, argv):
+    kit = load_kit(options.kit)
+    sweep_set = sweep.find_set(kit, options.process, options.temp)
+    passed, report = tablecheck.check_set(kit, sweep_set, options.build, count=options.points,
+                                          segment_count=options.segments)
+    report["command"] = command_line(argv)
+    path = tables.table_folder(options.build, kit.name, sweep_set.name) / "check.json"
+    tablecheck.write_report(path, report)
+    print(f"{'PASS' if passed else 'FAIL'} table check of {kit.name} {sweep_set.name}, "
+          f"report {path}")
+    return 0 if passed else 1
+
+
+def run_report(options, argv):
+    kit = load_kit(options.kit)
+    command = command_line(argv)
+    rows, missing = alpha.fit_kit(kit, options.build)
+    out = Path(options.out)
+    alpha.write_report(out / "alpha" / f"{kit.name}.md", kit, rows, missing, command)
+    tablecheck.write_tables_report(out / "tables" / f"{kit.name}.md", kit, options.build,
+                                   command)
+    print(f"wrote {out / 'alpha' / (kit.name + '.md')} and {out / 'tables' / (kit.name + '.md')}")
+    return 0
+
+
 def run_pending(options, argv):
     rows = read_rows(options.path)
     print(f"{options.path}: {len(rows)} rows")
@@ -109,15 +145,31 @@ def main(argv=None):
     command.add_argument("--corner", required=True)
     command.add_argument("--cells", nargs="*", default=[])
     command.add_argument("--build", default=str(ROOT / "build"))
+    for name, helptext in (("sweep", "sweep every device geometry of a kit at one set"),
+                           ("table-check", "compare a set's tables with direct ngspice runs")):
+        command = sub.add_parser(name, help=helptext)
+        command.add_argument("--kit", required=True)
+        command.add_argument("--process", required=True)
+        command.add_argument("--temp", required=True, type=float)
+        command.add_argument("--build", default=str(ROOT / "build"))
+        if name == "table-check":
+            command.add_argument("--points", type=int, default=tablecheck.POINTS)
+            command.add_argument("--segments", type=int, default=tablecheck.SEGMENTS)
+    command = sub.add_parser("report", help="write the table and alpha-power reports of a kit")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--build", default=str(ROOT / "build"))
+    command.add_argument("--out", default=str(ROOT / "reports"))
     command = sub.add_parser("pending", help="print the pending list and check its rows")
     command.add_argument("path")
     options = parser.parse_args(argv)
     handlers = {"characterise": run_characterise, "liberty": run_liberty, "grid": run_grid,
-                "remeasure": run_remeasure, "pending": run_pending}
+                "remeasure": run_remeasure, "pending": run_pending, "sweep": run_sweep,
+                "table-check": run_table_check, "report": run_report}
     try:
         return handlers[options.command](options, argv)
     except (KitError, NgspiceError, CrossingError, MeasureError, LogicError,
-            PendingError, FileNotFoundError) as error:
+            PendingError, FileNotFoundError, sweep.SweepError, tables.TableError,
+            tablecheck.CheckError, alpha.FitError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1
 

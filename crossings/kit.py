@@ -49,6 +49,7 @@ class Kit:
     ngbehavior: str = ""
     spiceinit: Path | None = None
     pdk: str = ""
+    raw: dict = field(default_factory=dict, repr=False)
     _thresholds: dict | None = field(default=None, repr=False)
 
     def corner(self, name):
@@ -163,7 +164,7 @@ def load_kit(name, root=ROOT):
               models=models, netlist=netlist, header=header, lef=lef,
               sections=data["sections"], supplies=data["supplies"], corners=corners,
               cells=cells, built=built, ngbehavior=data.get("ngbehavior", ""),
-              spiceinit=spiceinit, pdk=data.get("pdk", ""))
+              spiceinit=spiceinit, pdk=data.get("pdk", ""), raw=data)
 
     # Mark corners outside the temperatures of the shipped headers
     temperatures = header_temperatures(header)

@@ -106,12 +106,14 @@ which that part stands on the pending list.
        than derived. The p-type grids are mirrored, and a solver run in which
        any terminal voltage leaves a table fails (the plan, section Device
        sweep and tables).
-     - Not built yet. Device tables and the solver come in a later issue and
-       are listed on the pending list as ``crossings:tables:.../present`` and
-       ``crossings:solver:*/present``. When they are built, the cover is a
-       solver run at the fastest-slew, lightest-load point of each ff corner,
-       a table-range test just past each edge that must fail, and a swept
-       reversed-bias point compared with a direct ngspice ``op``.
+     - The table part is built. ``tests/test_tables.py``
+       (``test_just_past_each_edge_fails``) holds a voltage just past each
+       edge, which must fail, and ``tests/test_sweep.py``
+       (``test_reversed_bias_with_unequal_junctions``) holds a reversed-bias
+       point of the ``sg13g2_inv_4`` pmos against ``.op`` and ``.ac``. The
+       solver run at the fastest-slew, lightest-load point of each ff corner
+       is not built yet and stands on the pending list as
+       ``crossings:solver:*/present``.
    * - DR-6
      - A step limit of a fiftieth of the input ramp gives 50 ps steps at
        1.5 ns slew, about two steps across a 118.5 ps output edge, and
@@ -245,5 +247,81 @@ which that part stands on the pending list.
        -(VDDmax + 0.6 V) to VDDmax + 0.6 V for currents and charges, and
        mirrored for p-type devices. This widens the range given in the plan,
        section Device sweep and tables.
-     - Not built yet. Device tables are the next issue and are listed on the
-       pending list as ``crossings:tables:.../present``.
+     - ``tests/test_sweep.py`` (``test_reversed_device_at_minus_vddmax``): an
+       nfet of the cells at ``ff_n55C`` at Vgs = Vds = Vbs = -1.95 V and at an
+       off-grid point beside it, against ``.op``.
+
+Review of the device tables
+---------------------------
+
+Before the device tables were built, the changed plan for them (every geometry
+in one circuit, the junction currents carried by 1-D curves, the charge
+construction and the table check) was given with the requirements to one more
+reading, which worked its cases with one-point ngspice runs. Rows T-1 to T-3
+come from that reading. Rows T-4 to T-6 were found with ``.op`` and ``.ac`` runs
+while the tables were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T-1
+     - Five sky130 geometries at ``ff`` and -55 °C on 25 mV steps in Vds and
+       Vbs take about 5.9 minutes a set on one core, against 3 minutes.
+     - high
+     - Junction currents are carried by 1-D curves, so Vds runs in 37.5 mV
+       steps below 0 V and 50 mV above, with 12.5 mV around 0 V, and Vbs in
+       50 mV steps with 25 mV towards forward body bias.
+     - The sweep time in ``reports/tables/sky130.md`` and the CI step time.
+   * - T-2
+     - The 1-D curves are needed over Vbd from -5.1 to 3.15 V and over Vgd
+       from -5.1 to 5.1 V at the box corners, and BSIM4's internal voltages
+       go about 0.1 V past the terminal ones.
+     - medium
+     - Each curve covers every grid point of the box with 0.15 V to spare. A
+       point inside the junction reach whose internal voltage leaves a curve
+       stops the build.
+     - The sweep of every set in ``make tables``.
+   * - T-3
+     - The sky130 charge check rebuilds its reference from BSIM4's charges and
+       the same 1-D curves as the table, so it cannot find a fault in that
+       construction.
+     - medium
+     - The test suite holds the gate charge from 0 to 1.8 V at Vds = 1.8 V
+       against the integrated gate current of a 100 ns ramp, for an nfet and a
+       pfet.
+     - ``tests/test_sweep.py`` (``test_gate_charge_against_a_slow_ramp``).
+   * - T-4
+     - Where Vds < 0, BSIM4 reports qd and qs, and PSP every drain and source
+       labelled capacitance, with drain and source exchanged. An off
+       ``sg13g2_inv_4`` nmos at Vds = -0.5 V shows a gate current of
+       2.14e-15 F under a drain drive against ``cgd + cgdol`` of 1.37e-15 F
+       and ``cgs + cgsol`` of 2.14e-15 F.
+     - high
+     - Every such output is relabelled where Vds < 0 in n-type terms.
+     - ``tests/test_sweep.py`` (``test_reversed_bias_with_unequal_junctions``,
+       the ``.ac`` part) and the table check.
+   * - T-5
+     - ngspice's BSIM4 charges lack the overlap and junction parts and carry
+       the n-type sign for p-type devices.
+     - high
+     - Overlap and junction charges are integrated from their capacitances in
+       1-D sweeps and added at BSIM4's internal voltages; p-type charges take
+       the sign -1.
+     - ``tests/test_sweep.py`` (``test_gate_charge_against_a_slow_ramp``).
+   * - T-6
+     - With a junction more than 0.6 V forward (up to 3.15 V in the box
+       corners) PSP's junction current has no series resistance to limit it,
+       and the reverse-mode channel current sits on top of it. sg13g2 at
+       ``ff`` and -55 °C missed 1% by up to 5% there.
+     - medium
+     - A table answers only where the drain junction is at most 0.6 V forward,
+       the same reach that the Vbs axis gives the source junction. Points past
+       it fail like any point outside an axis.
+     - ``tests/test_tables.py`` (``test_junction_past_its_reach_fails``) and
+       the table check, which draws its points inside the reach.

@@ -191,6 +191,136 @@ is not built yet. ``python -m crossings pending signoff/pending`` prints it and
 fails on any row that names the ``arcs`` or ``reference`` check, and on any own
 row that does not end in ``/present``.
 
+Device tables
+-------------
+
+``python -m crossings sweep --kit K --process P --temp T`` sweeps every device
+geometry of a kit at one process and temperature in one ngspice process, which
+loads the models once. A geometry is a device model with its instance
+parameters exactly as a cell of the specification writes them, plus one
+reference geometry a device type (W = 1 um at the cell channel length) for the
+alpha-power fit. The device types and their reference parameters are listed
+under ``[devices]`` in the kit file, and a cell that uses any other model stops
+the sweep. The sets are the processes and temperatures of the locked corners:
+8 for sky130 and 4 for sg13g2.
+
+All geometries sit in one circuit and are swept together. Each has its own
+zero-volt sources on drain, gate and bulk and its source on ground. n-type
+devices hang on the bias nodes ``d``, ``g`` and ``b``, and p-type devices on
+mirror nodes that E sources hold at the negated voltages. Each body bias is one
+nested ``.dc`` with Vds inner and Vgs outer. The axes are written in n-type
+terms in ``[sweep]`` of the kit file as ``[start, step, stop, step, stop ...]``.
+
+.. list-table:: Axes (n-type terms, negated for p-type devices)
+   :header-rows: 1
+
+   * - kit
+     - Vgs (V)
+     - Vds (V)
+     - Vbs (V)
+   * - sky130
+     - -2.55 to 2.55 in 75 mV
+     - -2.55 to -0.15 in 37.5 mV, to 0.15 in 12.5 mV, to 2.55 in 50 mV
+     - -2.55 to 0.6 in 50 mV, 25 mV from 0.2 to 0.6
+   * - sg13g2
+     - -1.92 to 1.92 in 48 mV
+     - -1.92 to 1.92 in 48 mV
+     - -1.92 to 0 in 48 mV, 0 to 0.6 in 50 mV
+
+Each axis reaches VDDmax + 0.6 V past both rails (Vbs to 0.6 V of forward body
+bias), where VDDmax is the highest corner supply of the kit. The sweep fails if
+an axis falls short of that, or if 0 V is not a grid value. The finer Vds steps
+around 0 V follow the kink that BSIM4's drain and source charges have there, the
+finer steps below 0 V follow the drain junction under reverse conduction, and
+the finer Vbs steps near forward bias follow the source junction.
+
+Currents
+~~~~~~~~
+
+A table holds the drain, gate, bulk and source currents as swept. The forward
+junction currents rise exponentially along Vbs and along Vbs - Vds, which a
+tensor grid can't follow, so they are carried apart. A 1-D sweep with
+Vgs = Vds = 0 and Vbs in 2 mV steps gives the junction current of drain and
+source over the junction voltage, and the junction voltage over the terminal
+voltage when no channel current flows. At each grid point the table keeps how
+far the junction voltages differ from that, which the channel and substrate
+currents set through the series and body resistances. An answer is the cubic
+spline of the remainder plus the junction curves at the junction voltage of the
+point. BSIM4 gives its junction voltages through its internal vbs and vds and
+the body nodes ``#sbody``, ``#dbody`` and ``#body``. PSP places its junctions at
+the terminals.
+
+Charges
+~~~~~~~
+
+ngspice's BSIM4 (sky130) reports its intrinsic charges ``qg qd qs qb``, without
+the overlap and junction parts (at Vgs = Vds = 2 V, dqg/dVgs is 5.45e-16 F against
+``cgg`` 5.64e-16 F and ``cgso + cgdo`` 3.2e-16 F), and reports the charges of a
+p-type device with the n-type sign. PSP through OSDI (sg13g2) reports
+capacitances only, in the convention cxx = dQx/dVx and cxy = -dQx/dVy. Where
+Vds < 0 in n-type terms, both models report their drain and source labelled
+outputs with drain and source exchanged (found with ``.ac`` runs of an off
+device). The tables therefore hold:
+
+* sky130: the reported intrinsic charges, relabelled and signed, plus the
+  overlap charges (from ``cgso``, ``cgdo``, ``cgbo`` integrated over a 1-D gate
+  sweep) and the junction charges (from ``capbs``, ``capbd`` over the junction
+  sweep), each taken at BSIM4's own internal voltages of the point;
+* sg13g2: the intrinsic capacitances, relabelled, integrated from the origin
+  (0, 0, 0) along Vbs, then Vds, then Vgs, plus the overlap (``cgsol``,
+  ``cgdol``) and junction (``cjs``, ``cjd``) charges at the terminal voltages.
+
+``build/tables/<kit>/<set>/sweep.json`` gives, for each geometry, how far the
+intrinsic charges integrated along a second path from the origin to the far
+corner disagree with the table: for sky130 the intrinsic capacitances along two
+paths against the reported charge difference, and for sg13g2 the path through
+Vgs, Vds and Vbs against the table's own path. BSIM4's capacitances are taken at
+its internal nodes, behind the series resistances, so they disagree where
+current flows.
+
+Range and reach
+~~~~~~~~~~~~~~~
+
+An answer outside an axis fails, and so does a point whose drain junction is
+more than 0.6 V forward (Vbs - Vds > 0.6 V in n-type terms). That is the reach
+that the Vbs axis gives the source junction, and the box corners past it (a
+junction forward by up to 3 V) are swept but never answered. Nothing is clamped.
+Values and first derivatives are continuous across the whole table.
+
+Files and check
+~~~~~~~~~~~~~~~
+
+Tables are NumPy files ``build/tables/<kit>/<set>/<model>-<hash>.npz`` with
+their axes, the ngspice version, kit, process, temperature, model, parameters
+and a checksum of the arrays. Reading a table checks all of these and every
+array shape against its axes, and a damaged, foreign or missing file stops
+with an error that names it.
+
+``python -m crossings table-check`` compares every table of a set with direct
+ngspice runs at 300 points between grid lines in all three axes (four of them
+in last intervals) and along 45 segments with off-grid ends, drawn with the
+seed 20261219 inside the reach. A current counts where it exceeds 1% of the
+device's on-current (|Vgs| = |Vds| = VDD, Vbs = 0) and must lie within 1% of
+the ``.op`` value. A charge difference counts where it exceeds 1% of the gate
+charge swing from 0 to VDD and must lie within 2%. For sg13g2 the direct
+difference is the integral of the ``.op`` capacitances along a 200-step sweep of
+the segment. For sky130 it is BSIM4's own charges at the two ends plus the
+overlap and junction parts at its internal voltages, so the test suite also
+holds the sky130 gate charge against the integrated gate current of a 100 ns
+ramp. The check fails when any table misses.
+
+Alpha-power fits
+~~~~~~~~~~~~~~~~
+
+``python -m crossings report`` fits the alpha-power law of Sakurai and Newton to
+the Vbs = 0 drain current of each reference geometry with
+``scipy.optimize.least_squares``, over every grid point with 0 < |Vds| <= VDD
+and Vth + 0.1 V <= |Vgs| <= VDD. Each error is weighed by the largest current of
+those points, so the drive region sets the fit, and the report gives the RMS and
+worst residual relative to the table current. Points are chosen again
+with each new threshold, up to 10 rounds. It writes ``reports/alpha/<kit>.md``
+and ``reports/tables/<kit>.md``.
+
 Parts not built yet
 -------------------
 
@@ -202,11 +332,6 @@ review of the plan and must hold when each part is built.
 
    * - part
      - rule
-   * - device tables
-     - Vgs is swept from -(VDDmax + 0.6 V) to VDDmax + 0.6 V for currents and
-       charges, mirrored for p-type devices, because a device written with its
-       source on the output sees Vgs = Vds = -VDD when its gate is low and its
-       source is high.
    * - mixed-threshold study and playback
      - On an RC net the stored driver waveform drives the net, and the
        load-threshold crossing, the load's input slew and the playback waveform

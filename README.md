@@ -34,6 +34,15 @@ make check
 
 The medians are those of `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` on the libraries that `make` built from the committed grids. Every other cell and corner of the specification, and every part that is not built yet, is listed in `signoff/pending`.
 
+Device tables are built for every process and temperature of both kits' corners, 8 sets for sky130 and 4 for sg13g2, each swept in one ngspice process on one core.
+
+| kit | sets | geometries | time a set | worst current off the grid (limit 1%) | worst charge difference (limit 2%) |
+|---|---|---|---|---|---|
+| sky130 | 8 | 5 | 150 to 168 s | 0.77% | 0.79% |
+| sg13g2 | 4 | 6 | 122 to 126 s | 0.29% | 0.05% |
+
+The figures come from `make -j6 tables` on this repository's machine (8 cores, six sets at a time), and the per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. CI sweeps and checks only the typical and -55 °C set of each kit.
+
 ## Sign-off
 
 The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state while cells and corners are still missing.
@@ -51,5 +60,10 @@ The specification's files (`signoff/*.limits.toml`) are locked copies and must n
 | `make grids` | refine the NLDM grids and rewrite `kits/*.grids.toml` |
 | `make samples` | copy the typical-corner libraries to `liberty/` as the committed samples |
 | `make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80` | write Liberty again from the stored waveforms, with no new ngspice run |
+| `make tables` | sweep the device tables of every process and temperature of both kits and check each set against direct ngspice runs |
+| `make tables-sample` | the same for the four sets that CI runs (typical and -55 °C of each kit) |
+| `make reports` | fit the alpha-power law and write `reports/alpha/<kit>.md` and `reports/tables/<kit>.md` from the sets built |
+| `python -m crossings sweep --kit sky130 --process ff --temp -55` | sweep one set into `build/tables/sky130/ff_n55C/` |
+| `python -m crossings table-check --kit sky130 --process ff --temp -55` | compare one set with direct ngspice runs off the grid |
 
 The method, the store layout and the rules for each part are described in `doc/method.rst`. The findings of the design review and what covers each are in `doc/design_review.rst`.
