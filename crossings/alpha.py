@@ -70,11 +70,9 @@ def fit_slice(vgs, vds, current, vdd, label="table"):
         if chosen is not None and np.array_equal(selection, chosen):
             break
         chosen = selection
-        # Weigh every point by the on-current, so the drive region sets the fit
         x, y, measured = gate[selection], drain[selection], current[selection]
-        scale = measured.max()
-        result = least_squares(lambda p: (model(p, x, y) - measured) / scale, start,
-                               bounds=bounds, x_scale="jac", max_nfev=2000)
+        result = least_squares(lambda p: model(p, x, y) / measured - 1, start, bounds=bounds,
+                               x_scale="jac", max_nfev=2000)
         if not result.success:
             raise FitError(f"{label}: least_squares stopped: {result.message}")
         start = result.x
@@ -131,11 +129,10 @@ def write_report(path, kit, rows, missing, command):
              "Each reference geometry (W = 1 um at the cell channel length) is fitted with "
              "`scipy.optimize.least_squares` to its Vbs = 0 drain current, on every grid point "
              f"with 0 < |Vds| <= VDD and Vth + {OVERDRIVE} V <= |Vgs| <= VDD, where VDD is the "
-             "supply of the set's corners. The fit weighs every point's error by the largest "
-             "current of those points, so the drive region sets it, and the RMS and worst "
-             "residuals below are relative to the table current at each point, which makes "
-             "the points near threshold the worst. Id,sat = Pc (Vgs - Vth)^alpha and "
-             "Vd,sat = Pv (Vgs - Vth)^(alpha/2), with no channel-length modulation.", "",
+             "supply of the set's corners. The fit minimises the residuals relative to the "
+             "table current, so the points near threshold weigh as much as the drive "
+             "region, and the model has no channel-length modulation. Id,sat = "
+             "Pc (Vgs - Vth)^alpha and Vd,sat = Pv (Vgs - Vth)^(alpha/2).", "",
              "| device | set | T (C) | VDD (V) | Vth (V) | alpha | Pc (uA/V^alpha) | Pv "
              "(V^(1-alpha/2)) | points | RMS (%) | worst (%) | note |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -314,10 +314,8 @@ Alpha-power fits
 
 ``python -m crossings report`` fits the alpha-power law of Sakurai and Newton to
 the Vbs = 0 drain current of each reference geometry with
-``scipy.optimize.least_squares``, over every grid point with 0 < |Vds| <= VDD
-and Vth + 0.1 V <= |Vgs| <= VDD. Each error is weighed by the largest current of
-those points, so the drive region sets the fit, and the report gives the RMS and
-worst residual relative to the table current. Points are chosen again
+``scipy.optimize.least_squares`` on relative residuals, over every grid point
+with 0 < |Vds| <= VDD and Vth + 0.1 V <= |Vgs| <= VDD. Points are chosen again
 with each new threshold, up to 10 rounds. It writes ``reports/alpha/<kit>.md``
 and ``reports/tables/<kit>.md``.
 

@@ -203,3 +203,29 @@ def test_axis_that_misses_the_range_fails(tmp_path):
     kit.raw = dict(kit.raw, sweep=dict(kit.raw["sweep"], vbs=[-2.55, 0.05, 0.55]))
     with pytest.raises(KitError, match="must reach"):
         sweep.sweep_plan(kit)
+
+
+def test_gate_charge_against_integrated_capacitances(sky130_box, tmp_path):
+    """Qg from 0 to 1.8 V at Vds = Vbs = 0 against BSIM4's capacitances, integrated."""
+    kit, build, chosen, plan, sweep_set = sky130_box
+    family = sweep.FAMILIES["bsim4"]
+    quantities = family["capacitances"] + family["extrinsic"]
+    for number, geometry_ in enumerate(chosen):
+        sign = geometry_.sign
+        # The segment runs in n-type terms, 0 to 1.8 V for either type
+        segment = [(0, 0.0, 1.8, (0.0, 0.0, 0.0))]
+        names, runs, files = tablecheck.segment_runs(plan, [geometry_], segment, quantities)
+        text = sweep.deck_text(kit, sweep_set, [geometry_], runs)
+        folder = tmp_path / str(number)
+        ngspice.run_deck(kit, folder, "segment", text)
+        vectors = sweep.read_vectors(folder / files[0], ["v(g)", *names.values()])
+        caps = {key: vectors[names[(1, key)]] for key in quantities}
+        slope = tables.charge_slopes("bsim4", caps, geometry_.sign, "total")["qg"][0]
+        along = vectors["v(g)"]
+        integrated = float(tables.cumulative(along, slope, 0)[-1])
+        table = table_of(sky130_box, number)
+        found = float(table.value("qg", sign * along[-1], 0.0, 0.0)
+                      - table.value("qg", 0.0, 0.0, 0.0))
+        print(f"  {geometry_.model}: table {found * 1e15:.4f} fC, integrated "
+              f"{integrated * 1e15:.4f} fC")
+        assert found == pytest.approx(integrated, rel=0.01)
