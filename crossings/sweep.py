@@ -288,7 +288,10 @@ def deck_text(kit, sweep_set, geometries_list, runs, template="device_sweep.sp")
 
 
 def slice_runs(plan, vbs_values, names, prefix):
-    """One nested .dc a segment pair and a body bias: Vds inner, Vgs outer."""
+    """One nested .dc for each pair of Vgs and Vds segments at each body bias.
+
+    Vds is the inner sweep and Vgs the outer one.
+    """
     runs = ["save v(d) v(g) v(b) " + " ".join(names.values())]
     files = []
     for k, vbs in enumerate(vbs_values):

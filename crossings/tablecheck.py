@@ -39,8 +39,7 @@ def off_grid_points(axes, count, rng):
     """Points between grid lines in all three axes, inside the junction reach.
 
     The first three lie in the last interval of one axis each, the fourth in the
-    last interval of all three (at the lowest Vbs interval where Vds is low, so that
-    the drain junction stays within reach).
+    last interval of all three.
     """
     points = []
     for number in range(count):
@@ -68,7 +67,7 @@ def passes(error, bound):
 
 
 def check_points(value, bound, floor):
-    """Relative errors of the entries above the floor; the worst as (error, index)."""
+    """Count, index of the worst, relative errors and mask of the entries above the floor."""
     direct, table = value
     counted = np.abs(direct) > floor
     errors = np.where(counted, np.abs(table - direct) / np.where(counted, np.abs(direct), 1), 0)
@@ -340,7 +339,9 @@ def write_tables_report(path, kit, build, command):
     lines += ["## Accuracy off the grid", "",
               f"Each table is compared with direct ngspice runs at {POINTS} points between "
               "grid lines in all three axes (four of them in last intervals) and along "
-              f"{SEGMENTS} segments with off-grid ends. A current counts where it exceeds "
+              f"{SEGMENTS} segments with off-grid ends, drawn with the seed {SEED} where the "
+              f"drain junction is at most {tables.JUNCTION_REACH} V forward, the reach of the "
+              "tables. A current counts where it exceeds "
               f"{100 * CURRENT_FLOOR:g}% of the device's on-current and must lie within "
               f"{100 * CURRENT_BOUND:g}%. A charge difference counts where it exceeds "
               f"{100 * CHARGE_FLOOR:g}% of the gate charge swing from 0 to VDD and must lie "
@@ -352,10 +353,11 @@ def write_tables_report(path, kit, build, command):
         for geometry in summary["geometries"]:
             cells = ", ".join(geometry["cells"]) or "reference"
             label = f"{geometry['model']} {geometry['params']}"
-            if check is None:
+            entry = next((item for item in (check or {}).get("geometries", [])
+                          if item["name"] == geometry["name"]), None)
+            if entry is None:
                 lines.append(f"| {summary['set']} | {label} | {cells} | not run | | not run | |")
                 continue
-            entry = next(item for item in check["geometries"] if item["name"] == geometry["name"])
             current = max(CURRENTS, key=lambda q: entry[q]["worst_pct"])
             charge = max(CHARGES, key=lambda q: entry[q]["worst_pct"])
             where = entry[current].get("at_v", "")

@@ -353,7 +353,7 @@ class Table:
         """A terminal current or charge with its slopes against Vgs, Vds and Vbs."""
         self.check_junctions(vgs, vds, vbs)
         value, d_gate, d_drain, d_body = self.interpolant(name)(vgs, vds, vbs)
-        vgs, vds, vbs = (np.asarray(value, dtype=float) for value in (vgs, vds, vbs))
+        vgs, vds, vbs = (np.asarray(voltage, dtype=float) for voltage in (vgs, vds, vbs))
         parts = {"id": [("jd", "d", 1)], "is": [("js", "s", 1)],
                  "ib": [("jd", "d", -1), ("js", "s", -1)]}.get(name, [])
         for curve, terminal, sign in parts:

@@ -15,7 +15,7 @@ Axes in n-type terms (negated for p-type devices): vgs -1.92 to 1.92 V in 81 val
 
 ## Accuracy off the grid
 
-Each table is compared with direct ngspice runs at 300 points between grid lines in all three axes (four of them in last intervals) and along 45 segments with off-grid ends. A current counts where it exceeds 1% of the device's on-current and must lie within 1%. A charge difference counts where it exceeds 1% of the gate charge swing from 0 to VDD and must lie within 2%.
+Each table is compared with direct ngspice runs at 300 points between grid lines in all three axes (four of them in last intervals) and along 45 segments with off-grid ends, drawn with the seed 20261219 where the drain junction is at most 0.6 V forward, the reach of the tables. A current counts where it exceeds 1% of the device's on-current and must lie within 1%. A charge difference counts where it exceeds 1% of the gate charge swing from 0 to VDD and must lie within 2%.
 
 | set | geometry | cells | worst current (%) | at (Vgs, Vds, Vbs) | worst charge difference (%) | result |
 |---|---|---|---|---|---|---|
