@@ -114,6 +114,50 @@ def read_raw(path, names):
     return result
 
 
+def read_vectors(path, names):
+    """Named vectors of an ngspice binary raw file of real data.
+
+    A device sweep writes a few hundred raw files of several megabytes each, so
+    they are read straight into NumPy rather than through spicelib. The values
+    agree exactly with spicelib's, which a test holds.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{path}: raw file missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise NgspiceError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    try:
+        variables = int(re.search(r"^No\. Variables:\s*(\d+)", header, re.M).group(1))
+        points = int(re.search(r"^No\. Points:\s*(\d+)", header, re.M).group(1))
+    except AttributeError:
+        raise NgspiceError(f"{path}: raw header lacks its counts") from None
+    if "complex" in re.search(r"^Flags:(.*)$", header, re.M).group(1):
+        raise NgspiceError(f"{path}: complex data where a DC sweep is real")
+    listing = header[header.index("Variables:") + len("Variables:"):].split("\n")
+    found = {}
+    for line in listing:
+        words = line.split()
+        if len(words) >= 3 and words[0].isdigit():
+            found[words[1].lower()] = int(words[0])
+    if len(found) != variables:
+        raise NgspiceError(f"{path}: {len(found)} variables listed, header says {variables}")
+    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if body.size != variables * points:
+        raise NgspiceError(f"{path}: {body.size} values, expected {variables * points}")
+    table = body.reshape(points, variables)
+    result = {}
+    for name in names:
+        # ngspice writes a device's voltage vectors as v(@...)
+        key = next((key for key in (name.lower(), f"v({name.lower()})") if key in found), None)
+        if key is None:
+            raise NgspiceError(f"{path}: no trace {name}")
+        result[name] = table[:, found[key]].copy()
+    return result
+
+
 def echoed(text, tag):
     """Values that a deck printed as 'tag key value' lines."""
     values = {}

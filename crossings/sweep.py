@@ -2,7 +2,6 @@
 
 import hashlib
 import json
-import re
 import resource
 import time
 from dataclasses import dataclass
@@ -13,7 +12,6 @@ import numpy as np
 from . import ngspice, tables
 from .kit import KitError
 from .netlist import read_subckt
-from .ngspice import NgspiceError
 
 # Table reach past the highest supply
 MARGIN = 0.6
@@ -307,50 +305,6 @@ def slice_runs(plan, vbs_values, names, prefix):
     return runs, files
 
 
-def read_vectors(path, names):
-    """Named vectors of an ngspice binary raw file of real data.
-
-    The sweep writes a few hundred raw files of about ten megabytes, so they are
-    read straight into NumPy rather than through spicelib, which took 0.15 s a
-    file.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise NgspiceError(f"{path}: raw file missing")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise NgspiceError(f"{path}: not a binary raw file")
-    header = data[:marker].decode(errors="replace")
-    try:
-        variables = int(re.search(r"^No\. Variables:\s*(\d+)", header, re.M).group(1))
-        points = int(re.search(r"^No\. Points:\s*(\d+)", header, re.M).group(1))
-    except AttributeError:
-        raise NgspiceError(f"{path}: raw header lacks its counts") from None
-    if "complex" in re.search(r"^Flags:(.*)$", header, re.M).group(1):
-        raise NgspiceError(f"{path}: complex data where a DC sweep is real")
-    listing = header[header.index("Variables:") + len("Variables:"):].split("\n")
-    found = {}
-    for line in listing:
-        words = line.split()
-        if len(words) >= 3 and words[0].isdigit():
-            found[words[1].lower()] = int(words[0])
-    if len(found) != variables:
-        raise NgspiceError(f"{path}: {len(found)} variables listed, header says {variables}")
-    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if body.size != variables * points:
-        raise NgspiceError(f"{path}: {body.size} values, expected {variables * points}")
-    table = body.reshape(points, variables)
-    result = {}
-    for name in names:
-        # ngspice writes a device's voltage vectors as v(@...)
-        key = next((key for key in (name.lower(), f"v({name.lower()})") if key in found), None)
-        if key is None:
-            raise NgspiceError(f"{path}: no trace {name}")
-        result[name] = table[:, found[key]].copy()
-    return result
-
-
 def axis_index(values, segment):
     first, step, count = segment
     points = np.round(first + step * np.arange(count), 9)
@@ -369,7 +323,7 @@ def assemble(plan, geometries_list, files, folder, quantities, log):
     data = {key: np.full(shape, np.nan) for key in names}
     for number, (k, gate, drain, name) in enumerate(files):
         path = Path(folder) / name
-        vectors = read_vectors(path, ["v(d)", "v(g)", "v(b)", *names.values()])
+        vectors = ngspice.read_vectors(path, ["v(d)", "v(g)", "v(b)", *names.values()])
         gate_index, gate_points = axis_index(vgs, gate)
         drain_index, drain_points = axis_index(vds, drain)
         expected = (gate_points.size, drain_points.size)
@@ -503,13 +457,15 @@ def curve_to_actual(geometry, axis, values, voltage=False):
     return -np.asarray(axis)[::-1], -values if voltage else values
 
 
-def extrinsic_charges(curves, vgs, vds, vbs, in_reach=None):
-    """Overlap and junction charges of each terminal at the given junction voltages.
+def extrinsic_charges(curves, vgs, vds, junctions, in_reach=None):
+    """Overlap and junction charges of each terminal.
 
-    BSIM4 places its junctions and overlaps behind the source and drain resistances,
-    so its own internal voltages are passed; for PSP they are the terminal voltages.
-    Past the junction reach (in_reach false) an internal voltage may leave its 1-D
-    sweep, and the curve is held at its end there.
+    vgs and vds set the overlaps, and junctions gives the source and drain junction
+    voltages, the same voltages that the junction curves run over. BSIM4 places its
+    junctions and overlaps behind the source and drain resistances, so its own
+    internal voltages are passed; for PSP they are the terminal voltages. Past the
+    junction reach (in_reach false) an internal voltage may leave its 1-D sweep,
+    and the curve is held at its end there.
     """
     def at(name, voltage):
         axis, values = curves[name]
@@ -520,9 +476,9 @@ def extrinsic_charges(curves, vgs, vds, vbs, in_reach=None):
         spline = tables.make_interp_spline(axis, values, k=3)
         return spline(np.clip(voltage, axis[0], axis[-1]))
 
-    vgd, vgb, vbd = vgs - vds, vgs - vbs, vbs - vds
-    gs, gd, gb = at("qogs", vgs), at("qogd", vgd), at("qogb", vgb)
-    bs, bd = at("qjs", vbs), at("qjd", vbd)
+    source, drain = junctions
+    gs, gd, gb = at("qogs", vgs), at("qogd", vgs - vds), at("qogb", vgs - source)
+    bs, bd = at("qjs", source), at("qjd", drain)
     return {"qg": gs + gd + gb, "qd": -gd - bd, "qs": -gs - bs, "qb": -gb + bs + bd}
 
 
@@ -559,7 +515,7 @@ def read_lines(plan, files, folder, names):
     """Line vectors on the axis values, keyed by (path, position)."""
     result = {}
     for path, position, axis, part, name in files:
-        vectors = read_vectors(Path(folder) / name, list(names.values()))
+        vectors = ngspice.read_vectors(Path(folder) / name, ["v(d)", *names.values()])
         index, _ = axis_index(plan.axes[axis], plan.segments[axis][part])
         entry = result.setdefault((path, position),
                                   (axis, {key: np.full(plan.axes[axis].size, np.nan)
@@ -569,8 +525,7 @@ def read_lines(plan, files, folder, names):
                 raise SweepError(f"{folder / name}: {vectors[vector].size} points, "
                                  f"expected {index.size}")
             entry[1][key][index] = vectors[vector]
-        entry[1].setdefault("vds", np.full(plan.axes[axis].size, np.nan))[index] = \
-            read_vectors(Path(folder) / name, ["v(d)"])["v(d)"]
+        entry[1].setdefault("vds", np.full(plan.axes[axis].size, np.nan))[index] = vectors["v(d)"]
         (Path(folder) / name).unlink()
     return result
 
@@ -623,7 +578,7 @@ def run_sweep(kit, sweep_set, build, log=print, geometries_list=None, plan=None)
     data = assemble(plan, geometries_list, files, folder, stored, log)
     curve_data = {}
     for group, (name, along) in curve_files.items():
-        curve_data[group] = read_vectors(folder / name, [along, *curve_names.values()])
+        curve_data[group] = ngspice.read_vectors(folder / name, [along, *curve_names.values()])
         (folder / name).unlink()
     line_data = read_lines(plan, line_files, folder, line_names)
     timing = {"ngspice_wall_s": round(ngspice_wall, 2), "ngspice_cpu_s": round(ngspice_cpu, 2),
@@ -741,7 +696,7 @@ def build_set(kit, sweep_set, build, command, log=print, geometries_list=None, p
                                                     for name in family["charges"]}, reverse)
             checks = path_checks(plan, geometry, index, line_data, charges, None)
             internal = {name: data.pop((index, name)) for name in family["internal"]}
-            voltages = [internal[name] for name in ("vgs", "vds", "vbs")]
+            voltages = [internal["vgs"], internal["vds"]]
             junctions = junction_voltages(internal, geometry.sign)
             del internal
         else:
@@ -753,12 +708,14 @@ def build_set(kit, sweep_set, build, command, log=print, geometries_list=None, p
             charges = tables.integrate_table(plan.axes, slopes, origin)
             checks = path_checks(plan, geometry, index, {}, charges, slopes)
             del slopes
-            voltages = np.meshgrid(*plan.axes, indexing="ij")
-            junctions = (voltages[2], voltages[2] - voltages[1])
+            gate, drain, body = np.meshgrid(*plan.axes, indexing="ij")
+            voltages = [gate, drain]
+            junctions = (body, body - drain)
+            del gate, drain, body
         # Add the overlap and junction charges inside the junction reach
         grid = np.meshgrid(*plan.axes, indexing="ij")
         in_reach = grid[2] - grid[1] <= tables.JUNCTION_REACH + 1e-12
-        extrinsic = extrinsic_charges(curves, *voltages, in_reach=in_reach)
+        extrinsic = extrinsic_charges(curves, *voltages, junctions, in_reach=in_reach)
         arrays.update({name: charges[name] + extrinsic[name] for name in tables.CHARGES})
 
         # Keep how far the junction voltages differ from their no-channel curves

@@ -165,7 +165,7 @@ def direct_charge_differences(kit, sweep_set, geometries_list, plan, segments, f
     # Overlap and junction charge curves of each geometry
     curves = {}
     for group, (name, along_name) in curve_files.items():
-        vectors = sweep.read_vectors(Path(folder) / name, [along_name, *curve_names.values()])
+        vectors = ngspice.read_vectors(Path(folder) / name, [along_name, *curve_names.values()])
         for index, geometry in enumerate(geometries_list, 1):
             along = vectors[along_name]
             parts = sweep.curves_of(plan.family, geometry, index, vectors, curve_names, along,
@@ -176,7 +176,7 @@ def direct_charge_differences(kit, sweep_set, geometries_list, plan, segments, f
     result = []
     sources = ("v(g)", "v(d)", "v(b)")
     for (axis, start, stop, fixed), name in zip(segments, files):
-        vectors = sweep.read_vectors(Path(folder) / name, [*sources, *names.values()])
+        vectors = ngspice.read_vectors(Path(folder) / name, [*sources, *names.values()])
         along = vectors[sources[axis]]
         if along.size != SEGMENT_STEPS + 1 or abs(along[0] - start) > 1e-6 \
                 or abs(along[-1] - stop) > 1e-3 * abs(stop - start):
@@ -188,8 +188,10 @@ def direct_charge_differences(kit, sweep_set, geometries_list, plan, segments, f
             values = tables.physical(plan.family, {key: vectors[names[(index, key)]]
                                                    for key in quantities}, vectors["v(d)"] < 0)
             if family["charges"]:
-                ends = [values[key][[0, -1]] for key in ("vgs", "vds", "vbs")]
-                extrinsic = sweep.extrinsic_charges(curves[geometry.name], *ends)
+                ends = {key: values[key][[0, -1]] for key in family["internal"]}
+                extrinsic = sweep.extrinsic_charges(
+                    curves[geometry.name], ends["vgs"], ends["vds"],
+                    sweep.junction_voltages(ends, geometry.sign))
                 totals = {key: geometry.sign * values[key][[0, -1]] + extrinsic[key]
                           for key in CHARGES}
                 differences[geometry.name] = {key: float(totals[key][1] - totals[key][0])

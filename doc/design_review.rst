@@ -272,7 +272,9 @@ while the tables were built.
      - covered by
    * - T-1
      - Five sky130 geometries at ``ff`` and -55 °C on 25 mV steps in Vds and
-       Vbs take about 5.9 minutes a set on one core, against 3 minutes.
+       Vbs take about 5.9 minutes a set on one core, against 3 minutes (four
+       Vbs slices timed with ngspice's ``rusage`` on one core by the review,
+       scaled to 127 slices).
      - high
      - Junction currents are carried by 1-D curves, so Vds runs in 37.5 mV
        steps below 0 V and 50 mV above, with 12.5 mV around 0 V, and Vbs in
@@ -301,7 +303,8 @@ while the tables were built.
        labelled capacitance, with drain and source exchanged. An off
        ``sg13g2_inv_4`` nmos at Vds = -0.5 V shows a gate current of
        2.14e-15 F under a drain drive against ``cgd + cgdol`` of 1.37e-15 F
-       and ``cgs + cgsol`` of 2.14e-15 F.
+       and ``cgs + cgsol`` of 2.14e-15 F (one ``.ac`` run at 100 kHz and one
+       ``.op`` at mos_tt, 25 °C, Vgs = 0, Vbs = -0.3 V).
      - high
      - Every such output is relabelled where Vds < 0 in n-type terms.
      - ``tests/test_sweep.py`` (``test_reversed_bias_with_unequal_junctions``,
@@ -317,8 +320,11 @@ while the tables were built.
    * - T-6
      - With a junction more than 0.6 V forward (up to 3.15 V in the box
        corners) PSP's junction current has no series resistance to limit it,
-       and the reverse-mode channel current sits on top of it. sg13g2 at
-       ``ff`` and -55 °C missed 1% by up to 5% there.
+       and the reverse-mode channel current sits on top of it. The first
+       table check of sg13g2 at ``ff`` and -55 °C (points over the whole box,
+       junction currents not yet carried apart) missed 1% by 5.1% in the
+       source current and 23.5% in the bulk current, at points where the
+       drain junction was 0.96 V and 1.99 V forward.
      - medium
      - A table answers only where the drain junction is at most 0.6 V forward,
        the same reach that the Vbs axis gives the source junction. Points past

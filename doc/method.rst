@@ -254,7 +254,8 @@ Charges
 ~~~~~~~
 
 ngspice's BSIM4 (sky130) reports its intrinsic charges ``qg qd qs qb``, without
-the overlap and junction parts (at Vgs = Vds = 2 V, dqg/dVgs is 5.45e-16 F against
+the overlap and junction parts (two ``.op`` runs 1 mV apart of the cells' nfet at
+tt, 27 °C, Vgs = Vds = 2 V and Vbs = 0.3 V give dqg/dVgs = 5.45e-16 F against
 ``cgg`` 5.64e-16 F and ``cgso + cgdo`` 3.2e-16 F), and reports the charges of a
 p-type device with the n-type sign. PSP through OSDI (sg13g2) reports
 capacitances only, in the convention cxx = dQx/dVx and cxy = -dQx/dVy. Where

@@ -218,7 +218,7 @@ def test_gate_charge_against_integrated_capacitances(sky130_box, tmp_path):
         text = sweep.deck_text(kit, sweep_set, [geometry_], runs)
         folder = tmp_path / str(number)
         ngspice.run_deck(kit, folder, "segment", text)
-        vectors = sweep.read_vectors(folder / files[0], ["v(g)", *names.values()])
+        vectors = ngspice.read_vectors(folder / files[0], ["v(g)", *names.values()])
         caps = {key: vectors[names[(1, key)]] for key in quantities}
         slope = tables.charge_slopes("bsim4", caps, geometry_.sign, "total")["qg"][0]
         along = vectors["v(g)"]
@@ -229,3 +229,27 @@ def test_gate_charge_against_integrated_capacitances(sky130_box, tmp_path):
         print(f"  {geometry_.model}: table {found * 1e15:.4f} fC, integrated "
               f"{integrated * 1e15:.4f} fC")
         assert found == pytest.approx(integrated, rel=0.01)
+
+
+def test_raw_reader_agrees_with_spicelib(tmp_path):
+    """The sweep's own raw reader against spicelib on one small device sweep."""
+    from spicelib import RawRead
+    kit = load_kit("sg13g2")
+    chosen = [geometry(kit, "sg13_lv_nmos", "w=1u l=130.00n ng=1 m=1")]
+    plan = sweep.sweep_plan(kit)
+    sweep_set = sweep.find_set(kit, "tt", 25)
+    names = sweep.vector_names(plan, chosen, ("cgg",))
+    runs = ["save v(d) v(g) " + " ".join(names.values()), "dc vd 0 1 0.1 vg 0 1 0.5",
+            "write vectors.raw"]
+    ngspice.run_deck(kit, tmp_path, "small", sweep.deck_text(kit, sweep_set, chosen, runs))
+    found = ngspice.read_vectors(tmp_path / "vectors.raw", ["v(d)", *names.values()])
+    raw = RawRead(str(tmp_path / "vectors.raw"), verbose=False)
+    for name, values in found.items():
+        print(f"  comparing {name} over {values.size} points")
+        expected = np.real(np.asarray(raw.get_trace(name).get_wave()))
+        assert values.size == 33 and np.array_equal(values, expected)
+    with pytest.raises(ngspice.NgspiceError, match="no trace"):
+        ngspice.read_vectors(tmp_path / "vectors.raw", ["i(vnone)"])
+    (tmp_path / "cut.raw").write_bytes((tmp_path / "vectors.raw").read_bytes()[:-8])
+    with pytest.raises(ngspice.NgspiceError, match="values, expected"):
+        ngspice.read_vectors(tmp_path / "cut.raw", ["v(d)"])

@@ -38,8 +38,8 @@ Device tables are built for every process and temperature of both kits' corners,
 
 | kit | sets | geometries | time a set | worst current off the grid (limit 1%) | worst charge difference (limit 2%) |
 |---|---|---|---|---|---|
-| sky130 | 8 | 5 | 150 to 168 s | 0.77% | 0.79% |
-| sg13g2 | 4 | 6 | 122 to 126 s | 0.29% | 0.05% |
+| sky130 | 8 | 5 | 148 to 164 s | 0.77% | 0.79% |
+| sg13g2 | 4 | 6 | 101 to 112 s | 0.29% | 0.05% |
 
 The figures come from `make -j6 tables` on this repository's machine (8 cores, six sets at a time), and the per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time. In a fresh-clone CI run of commit 6db576d that step took 418 s, with the sky130 sets at 172 s and 178 s each, so it is over the 5 minutes that the plan's budget gives the device sweeps and fits. The tests took 298 s in the same run, over the 4 minutes of their budget line.
 
