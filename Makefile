@@ -5,8 +5,13 @@ PYTHON = $(VENV)/bin/python
 RUN = PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PYTHON) -u -m crossings
 WORKERS ?= 1
 
-# Corners written by default: the typical corner of each kit
-BUILT = sky130/tt_025C_1v80 sg13g2/typ_1p20V_25C
+# Built cells and corners, from the [built] tables of the kit files
+CELLS := $(shell python3 -m crossings.tasks cells)
+CORNERS := $(shell python3 -m crossings.tasks corners)
+SAMPLES := $(shell python3 -m crossings.tasks samples)
+kit_of = $(word 1,$(subst /, ,$(1)))
+corner_of = $(word 2,$(subst /, ,$(1)))
+cells_of = $(foreach task,$(CELLS),$(if $(findstring $(1)/,$(task)),cell/$(task)))
 
 # Device sweep sets (kit/process/temperature) of every corner, and the CI sample
 TABLES = sky130/tt/25 sky130/tt/100 sky130/ss/100 sky130/ss/-40 sky130/ff/100 sky130/ff/-40 \
@@ -14,10 +19,11 @@ TABLES = sky130/tt/25 sky130/tt/100 sky130/ss/100 sky130/ss/-40 sky130/ff/100 sk
 SAMPLE_TABLES = sky130/tt/25 sky130/ff/-55 sg13g2/tt/25 sg13g2/ff/-55
 REPORTS ?= reports
 
-.PHONY: all venv check remeasure remeasure-kit signoff samples grids liberty-from-store $(BUILT) \
-        tables tables-sample reports $(addprefix tables/,$(TABLES))
+.PHONY: all venv check remeasure remeasure-kit signoff samples grids liberty-from-store \
+        $(addprefix corner/,$(CORNERS)) $(addprefix cell/,$(CELLS)) \
+        $(addprefix remeasure/,$(SAMPLES)) $(addprefix grid/,$(CELLS)) steps $(addprefix steps/,$(CELLS)) tables tables-sample reports $(addprefix tables/,$(TABLES))
 
-all: $(BUILT)
+all: $(addprefix corner/,$(CORNERS))
 
 # Create the venv once; an existing one is kept as it is
 $(PYTHON):
@@ -27,8 +33,15 @@ $(PYTHON):
 
 venv: | $(PYTHON)
 
-$(BUILT): | $(PYTHON)
-	$(RUN) characterise --kit $(word 1,$(subst /, ,$@)) --corner $(word 2,$(subst /, ,$@)) --workers $(WORKERS)
+# One cell at one corner: its store and its cell group, in sessions of that cell alone
+$(addprefix cell/,$(CELLS)): cell/%: | $(PYTHON)
+	$(RUN) characterise --kit $(call kit_of,$*) --corner $(call corner_of,$*) \
+	    --cells $(word 3,$(subst /, ,$*)) --workers $(WORKERS)
+
+# A corner's library, assembled from its cell groups once every cell is done
+.SECONDEXPANSION:
+$(addprefix corner/,$(CORNERS)): corner/%: $$(call cells_of,$$*)
+	$(RUN) assemble --kit $(call kit_of,$*) --corner $(call corner_of,$*)
 
 check: | $(PYTHON)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest
@@ -37,27 +50,39 @@ check: | $(PYTHON)
 liberty-from-store: | $(PYTHON)
 	$(RUN) liberty --kit $(KIT) --corner $(CORNER)
 
-remeasure: | $(PYTHON)
-	$(RUN) remeasure --kit sky130 --corner tt_025C_1v80
-	$(RUN) remeasure --kit sg13g2 --corner typ_1p20V_25C
+# Step halving (0.1 ps or 0.1%) at the corners and middle of every built grid
+steps: $(addprefix steps/,$(CELLS))
+
+$(addprefix steps/,$(CELLS)): steps/%: | $(PYTHON)
+	$(RUN) step-check --kit $(call kit_of,$*) --corner $(call corner_of,$*) \
+	    --cells $(word 3,$(subst /, ,$*))
+
+# Re-measurement check at the sample corners
+remeasure: $(addprefix remeasure/,$(SAMPLES))
+
+$(addprefix remeasure/,$(SAMPLES)): remeasure/%: | $(PYTHON)
+	$(RUN) remeasure --kit $(call kit_of,$*) --corner $(call corner_of,$*)
 
 # One kit and corner of the re-measurement check
 remeasure-kit: | $(PYTHON)
 	$(RUN) remeasure --kit $(KIT) --corner $(CORNER)
 
 signoff:
-	signoff run signoff/sky130.toml
-	signoff run signoff/sg13g2.toml
+	signoff run -j 2 signoff/sky130.toml
+	signoff run -j 2 signoff/sg13g2.toml
 
-# Committed samples: the typical corner of each kit
+# Committed cell groups: every cell group just built
 samples:
-	mkdir -p liberty/sky130 liberty/sg13g2
-	cp build/liberty/sky130/tt_025C_1v80/*.lib liberty/sky130/
-	cp build/liberty/sg13g2/typ_1p20V_25C/*.lib liberty/sg13g2/
+	for task in $(CELLS); do \
+	    mkdir -p liberty/$$(dirname $$task) && cp build/cells/$$task.lib liberty/$$task.lib; \
+	done
 
-grids: | $(PYTHON)
-	$(RUN) grid --kit sky130 --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1 --workers 4
-	$(RUN) grid --kit sg13g2 --corner typ_1p20V_25C --cells sg13g2_inv_4 --workers 4
+# Refine the grid of every built cell and corner; each writes its own entry
+grids: $(addprefix grid/,$(CELLS))
+
+$(addprefix grid/,$(CELLS)): grid/%: | $(PYTHON)
+	$(RUN) grid --kit $(call kit_of,$*) --corner $(call corner_of,$*) \
+	    --cells $(word 3,$(subst /, ,$*)) --workers $(WORKERS)
 
 # One device sweep set and its check against direct ngspice runs
 $(addprefix tables/,$(TABLES)): | $(PYTHON)

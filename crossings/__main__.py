@@ -7,15 +7,17 @@ from pathlib import Path
 
 from . import grid as grids_module
 from .kit import ROOT, KitError, load_kit
-from .liberty import liberty_path, usable_records, write_library
-from .characterise import characterise
+from .liberty import assemble, group_path, write_cell_group
+from .characterise import characterise_cell
 from .logic import LogicError
 from .measure import MeasureError
 from .ngspice import NgspiceError
 from .pending import PendingError, read_rows, violations
 from .remeasure import check as remeasure_check
-from .store import CrossingError
+from .store import CrossingError, store_path
+from .store import load as load_store
 from . import alpha, sweep, tablecheck, tables
+from . import characterise as characterise_module
 
 
 def command_line(args):
@@ -30,28 +32,52 @@ def built_cells(kit, corner, cells):
     return kit.built[corner]
 
 
+def publish(kit, corner_name, record, build):
+    """Write a cell group from a store, or remove a stale one where the store failed."""
+    cell = record["meta"]["cell"]
+    path = group_path(build, kit.name, corner_name, cell)
+    failures = record["meta"]["failures"]
+    if failures:
+        path.unlink(missing_ok=True)
+        print(f"{cell} {corner_name}: no cell group, {len(failures)} failed points, first: "
+              f"{failures[0]}")
+        return None
+    path = write_cell_group(kit, corner_name, record, build)
+    print(f"wrote {path}")
+    return path
+
+
 def run_characterise(options, argv):
     kit = load_kit(options.kit)
     corner = kit.corner(options.corner)
     cells = built_cells(kit, corner.name, options.cells)
-    grids = grids_module.read_grids(ROOT / "kits" / f"{kit.name}.grids.toml")
+    grids_path = ROOT / "kits" / f"{kit.name}.grids.toml"
+    grids = grids_module.read_grids(grids_path)
+    plan = [(cell, grids_module.grid_of(grids, grids_path, cell, corner.name)) for cell in cells]
     started = time.time()
-    characterise(kit, corner.name, cells, grids, options.build, options.workers)
+    for cell, grid in plan:
+        _, record = characterise_cell(kit, corner, cell, grid, options.build, options.workers)
+        publish(kit, corner.name, record, options.build)
     print(f"characterised {len(cells)} cells at {corner.name} in {time.time() - started:.0f} s")
-    return run_liberty(options, argv)
+    return 0
 
 
 def run_liberty(options, argv):
     kit = load_kit(options.kit)
     corner = kit.corner(options.corner)
     cells = built_cells(kit, corner.name, options.cells)
-    records, left_out = usable_records(kit, corner.name, cells, options.build)
-    if not records:
-        raise KitError(f"{kit.name} {corner.name}: no cell could be written")
-    command = f"python -m crossings liberty --kit {kit.name} --corner {corner.name}"
-    path = write_library(kit, corner.name, records, liberty_path(options.build, kit, corner.name),
-                         command)
-    print(f"wrote {path} ({len(records)} cells, {len(left_out)} left out)")
+    for cell in cells:
+        publish(kit, corner.name, load_store(store_path(options.build, kit.name, corner.name,
+                                                        cell)), options.build)
+    return run_assemble(options, argv)
+
+
+def run_assemble(options, argv):
+    kit = load_kit(options.kit)
+    corner = kit.corner(options.corner)
+    cells = built_cells(kit, corner.name, options.cells)
+    path, left_out = assemble(kit, corner.name, cells, options.build)
+    print(f"wrote {path} ({len(cells) - len(left_out)} cells, {len(left_out)} left out)")
     return 0
 
 
@@ -59,16 +85,66 @@ def run_grid(options, argv):
     kit = load_kit(options.kit)
     corner = kit.corner(options.corner)
     path = ROOT / "kits" / f"{kit.name}.grids.toml"
-    grids = grids_module.read_grids(path) if path.is_file() else {}
-    notes = {}
     for cell in options.cells:
         print(f"refining {cell} at {corner.name}")
         slews, loads, report = grids_module.refine(kit, corner.name, cell, options.build,
                                                    options.workers)
-        grids[cell] = (slews, loads)
-        notes[cell] = report
-    grids_module.write_grids(path, grids, command_line(argv), notes)
-    print(f"wrote {path}")
+        command = (f"python -m crossings grid --kit {kit.name} --corner {corner.name} "
+                   f"--cells {cell} --workers {options.workers}")
+        grids_module.write_grid(path, cell, corner.name, slews, loads, command, report)
+        print(f"wrote {cell} at {corner.name} into {path}")
+    return 0
+
+
+def run_step_check(options, argv):
+    kit = load_kit(options.kit)
+    corner = kit.corner(options.corner)
+    cells = built_cells(kit, corner.name, options.cells)
+    grids_path = ROOT / "kits" / f"{kit.name}.grids.toml"
+    grids = grids_module.read_grids(grids_path)
+    failed = 0
+    for cell in cells:
+        grid = grids_module.grid_of(grids, grids_path, cell, corner.name)
+        folder = Path(options.build) / "runs" / kit.name / corner.name / cell / "steps"
+        setups = characterise_module.setup_cells(kit, [cell])
+        characterise_module.truth_tables(kit, corner, setups, folder / "truth")
+        points, blocks = characterise_module.step_points(setups[0], grid)
+        moves = characterise_module.step_moves(kit, corner, setups, points, folder,
+                                               blocks=blocks)
+        for point, ratio, share, move in moves:
+            print(f"{cell} {corner.name} {point.arc.key} {point.slew * 1e12:.1f} ps "
+                  f"{point.load * 1e15:.2f} fF: halving moves share {share:g} by "
+                  f"{move * 1e12:.3f} ps, {ratio:.2f} of the limit")
+        worst = max(moves, key=lambda m: m[1])
+        verdict = "PASS" if worst[1] <= 1 else "FAIL"
+        failed += verdict == "FAIL"
+        print(f"{verdict} step halving of {cell} at {corner.name}: worst {worst[1]:.2f} of the "
+              f"limit at {worst[0].arc.key} {worst[0].slew * 1e12:.1f} ps "
+              f"{worst[0].load * 1e15:.2f} fF")
+    return 1 if failed else 0
+
+
+def run_summary(options, argv):
+    print("| kit | corner | cell | arcs | points | wall time a point (ms) | failed points |")
+    print("|---|---|---|---|---|---|---|")
+    found = 0
+    for kit_name in ("sky130", "sg13g2"):
+        kit = load_kit(kit_name)
+        for corner, cells in kit.built.items():
+            for cell in cells:
+                path = store_path(options.build, kit.name, corner, cell)
+                if not path.is_file():
+                    continue
+                record = load_store(path)
+                meta = record["meta"]
+                points = record["crossings"].shape[0] * record["crossings"].shape[1] \
+                    * record["crossings"].shape[2]
+                print(f"| {kit.name} | {corner} | {cell} | {record['crossings'].shape[0]} | "
+                      f"{points} | {meta['wall_seconds_per_point'] * 1e3:.0f} | "
+                      f"{len(meta['failures'])} |")
+                found += 1
+    if not found:
+        raise KitError(f"{options.build}: no stores to summarise")
     return 0
 
 
@@ -131,8 +207,13 @@ def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="crossings")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name, helptext in (("characterise", "simulate a kit corner and write its Liberty"),
-                           ("liberty", "write Liberty from the waveform store"),
+    for name, helptext in (("characterise", "simulate cells at a corner into the store and "
+                                            "write their cell groups"),
+                           ("liberty", "write cell groups from the store and assemble the "
+                                       "corner's library"),
+                           ("assemble", "assemble a corner's library from its cell groups"),
+                           ("step-check", "halve the stored step at the corners and middle "
+                                          "of each grid"),
                            ("grid", "refine NLDM grids of cells")):
         command = sub.add_parser(name, help=helptext)
         command.add_argument("--kit", required=True)
@@ -159,10 +240,14 @@ def main(argv=None):
     command.add_argument("--kit", required=True)
     command.add_argument("--build", default=str(ROOT / "build"))
     command.add_argument("--out", default=str(ROOT / "reports"))
+    command = sub.add_parser("summary", help="print the points and wall time of every store")
+    command.add_argument("--build", default=str(ROOT / "build"))
     command = sub.add_parser("pending", help="print the pending list and check its rows")
     command.add_argument("path")
     options = parser.parse_args(argv)
     handlers = {"characterise": run_characterise, "liberty": run_liberty, "grid": run_grid,
+                "assemble": run_assemble, "step-check": run_step_check,
+                "summary": run_summary,
                 "remeasure": run_remeasure, "pending": run_pending, "sweep": run_sweep,
                 "table-check": run_table_check, "report": run_report}
     try:

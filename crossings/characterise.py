@@ -1,12 +1,14 @@
 # Cell characterisation in ngspice
 
+import json
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import logic, ngspice, store
+from . import logic, ngspice, provenance, store
 from .kit import KitError
 from .measure import Thresholds, ramp_duration
 from .netlist import classify_ports, find_outputs, read_subckt, write_subckt
@@ -20,8 +22,12 @@ RAMP_START = 20e-12
 SURVEY_SETTLE = 20e-9
 SURVEY_STEPS = 400
 
-# Steps per faster edge (input ramp or output 10%-90% time) in the stored runs
+# Steps per output 10%-90% time, and segments of the input ramp, in the stored runs
 STEPS_PER_EDGE = 40
+
+# Largest move of a crossing when the stored step is halved: 0.1 ps or 0.1%
+STEP_CHECK_PICOSECONDS = 0.1
+STEP_CHECK_SHARE = 1e-3
 
 # Load of an output while another pin is measured
 IDLE_LOAD = 1e-15
@@ -107,9 +113,12 @@ def hold(setup, pin, level):
     return f"alter @{setup.source(pin)}[pwl] = [ 0 {level:g} 1m {level:g} 2m {level:g} 1 {level:g} ]"
 
 
-def ramp(setup, pin, start, duration, low, high):
-    return (f"alter @{setup.source(pin)}[pwl] = [ 0 {low:g} {number(start)} {low:g} "
-            f"{number(start + duration)} {high:g} 1 {high:g} ]")
+def ramp(setup, pin, start, duration, low, high, segments=1):
+    """A straight ramp, written as equal segments whose corners ngspice never steps over."""
+    corners = [f"{number(start + k * duration / segments)} "
+               f"{low + (high - low) * k / segments:.9g}" for k in range(segments + 1)]
+    return (f"alter @{setup.source(pin)}[pwl] = [ 0 {low:g} {' '.join(corners)} "
+            f"1 {high:g} ]")
 
 
 # Truth tables
@@ -151,11 +160,11 @@ def truth_tables(kit, corner, setups, folder):
 
 # Transients
 
-def point_runs(setup, point, index, corner, thresholds, start, step, stop):
+def point_runs(setup, point, index, corner, thresholds, start, step, stop, segments=1):
     arc = point.arc
     duration = ramp_duration(point.slew, thresholds, arc.in_edge)
     low, high = (0.0, corner.vdd) if arc.in_edge == "rise" else (corner.vdd, 0.0)
-    lines = [ramp(setup, arc.related_pin, start, duration, low, high)]
+    lines = [ramp(setup, arc.related_pin, start, duration, low, high, segments)]
     for pin, level in arc.side:
         lines.append(hold(setup, pin, level * corner.vdd))
     for pin in setup.outputs:
@@ -168,10 +177,10 @@ def point_runs(setup, point, index, corner, thresholds, start, step, stop):
     return lines
 
 
-def run_points(kit, corner, setups, points, plans, folder, name):
-    """Run one session of transients; plans gives (step, stop) per point."""
+def run_points(kit, corner, setups, points, plans, folder, name, first_runs=()):
+    """Run one session of transients after first_runs; plans gives (step, stop, segments)."""
     thresholds = Thresholds.from_header(kit.thresholds)
-    runs = []
+    runs = list(first_runs)
     for index, (point, plan) in enumerate(zip(points, plans)):
         if plan is None:
             continue
@@ -212,61 +221,137 @@ def chunks(items, count):
     return [list(range(k, len(items), count)) for k in range(count)]
 
 
-def simulate(kit, corner, setups, points, folder, workers=1, steps_per_edge=STEPS_PER_EDGE):
-    """Survey then store every point; return crossings (or failure text) and ramps."""
+def neighbours(points, keys=None):
+    """For each point, the surveyed points whose output edges give its plan.
+
+    Where the points of an arc (and key) fill a grid of at least 3 by 3, every other
+    slew and load (and the last of each axis) is surveyed, and every other point
+    takes its plan from the surveyed corners of the grid cell around it. Any other
+    point is surveyed itself.
+    """
+    keys = keys or [None] * len(points)
+    groups = {}
+    for index, point in enumerate(points):
+        groups.setdefault((point.cell, point.arc, keys[index]), []).append(index)
+    found = {}
+    for indices in groups.values():
+        slews = sorted({points[i].slew for i in indices})
+        loads = sorted({points[i].load for i in indices})
+        at = {(points[i].slew, points[i].load): i for i in indices}
+        if len(slews) < 3 or len(loads) < 3 or len(at) != len(slews) * len(loads) \
+                or len(at) != len(indices):
+            found.update({i: [i] for i in indices})
+            continue
+
+        def around(axis, k):
+            if k % 2 == 0 or k == len(axis) - 1:
+                return [k]
+            return [k - 1, min(k + 1, len(axis) - 1)]
+
+        for i in indices:
+            a, b = slews.index(points[i].slew), loads.index(points[i].load)
+            found[i] = [at[(slews[x], loads[y])] for x in around(slews, a)
+                        for y in around(loads, b)]
+    return found
+
+
+def survey_plan(duration):
+    return SURVEY_SETTLE / SURVEY_STEPS, RAMP_START + duration + SURVEY_SETTLE, 1
+
+
+def plan_from(duration, surveyed, steps_per_edge):
+    """Step limit, stop time and ramp segments of a stored run from surveyed crossings.
+
+    The step limit follows the fastest output edge among them. The input ramp is
+    cut into as many segments as there are steps an edge, so the step is no longer
+    than its share of the ramp while the ramp lasts, and no shorter than needed after.
+    """
+    edges = [np.interp(0.9, store.SHARES, f) - np.interp(0.1, store.SHARES, f) for f in surveyed]
+    finish = max([RAMP_START + duration] + [f[-1] for f in surveyed])
+    return min(edges) / steps_per_edge, finish + 0.5 * (finish - RAMP_START), steps_per_edge
+
+
+def simulate(kit, corner, setups, points, folder, workers=1, steps_per_edge=STEPS_PER_EDGE,
+             log=None, blocks=None, first_runs=()):
+    """Survey then store every point; return crossings (or failure text) and ramps.
+
+    steps_per_edge is one count for every point or a list with one count a point.
+    blocks, one label a point, keeps apart the grids that plan from neighbours.
+    first_runs go ahead of the first survey session's points, in its folder.
+    """
     thresholds = Thresholds.from_header(kit.thresholds)
     folder = Path(folder)
+    if np.ndim(steps_per_edge) == 0:
+        steps_per_edge = [steps_per_edge] * len(points)
 
-    def session(label, plans):
-        groups = chunks(points, workers)
+    def session(label, wanted, plans, first=()):
+        groups = chunks(wanted, workers)
 
         def work(worker):
-            indices = groups[worker]
+            indices = [wanted[k] for k in groups[worker]]
             sub_points = [points[i] for i in indices]
             sub_plans = [plans[i] for i in indices]
             sub_folder = folder / f"{label}{worker}"
-            digest = run_points(kit, corner, setups, sub_points, sub_plans, sub_folder, label)
+            digest = run_points(kit, corner, setups, sub_points, sub_plans, sub_folder, label,
+                                first if worker == 0 else ())
             return indices, extract(setups, sub_points, sub_plans, sub_folder, corner.vdd,
                                     thresholds), digest
 
-        results = [None] * len(points)
-        digests = []
+        results, digests = {}, []
+        if not wanted:
+            return results, digests
         with ThreadPoolExecutor(max_workers=len(groups)) as pool:
             for indices, found, digest in pool.map(work, range(len(groups))):
                 digests.append(digest)
-                for i, value in zip(indices, found):
-                    results[i] = value
+                results.update(zip(indices, found))
         return results, digests
 
-    # Survey each point with a coarse step over a long window
+    # Survey the points that plan their own runs and those of their neighbours
     durations = [ramp_duration(p.slew, thresholds, p.arc.in_edge) for p in points]
-    survey_plans = [(SURVEY_SETTLE / SURVEY_STEPS, RAMP_START + d + SURVEY_SETTLE)
-                    for d in durations]
-    survey, _ = session("survey", survey_plans)
+    blocks = blocks or [None] * len(points)
+    around = neighbours(points, list(zip(steps_per_edge, blocks)))
+    surveyed = sorted({i for group in around.values() for i in group})
+    survey_plans = {i: survey_plan(durations[i]) for i in surveyed}
+    survey, _ = session("survey", surveyed, survey_plans, first_runs)
 
-    # Store each point with the step of its faster edge
-    plans = []
-    for duration, found in zip(durations, survey):
-        if isinstance(found, str):
-            plans.append(None)
+    # Store each point with the step of the fastest edge around it
+    plans, reasons = {}, {}
+    for i in range(len(points)):
+        failed = [survey[k] for k in around[i] if isinstance(survey[k], str)]
+        if failed:
+            reasons[i] = f"survey: {failed[0]}"
             continue
-        edge = np.interp(0.9, store.SHARES, found) - np.interp(0.1, store.SHARES, found)
-        step = min(duration, edge) / steps_per_edge
-        finish = max(RAMP_START + duration, found[-1])
-        plans.append((step, finish + 0.5 * (finish - RAMP_START)))
-    stored, digests = session("store", plans)
+        plans[i] = plan_from(durations[i], [survey[k] for k in around[i]], steps_per_edge[i])
+    stored, digests = session("store", sorted(plans), plans)
+
+    # Survey and store again, on its own, a point that its neighbours could not plan
+    retry = [i for i in range(len(points)) if around[i] != [i]
+             and (i in reasons or isinstance(stored[i], str))]
+    if retry:
+        if log:
+            log(f"  {len(retry)} points planned from neighbours run again with their own survey")
+        again, _ = session("resurvey", retry, {i: survey_plan(durations[i]) for i in retry})
+        for i in retry:
+            if isinstance(again[i], str):
+                reasons[i] = f"survey: {again[i]}"
+                stored.pop(i, None)
+            else:
+                plans[i] = plan_from(durations[i], [again[i]], steps_per_edge[i])
+        rerun = [i for i in retry if not isinstance(again[i], str)]
+        restored, more = session("restore", rerun, plans)
+        stored.update(restored)
+        digests += more
 
     results = []
-    for found_survey, found in zip(survey, stored):
-        results.append(found if found is not None else f"survey: {found_survey}")
+    for i in range(len(points)):
+        results.append(stored[i] if i in stored else reasons[i])
     return results, durations, digests
 
 
 # Input capacitance
 
-def input_capacitance(kit, corner, setups, folder):
-    """Charge over swing of every input, for a rising and a falling ramp."""
-    thresholds = Thresholds.from_header(kit.thresholds)
+def capacitance_runs(corner, setups, thresholds):
+    """Runs that ramp every input rising and falling, and the (setup, pin, edge) of each."""
     runs, jobs = [], []
     for setup in setups:
         for pin in setup.inputs:
@@ -280,22 +365,33 @@ def input_capacitance(kit, corner, setups, folder):
                 index = len(jobs)
                 lines = point_runs(setup, point, index, corner, thresholds, RAMP_START,
                                    duration / 100, RAMP_START + duration + 2e-9)
-                lines[-2] = (f"write r{index:05d}.raw v({setup.node(pin)}) "
+                lines[-2] = (f"write c{index:03d}.raw v({setup.node(pin)}) "
                              f"i({setup.source(pin)})")
                 runs += lines
                 jobs.append((setup, pin, edge))
         for pin in setup.inputs:
             runs.append(hold(setup, pin, 0))
-    text = ngspice.render("input_capacitance.sp", runs="\n".join(runs),
+    return runs, jobs
+
+
+def read_capacitance(folder, jobs, vdd):
+    """Charge over swing of each capacitance run."""
+    result = {}
+    for index, (setup, pin, edge) in enumerate(jobs):
+        traces = ngspice.read_raw(Path(folder) / f"c{index:03d}.raw", [f"i({setup.source(pin)})"])
+        charge = np.trapezoid(traces[f"i({setup.source(pin)})"], traces["time"])
+        result[(setup.name, pin, edge)] = abs(charge) / vdd
+    return result
+
+
+def input_capacitance(kit, corner, setups, folder):
+    """Charge over swing of every input, in a session of its own."""
+    runs, jobs = capacitance_runs(corner, setups, Thresholds.from_header(kit.thresholds))
+    text = ngspice.render("cell_transient.sp", runs="\n".join(runs),
                           **deck_values(kit, corner, setups))
     write_cells(kit, setups, folder)
     ngspice.run_deck(kit, folder, "capacitance", text)
-    result = {}
-    for index, (setup, pin, edge) in enumerate(jobs):
-        traces = ngspice.read_raw(Path(folder) / f"r{index:05d}.raw", [f"i({setup.source(pin)})"])
-        charge = np.trapezoid(traces[f"i({setup.source(pin)})"], traces["time"])
-        result[(setup.name, pin, edge)] = abs(charge) / corner.vdd
-    return result
+    return read_capacitance(folder, jobs, corner.vdd)
 
 
 # Whole corner
@@ -308,70 +404,132 @@ def arcs_record(setup):
             "arc_out_edge": np.array([a.out_edge for a in setup.arcs])}
 
 
+def settings():
+    """Simulator settings that shape every stored waveform, as text."""
+    return json.dumps([OPTIONS, RAMP_START, SURVEY_SETTLE, SURVEY_STEPS, STEPS_PER_EDGE,
+                       IDLE_LOAD, CAPACITANCE_SLEW, store.SHARES.tolist()])
+
+
+def characterise_cell(kit, corner, cell, grid, build, workers=1, log=print):
+    """Simulate every grid point of every arc of one cell, in sessions of that cell alone."""
+    folder = Path(build) / "runs" / kit.name / corner.name / cell
+    setups = setup_cells(kit, [cell])
+    setup = setups[0]
+    started = time.time()
+    slews, loads = grid
+    made_from = provenance.hashes(kit, corner, slews, loads, settings())
+
+    log(f"{kit.name} {corner.name} {cell}: truth table")
+    truth_tables(kit, corner, setups, folder / "truth")
+    capacitance_lines, capacitance_jobs = capacitance_runs(
+        corner, setups, Thresholds.from_header(kit.thresholds))
+
+    points = [Point(0, arc, s, c) for arc in setup.arcs for s in slews for c in loads]
+    log(f"{kit.name} {corner.name} {cell}: input capacitance, {len(setup.arcs)} arcs and "
+        f"{len(points)} transients in {workers} session(s)")
+    transient_start = time.time()
+    results, durations, digests = simulate(kit, corner, setups, points, folder, workers,
+                                           log=log, first_runs=capacitance_lines)
+    per_point = (time.time() - transient_start) / len(points)
+    capacitance = read_capacitance(folder / "survey0", capacitance_jobs, corner.vdd)
+
+    # Assemble the store
+    shape = (len(setup.arcs), len(slews), len(loads))
+    crossing = np.full(shape + (len(store.SHARES),), np.nan)
+    ramps = np.empty(shape)
+    failures = []
+    for cursor, (point, found, duration) in enumerate(zip(points, results, durations)):
+        a, i, j = np.unravel_index(cursor, shape)
+        ramps[a, i, j] = duration
+        if isinstance(found, str):
+            failures.append(f"{point.arc.key} slew {point.slew * 1e12:.1f} ps load "
+                            f"{point.load * 1e15:.2f} fF: {found}")
+        else:
+            crossing[a, i, j] = found
+    record = {"slews": np.array(slews), "loads": np.array(loads), "shares": store.SHARES,
+              "crossings": crossing, "ramp_start": np.full(shape, RAMP_START),
+              "ramp_duration": ramps, "cap_pins": np.array(setup.inputs),
+              "cap_rise": np.array([capacitance[(cell, p, "rise")] for p in setup.inputs]),
+              "cap_fall": np.array([capacitance[(cell, p, "fall")] for p in setup.inputs]),
+              **arcs_record(setup),
+              "meta": {"kit": kit.name, "corner": corner.name, "cell": cell,
+                       "vdd": corner.vdd, "temperature": corner.temperature,
+                       "process": corner.process, "extrapolated": corner.extrapolated,
+                       "engine": "ngspice", "ngspice": ngspice.version(),
+                       "deck_hashes": digests, "functions": setup.functions,
+                       "inputs": setup.inputs, "outputs": setup.outputs, "failures": failures,
+                       "thresholds": kit.thresholds,
+                       "wall_seconds_per_point": per_point,
+                       "hashes": made_from}}
+    path = store.store_path(build, kit.name, corner.name, cell)
+    store.save(path, record)
+    state = f"{len(failures)} failed points" if failures else "all points stored"
+    log(f"{kit.name} {corner.name} {cell}: {len(points)} points in {time.time() - started:.0f} s, "
+        f"{per_point * 1e3:.0f} ms a point of wall time -> {path} ({state})")
+    return path, record
+
+
 def characterise(kit, corner_name, cells, grids, build, workers=1, log=print):
-    """Simulate every grid point of every arc of the cells and write their stores."""
+    """Characterise each cell at a corner, one cell at a time, and write their stores."""
     corner = kit.corner(corner_name)
     for cell in cells:
         if cell not in kit.cells:
             raise KitError(f"{kit.limits_name()}: cell {cell} is not in the specification")
-        if cell not in grids:
-            raise KitError(f"kits/{kit.name}.grids.toml: no grid for {cell}")
-    folder = Path(build) / "runs" / kit.name / corner.name
-    setups = setup_cells(kit, cells)
+        if (cell, corner.name) not in grids:
+            raise KitError(f"kits/{kit.name}.grids.toml: no grid for {cell} at {corner.name} "
+                           f"(run python -m crossings grid --kit {kit.name} "
+                           f"--corner {corner.name} --cells {cell})")
+    return [characterise_cell(kit, corner, cell, grids[(cell, corner.name)], build, workers,
+                              log)[0] for cell in cells]
 
-    log(f"{kit.name} {corner.name}: truth tables of {len(setups)} cells")
-    truth_tables(kit, corner, setups, folder / "truth")
 
-    points = []
-    for setup in setups:
-        slews, loads = grids[setup.name]
-        for arc in setup.arcs:
-            points += [Point(setup.index, arc, s, c) for s in slews for c in loads]
-    log(f"{kit.name} {corner.name}: {len(points)} transients in {workers} session(s)")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        capacitance_job = pool.submit(input_capacitance, kit, corner, setups,
-                                      folder / "capacitance")
-        results, durations, digests = simulate(kit, corner, setups, points, folder, workers)
-        capacitance = capacitance_job.result()
+# Step check
 
-    # Assemble one store per cell
-    version = ngspice.version()
-    written = []
-    cursor = 0
-    for setup in setups:
-        slews, loads = grids[setup.name]
-        shape = (len(setup.arcs), len(slews), len(loads))
-        crossing = np.full(shape + (len(store.SHARES),), np.nan)
-        starts = np.full(shape, RAMP_START)
-        ramps = np.empty(shape)
-        failures = []
-        for a, arc in enumerate(setup.arcs):
-            for i, slew in enumerate(slews):
-                for j, load in enumerate(loads):
-                    found = results[cursor]
-                    ramps[a, i, j] = durations[cursor]
-                    cursor += 1
-                    if isinstance(found, str):
-                        failures.append(f"{arc.key} slew {slew * 1e12:.1f} ps load "
-                                        f"{load * 1e15:.2f} fF: {found}")
-                    else:
-                        crossing[a, i, j] = found
-        record = {"slews": np.array(slews), "loads": np.array(loads), "shares": store.SHARES,
-                  "crossings": crossing, "ramp_start": starts, "ramp_duration": ramps,
-                  "cap_pins": np.array(setup.inputs),
-                  "cap_rise": np.array([capacitance[(setup.name, p, "rise")] for p in setup.inputs]),
-                  "cap_fall": np.array([capacitance[(setup.name, p, "fall")] for p in setup.inputs]),
-                  **arcs_record(setup),
-                  "meta": {"kit": kit.name, "corner": corner.name, "cell": setup.name,
-                           "vdd": corner.vdd, "temperature": corner.temperature,
-                           "process": corner.process, "extrapolated": corner.extrapolated,
-                           "engine": "ngspice", "ngspice": version, "deck_hashes": digests,
-                           "functions": setup.functions, "inputs": setup.inputs,
-                           "outputs": setup.outputs, "failures": failures,
-                           "thresholds": kit.thresholds}}
-        path = store.store_path(build, kit.name, corner.name, setup.name)
-        store.save(path, record)
-        state = f"{len(failures)} failed points" if failures else "all points stored"
-        log(f"{kit.name} {corner.name}: {setup.name} -> {path} ({state})")
-        written.append(path)
-    return written
+def halving_move(normal, halved):
+    """Largest move of a crossing between two runs, as a share of its limit, and its share."""
+    normal, halved = np.asarray(normal, dtype=float), np.asarray(halved, dtype=float)
+    if normal.shape != store.SHARES.shape or halved.shape != store.SHARES.shape \
+            or not np.all(np.isfinite(normal)) or not np.all(np.isfinite(halved)):
+        raise NgspiceError("a step check needs finite crossings of every share in both runs")
+    limit = np.maximum(STEP_CHECK_PICOSECONDS * 1e-12, STEP_CHECK_SHARE * (halved - RAMP_START))
+    ratio = np.abs(normal - halved) / limit
+    worst = int(np.argmax(ratio))
+    return float(ratio[worst]), float(store.SHARES[worst]), float(abs(normal - halved)[worst])
+
+
+def step_points(setup, grid):
+    """Points of every arc at which the step is halved, and the block of each.
+
+    The corners, the middle, the middle slew at the last load and the last slew at
+    the middle load are planned from their own surveys. A 3 by 3 block around the
+    middle is planned as the store plans its grid, so five of its points take their
+    step from neighbours.
+    """
+    slews, loads = grid
+    m, n = len(slews) // 2, len(loads) // 2
+    singles = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]),
+               (slews[-1], loads[-1]), (slews[m], loads[n]), (slews[m], loads[-1]),
+               (slews[-1], loads[n])]
+    block = [(s, c) for s in slews[m - 1:m + 2] for c in loads[n - 1:n + 2]]
+    points, blocks = [], []
+    for arc in setup.arcs:
+        points += [Point(0, arc, s, c) for s, c in singles + block]
+        blocks += ["single"] * len(singles) + ["block"] * len(block)
+    return points, blocks
+
+
+def step_moves(kit, corner, setups, points, folder, steps_per_edge=STEPS_PER_EDGE, blocks=None):
+    """Move of each point's crossings when its stored step is halved, in one pair of sessions."""
+    count = len(points)
+    blocks = blocks or ["single"] * count
+    results, _, _ = simulate(kit, corner, setups, points + points, folder, 1,
+                             [steps_per_edge] * count + [2 * steps_per_edge] * count,
+                             blocks=blocks + blocks)
+    moves = []
+    for point, normal, halved in zip(points, results[:count], results[count:]):
+        for found in (normal, halved):
+            if isinstance(found, str):
+                raise NgspiceError(f"{point.arc.key} slew {point.slew * 1e12:.1f} ps load "
+                                   f"{point.load * 1e15:.2f} fF failed: {found}")
+        moves.append((point, *halving_move(normal, halved)))
+    return moves

@@ -1,5 +1,8 @@
 # NLDM grids and their refinement
 
+import fcntl
+import json
+import os
 import tomllib
 from pathlib import Path
 
@@ -8,6 +11,7 @@ import numpy as np
 from . import characterise as ch
 from .kit import KitError
 from .measure import Thresholds, allowed, bilinear, delay, slew
+from .provenance import axes_entry, grid_hash
 
 # Starting grid
 SLEW_RANGE = (5e-12, 1.5e-9)
@@ -121,27 +125,50 @@ def with_midpoints(axis):
     return list(axis) + midpoints(axis)
 
 
+def slowest_groups(arcs):
+    """Arcs that share related pin, pin and output edge, where a table holds the slowest."""
+    groups = {}
+    for arc in arcs:
+        groups.setdefault((arc.related_pin, arc.pin, arc.out_edge), []).append(arc)
+    return {key: members for key, members in groups.items() if len(members) > 1}
+
+
+def slowest_values(sims, members, s, c):
+    """Own delay of the slowest side state at a point, and that state's own slew."""
+    values = [sims.values[(arc, s, c)] for arc in members]
+    slowest = max(values, key=lambda v: v[0])
+    own_slew = 1 + len(EXTRA_DELAY_PAIRS)
+    return np.array([slowest[0], slowest[own_slew]])
+
+
 def misses(sims, arcs, slews, loads):
-    """Midpoints whose bilinear value misses the simulated one by more than half the bound."""
-    tables = {arc: np.array([[sims.values[(arc, s, c)] for c in loads] for s in slews])
-              for arc in arcs}
+    """Midpoints whose bilinear value misses the simulated one by more than its share of the bound.
+
+    Each side state is refined at every trip point, and where side states share a
+    Liberty table, the slowest state's delay and slew are refined as that table holds them.
+    """
     slew_mids, load_mids = midpoints(slews), midpoints(loads)
     own = {0, 1 + len(EXTRA_DELAY_PAIRS)}
+    tables = {arc: (lambda s, c, arc=arc: sims.values[(arc, s, c)], own) for arc in arcs}
+    for key, members in slowest_groups(arcs).items():
+        label = f"{key[0]}>{key[1]}:{key[2]}:slowest"
+        tables[label] = (lambda s, c, members=members: slowest_values(sims, members, s, c),
+                         {0, 1})
     found = []
-    for arc in arcs:
-        table = tables[arc]
+    for label, (value_at, own_items) in tables.items():
+        table = np.array([[value_at(s, c) for c in loads] for s in slews])
         for s in slews + slew_mids:
             for c in loads + load_mids:
                 if s in slews and c in loads:
                     continue
-                simulated = sims.values[(arc, s, c)]
+                simulated = value_at(s, c)
                 for k in range(table.shape[2]):
                     estimate = bilinear(slews, loads, table[:, :, k], s, c)
-                    share_of_bound = OWN_SHARE_OF_BOUND if k in own else OTHER_SHARE_OF_BOUND
+                    share_of_bound = OWN_SHARE_OF_BOUND if k in own_items else OTHER_SHARE_OF_BOUND
                     bound = share_of_bound * allowed(simulated[k], BOUND_PERCENT,
                                                      BOUND_PICOSECONDS)
                     if abs(estimate - simulated[k]) > bound:
-                        found.append((arc, s, c, k, estimate, simulated[k]))
+                        found.append((label, s, c, k, estimate, simulated[k]))
     return found, slew_mids, load_mids
 
 
@@ -166,8 +193,10 @@ def refine(kit, corner_name, cell, build, workers=8, log=print):
         line = (f"{cell} {corner.name} pass {round_index + 1}: {len(slews)} x {len(loads)} "
                 f"grid, {len(found)} midpoint misses")
         if worst:
-            arc, s, c, k, estimate, value = worst
-            line += (f", worst {arc.key} {names[k]} at {s * 1e12:.1f} ps, {c * 1e15:.2f} fF: "
+            label, s, c, k, estimate, value = worst
+            name = names[k] if hasattr(label, "key") else ("delay", "slew")[k]
+            label = label.key if hasattr(label, "key") else label
+            line += (f", worst {label} {name} at {s * 1e12:.1f} ps, {c * 1e15:.2f} fF: "
                      f"bilinear {estimate * 1e12:.2f} ps, ngspice {value * 1e12:.2f} ps")
         log("  " + line)
         report.append(line)
@@ -190,36 +219,73 @@ def refine(kit, corner_name, cell, build, workers=8, log=print):
                    + report[-1])
 
 
-def read_grids(path):
+def read_entries(path):
+    """Raw grid entries of a grids file, keyed by (cell, corner)."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no grids (run python -m crossings grid)")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise KitError(f"{path}: not valid TOML ({error})") from None
+    entries = {}
+    for cell, corners in data.items():
+        if not isinstance(corners, dict):
+            raise KitError(f"{path}: {cell} is not a table of corners")
+        for corner, entry in corners.items():
+            if not isinstance(entry, dict):
+                raise KitError(f"{path}: {cell}.{corner} is not a grid table")
+            entries[(cell, corner)] = entry
+    return entries
+
+
+def read_grids(path):
+    """Grids of a grids file as {(cell, corner): (slews in s, loads in F)}."""
     grids = {}
-    for cell, entry in data.items():
+    for (cell, corner), entry in read_entries(path).items():
         try:
-            slews = [v * 1e-9 for v in entry["slews_ns"]]
-            loads = [v * 1e-12 for v in entry["loads_pf"]]
-        except (KeyError, TypeError):
-            raise KitError(f"{path}: {cell} lacks slews_ns or loads_pf") from None
+            slews = [float(v) * 1e-9 for v in entry["slews_ns"]]
+            loads = [float(v) * 1e-12 for v in entry["loads_pf"]]
+        except (KeyError, TypeError, ValueError):
+            raise KitError(f"{path}: {cell}.{corner} lacks numeric slews_ns or loads_pf") from None
+        if len(slews) < 2 or len(loads) < 2:
+            raise KitError(f"{path}: {cell}.{corner} needs two values on each axis")
         if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0) or min(slews + loads) <= 0:
-            raise KitError(f"{path}: {cell} axes must be positive and rise strictly")
-        grids[cell] = (slews, loads)
+            raise KitError(f"{path}: {cell}.{corner} axes must be positive and rise strictly")
+        grids[(cell, corner)] = (slews, loads)
     return grids
 
 
-def write_grids(path, grids, command, notes):
-    lines = [f"# Generated by: {command}",
-             "# NLDM grids per cell: input slews (ns) and output loads (pF).", ""]
-    for cell in sorted(grids):
-        slews, loads = grids[cell]
-        lines.append(f"[{cell}]")
-        lines.append("slews_ns = [" + ", ".join(f"{s * 1e9:.6g}" for s in slews) + "]")
-        lines.append("loads_pf = [" + ", ".join(f"{c * 1e12:.6g}" for c in loads) + "]")
-        for note in notes.get(cell, []):
-            lines.append(f"# {note}")
-        lines.append("")
-    Path(path).write_text("\n".join(lines))
+def grid_of(grids, path, cell, corner):
+    if (cell, corner) not in grids:
+        raise KitError(f"{path}: no grid for {cell} at {corner} "
+                       f"(run python -m crossings grid --kit ... --corner {corner} --cells {cell})")
+    return grids[(cell, corner)]
+
+
+def entry_text(cell, corner, entry):
+    lines = [f"[{cell}.{corner}]", f"command = {json.dumps(entry['command'])}",
+             "slews_ns = [" + ", ".join(f"{v:.6g}" for v in entry["slews_ns"]) + "]",
+             "loads_pf = [" + ", ".join(f"{v:.6g}" for v in entry["loads_pf"]) + "]",
+             "passes = ["]
+    lines += [f"    {json.dumps(line)}," for line in entry.get("passes", [])]
+    lines += ["]", ""]
+    return lines
+
+
+def write_grid(path, cell, corner, slews, loads, command, passes):
+    """Put one cell and corner's grid into the grids file, under a lock, by rename."""
+    path = Path(path)
+    with open(path.with_name(path.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        entries = read_entries(path) if path.is_file() else {}
+        entries[(cell, corner)] = {"command": command, **axes_entry(slews, loads),
+                                   "passes": list(passes)}
+        lines = ["# NLDM grids per cell and corner: input slews (ns) and output loads (pF).",
+                 "# Generated by python -m crossings grid; each entry names the command that",
+                 "# made it and the passes of its refinement.", ""]
+        for key in sorted(entries):
+            lines += entry_text(*key, entries[key])
+        temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+        temporary.write_text("\n".join(lines))
+        os.replace(temporary, path)

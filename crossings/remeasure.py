@@ -103,33 +103,29 @@ def compare(stored, direct):
     return [(label, stored[label], direct[label]) for label in sorted(stored)]
 
 
-def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
-    """Compare store re-measurements with direct .measure runs off the grid."""
-    corner = kit.corner(corner_name)
-    thresholds = Thresholds.from_header(kit.thresholds)
-    setups = ch.setup_cells(kit, cells)
+def direct_values(kit, corner, cell, build, count, seed, thresholds):
+    """Stored and directly measured values of one cell, in a session of that cell alone."""
+    setups = ch.setup_cells(kit, [cell])
+    setup = setups[0]
+    record = store.load(store.store_path(build, kit.name, corner.name, cell))
+    if record["meta"]["failures"]:
+        raise MeasureError(f"{cell}: the store holds failed points")
     runs, stored, names = [], {}, {}
-    for setup in setups:
-        record = store.load(store.store_path(build, kit.name, corner.name, setup.name))
-        if record["meta"]["failures"]:
-            raise MeasureError(f"{setup.name}: the store holds failed points")
-        for a, arc in enumerate(record_arcs(record)):
-            for p, (s, c) in enumerate(off_grid_points(record["slews"], record["loads"],
-                                                       count, seed)):
-                name = f"{setup.name} {arc.key} {s * 1e12:.2f} ps {c * 1e15:.3f} fF"
-                key = f"p{len(names)}"
-                names[key] = name
-                values, finish, edge = stored_values(record, a, arc, thresholds, s, c)
-                stored.update({f"{name} {label}": v for label, v in values.items()})
-                duration = ramp_duration(s, thresholds, arc.in_edge)
-                step = min(duration, edge) / DIRECT_STEPS_PER_EDGE
-                stop = ch.RAMP_START + 1.5 * max(duration, finish)
-                point = ch.Point(setup.index, arc, s, c)
-                lines = ch.point_runs(setup, point, len(runs), corner, thresholds,
-                                      ch.RAMP_START, step, stop)
-                lines = lines[:-2] + measure_lines(setup, arc, corner.vdd, key) + ["destroy all"]
-                runs += lines
-    folder = Path(build) / "runs" / kit.name / corner.name / "remeasure"
+    for a, arc in enumerate(record_arcs(record)):
+        for s, c in off_grid_points(record["slews"], record["loads"], count, seed):
+            name = f"{cell} {arc.key} {s * 1e12:.2f} ps {c * 1e15:.3f} fF"
+            key = f"p{len(names)}"
+            names[key] = name
+            values, finish, edge = stored_values(record, a, arc, thresholds, s, c)
+            stored.update({f"{name} {label}": v for label, v in values.items()})
+            duration = ramp_duration(s, thresholds, arc.in_edge)
+            step = min(duration, edge) / DIRECT_STEPS_PER_EDGE
+            stop = ch.RAMP_START + 1.5 * max(duration, finish)
+            point = ch.Point(setup.index, arc, s, c)
+            lines = ch.point_runs(setup, point, len(names), corner, thresholds,
+                                  ch.RAMP_START, step, stop)
+            runs += lines[:-2] + measure_lines(setup, arc, corner.vdd, key) + ["destroy all"]
+    folder = Path(build) / "runs" / kit.name / corner.name / "remeasure" / cell
     text = ngspice.render("measure.sp", runs="\n".join(runs),
                           **ch.deck_values(kit, corner, setups))
     ch.write_cells(kit, setups, folder)
@@ -143,7 +139,20 @@ def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
                 direct[f"{names[key]} {labels()[int(index)]}"] = float(words[2])
             except (ValueError, IndexError, KeyError):
                 raise NgspiceError(f"{folder}: unparsed measure line {line!r}") from None
-    pairs = compare(stored, direct)
+    return compare(stored, direct)
+
+
+def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
+    """Compare store re-measurements with direct .measure runs off the grid."""
+    corner = kit.corner(corner_name)
+    thresholds = Thresholds.from_header(kit.thresholds)
+    pairs, per_cell = [], []
+    for cell in cells:
+        log(f"{kit.name} {corner.name} {cell}: direct measures off the grid")
+        found = direct_values(kit, corner, cell, build, count, seed, thresholds)
+        (label, value, reference), ratio = worst_miss(found, BOUND_PERCENT, BOUND_PICOSECONDS)
+        per_cell.append(f"| {cell} | {len(found)} | {ratio:.2f} | {label} |")
+        pairs += found
     (label, value, reference), ratio = worst_miss(pairs, BOUND_PERCENT, BOUND_PICOSECONDS)
     failed = [(l, v, r) for l, v, r in pairs
               if abs(v - r) > allowed(r, BOUND_PERCENT, BOUND_PICOSECONDS)]
@@ -153,7 +162,9 @@ def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
              f"{len(pairs)} values compared, {len(failed)} beyond {BOUND_PERCENT:g}% or "
              f"{BOUND_PICOSECONDS:g} ps.", "",
              f"Worst: {label}: store {value * 1e12:.3f} ps, direct {reference * 1e12:.3f} ps "
-             f"({ratio:.2f} of the bound).", ""]
+             f"({ratio:.2f} of the bound).", "",
+             "| cell | values | worst share of the bound | worst value |", "|---|---|---|---|",
+             *per_cell, ""]
     lines += [f"- miss {l}: store {v * 1e12:.3f} ps, direct {r * 1e12:.3f} ps" for l, v, r in failed]
     report = Path(build) / "reports" / "remeasure" / f"{kit.name}_{corner.name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)

@@ -121,15 +121,22 @@ which that part stands on the pending list.
        the whole window made one nand3_2 arc table take 15.8 s instead of
        2.1 s.
      - medium
-     - The step limit is a fortieth of the faster edge. That edge is either
-       the input ramp or the output's 10%-90% time from a coarse survey run.
-       The rule must be fine enough that halving the limit moves no stored
-       crossing by more than 0.1 ps or 0.1% (the plan, section Waveform
-       store).
-     - ``tests/test_cells.py::test_dr6_step_halving`` halves the step limit
-       at the slowest-slew, lightest-load point and at the fastest-slew,
-       heaviest-load point of each committed grid and applies the bound given
-       in the fix.
+     - The step limit is a fortieth of the output's 10%-90% time from a coarse
+       survey run, and the input ramp is cut into forty segments, so the step
+       is at most a fortieth of the ramp while it lasts (row S-4 gives the
+       earlier rule of a fortieth of the faster edge). The rule must be fine
+       enough that halving the limit moves no stored crossing by more than
+       0.1 ps or 0.1% (the plan, section Waveform store).
+     - The CI step "step halving at the corners and middle of every grid"
+       (``make -j2 steps``, ``python -m crossings step-check``) halves the
+       step limit and doubles the ramp segments for every arc of every
+       committed grid, at seven points planned from their own surveys and on
+       a 3 by 3 block planned from neighbours (row S-3), and fails beyond the
+       bound given in the fix.
+
+       ``tests/test_steps.py`` tests the measure of that step: a move just
+       inside and just past each side of the bound, the worst share in both
+       orders, and missing crossings, which must fail.
    * - DR-7
      - The 10 by 10 starting grid misses sign-off's between-point bound at 3
        of 81 midpoints of inv_1. At a slew of 1148 ps and 2.72 fF, ngspice
@@ -144,8 +151,9 @@ which that part stands on the pending list.
        for slews 20-80 and 10-90. The refined grids are committed with the
        command that made them (the plan, section Threshold re-measurement and
        NLDM).
-     - The refinement run, whose result line for each pass is kept as a
-       comment in ``kits/sky130.grids.toml`` and ``kits/sg13g2.grids.toml``.
+     - The refinement run of every built cell and corner, whose result line
+       for each pass is kept in its entry of ``kits/sky130.grids.toml`` and
+       ``kits/sg13g2.grids.toml``.
 
        Sign-off's ``arcs`` check, which includes one between-point sample per
        table.
@@ -154,8 +162,8 @@ which that part stands on the pending list.
        42 minutes before installs, tests, the solver check, the study,
        playback, mapping and timed paths were counted.
      - high
-     - Each kit and corner runs in one ngspice session, and the step rule of
-       DR-6 applies. The parts that need tables run on a fixed sample of
+     - Each cell of a kit and corner runs in ngspice sessions of its own (row
+       R3-1), and the step rule of DR-6 applies. The parts that need tables run on a fixed sample of
        corners in CI and on all corners in ``make all``. Each CI item has a
        budget line, and the total is 30 minutes (the plan, section Budgets).
      - ``.ci/run`` prints the wall time of each step on every landing.
@@ -331,3 +339,118 @@ while the tables were built.
        it fail like any point outside an axis.
      - ``tests/test_tables.py`` (``test_junction_past_its_reach_fails``) and
        the table check, which draws its points inside the reach.
+
+Review of the cell coverage
+---------------------------
+
+Before every cell was built at the sample corners, the changed plan for it (one
+cell a session, stored runs planned from neighbouring surveys, grids per cell
+and corner, cell groups with hashes and the corner assembly) was given with the
+requirements to one more reading. That reading measured per-point costs on the
+raw files of the grid refinement and ran one-point ngspice runs. Rows S-1 to S-3
+come from it. Row S-4 was found with step-halving runs while the grids were
+refined. Rows R3-1, R3-3 and R3-4 are the findings of the review of the changed
+plan that this work builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - All cells of a kit and corner ran in one ngspice session, so every
+       transient also solved the idle cells: 203 ms of CPU a point for the four
+       sky130 cells against 22 ms for inv_1 alone.
+     - high
+     - Each cell runs in sessions of its own, one cell a make task and one
+       ngspice process a task.
+     - The wall time a point that every characterisation prints, the table of
+       ``python -m crossings summary`` in the CI step "characterisation", and
+       the CI step times.
+   * - R3-3
+     - With only the sample corners rebuilt, a change to a simulator option,
+       the kit file or the measurement code would leave the committed
+       libraries of the other corners stale while their deck and grid hashes
+       still matched.
+     - medium
+     - Every built cell group is committed as
+       ``liberty/<kit>/<corner>/<cell>.lib`` and rebuilt in CI, where sign-off's
+       ``rebuilt`` compares it with the committed copy. Each group records the
+       hashes of its deck templates and settings, its kit entries, its grid and
+       the PDK files it was simulated with.
+     - ``tests/test_groups.py``: every committed group against the current
+       files, and a copy with a changed deck, kit entry or grid entry, which
+       must be found. The ``[[rebuilt]]`` entries of ``signoff/sky130.toml``
+       and ``signoff/sg13g2.toml``, one a built cell group.
+   * - R3-4
+     - Sign-off used every core by default, and the characterisation ran an
+       input-capacitance ngspice beside its transient sessions, so the CI times
+       stood for an 8-core machine.
+     - medium
+     - CI runs ``make -j2`` with one worker a task and ``signoff run -j 2``.
+       The input-capacitance runs go ahead of the survey runs in the same
+       session, never beside it.
+     - The CI step times.
+   * - S-1
+     - The budget line of 12 minutes for the characterisation cannot hold.
+       From per-point costs measured on the refinement's raw files, the two
+       sky130 sample corners alone need at least 13.2 minutes on two jobs,
+       before sg13g2 and the eight inverter corners. Planning stored runs from
+       neighbours makes each point dearer, not cheaper (+9% to +25%), because
+       a neighbour's faster edge gives a finer step. The new step check has
+       no budget line.
+     - high
+     - The step rule of S-4 spends its fine steps only while the input ramp
+       lasts, and the input-capacitance runs go ahead of the survey runs, which
+       saves one model load a cell. The 20 cell tasks of ``make -j8 all`` on
+       this machine still took 2142 s together, about 18 minutes on two jobs,
+       so the line is not met. The measured step times are written in the
+       README.
+     - The CI step times.
+   * - S-2
+     - The hashes of a cell group were taken from the deck and kit files
+       present when the group was written. Editing a deck or the kit file and
+       then running ``make liberty-from-store`` and ``make samples`` gave
+       committed groups with the new hashes over waveforms simulated with the
+       old files, and the hash test passed. A group left from an earlier run
+       could also be assembled beside a newer store.
+     - medium
+     - The hashes (decks and settings, kit entries, grid axes, and the PDK's
+       netlist, header, LEF, start-up file and model file where the kit names
+       it by path) are taken when the cell is simulated and kept in its store.
+       The group copies them and adds a hash of the store's waveforms, and the
+       assembly stops when a built group does not match its store. The
+       measurement and Liberty code is not hashed. A change to it is found by
+       ``rebuilt``, because CI rebuilds every built group.
+     - ``tests/test_groups.py`` (``test_assembly_without_a_source_fails``, the
+       group left from an earlier run, and the committed groups against the
+       current files).
+   * - S-3
+     - The step check ran at the four grid corners and the middle only, each
+       planned from its own survey. The worst point of the earlier
+       ``sg13g2_inv_4`` grid (middle slew, last load: 0.62 of the limit) was
+       not among them, and no point planned from neighbours was checked.
+     - low
+     - The check adds the middle slew at the last load and the last slew at
+       the middle load, and a 3 by 3 block around the middle that is planned
+       from neighbours as the store plans it.
+     - The CI step "step halving at the corners and middle of every grid", and
+       ``tests/test_steps.py`` (``test_step_points_plan_a_block_from_neighbours``).
+   * - S-4
+     - A step limit of a fortieth of the faster edge, input ramp or output,
+       held over the whole run, moved the 2% crossing of ``sg13g2_inv_4`` at
+       ``typ_1p20V_25C``, 1.5 ns and 1.497 pF by 1.77 ps when it was halved,
+       1.2 times the limit of DR-6. The rule also spent most of the steps of a
+       fast-input, heavy-load point after its input ramp (27,176 steps at 5 ps
+       and 1138 fF on ``sky130_fd_sc_hd__clkbuf_8``, against a median of 840,
+       computed by the reading above).
+     - medium
+     - The step limit is a fortieth of the output's 10%-90% time, and the
+       input ramp is cut into forty segments whose corners ngspice steps onto
+       (section Simulation of the method). The worst move at the same point
+       fell to 0.38 of the limit.
+     - The CI step "step halving at the corners and middle of every grid".

@@ -43,23 +43,57 @@ Simulation
 ----------
 
 All decks are templates in ``decks/`` and run through spicelib, one ngspice
-process with one thread per run folder under ``build/runs/``. The cells of one
-kit and corner are instantiated together in each deck, so the models are loaded
-once per session.
+process with one thread per run folder under ``build/runs/``. Each cell of a kit
+and corner runs in sessions of its own, with only that cell in the deck, because
+ngspice solves every instance of a deck at every time step. The sessions of a
+cell run one after the other, so a characterisation with one worker never has
+more than one ngspice process.
 
 #. ``truth_table.sp`` runs every input vector in DC. Each output must settle
    within 10% of a rail. The ``function`` string, the unateness of each input
-   and the sensitised arcs (related pin, input edge and side-input state) follow
-   from the table.
-#. ``cell_transient.sp`` runs every grid point of every arc twice. A survey run
-   with a coarse step over a 20 ns window finds the output's 10%-90% time and
-   its last crossing. The stored run then limits the step to a fortieth of the
-   faster edge, input ramp or output, and ends half the settling time after the
-   last crossing.
-#. ``input_capacitance.sp`` ramps each input (50 ps table slew) rising and
-   falling and integrates the source current. Charge over swing gives
-   ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their
-   mean.
+   and the sensitised arcs follow from the table. An arc is a related pin, an
+   input edge and one side-input state that lets the pin switch the output, so
+   a pin has one arc a side state and edge (``sky130_fd_sc_hd__a21oi_1`` pin B1
+   has three side states).
+#. ``cell_transient.sp`` first ramps each input (50 ps table slew) rising and
+   falling, with its side inputs in a sensitising state, and integrates the
+   source current. Charge over swing gives ``rise_capacitance`` and
+   ``fall_capacitance``, and ``capacitance`` is their mean. These runs go ahead
+   of the survey runs in the same session, to save a model load.
+#. ``cell_transient.sp`` then runs every grid point of every arc. A stored run
+   limits the step to a fortieth of the output's 10%-90% time and cuts the
+   straight input ramp into forty equal segments. ngspice places a time point on
+   every corner of a PWL source, so the step is at most a fortieth of the ramp
+   while the ramp lasts, and the output edge sets it afterwards. The run ends
+   half the settling time after the last crossing. The output edge and the last
+   crossing come from a survey run with a coarse step over a 20 ns window.
+   Where the points of an arc fill a grid of at least 3 by 3, only every other
+   slew and every other load (and the last of each axis) are surveyed, and each
+   point between them takes the fastest edge and the latest crossing of the
+   surveyed corners of its grid cell. A point so planned whose stored run fails,
+   or one of whose surveyed corners failed, is surveyed and stored again on its
+   own.
+
+Halving the step limit, which also doubles the ramp segments, must move no
+stored crossing by more than 0.1 ps or 0.1% of its time from the ramp start.
+``python -m crossings step-check`` does this for every arc of a committed grid at
+the four corners, the middle, the middle slew at the last load and the last slew
+at the middle load, each planned from its own survey, and on a 3 by 3 block
+around the middle that is planned from neighbours as the store plans it. It fails
+beyond the limit. ``make steps`` runs it on every built grid, and CI runs it.
+
+An earlier rule held a step of a fortieth of the faster edge, input ramp or
+output, over the whole run. It moved the 2% crossing of ``sg13g2_inv_4`` at
+``typ_1p20V_25C``, 1.5 ns and 1.497 pF by 1.77 ps, 1.2 times the limit, and
+spent most of its steps after short input ramps. With the ramp cut into segments
+the worst move of that cell, at slews of 5, 373 and 1500 ps by loads of 0.5, 141
+and 1496.7 fF, was 0.38 of the limit. Both figures come from step-halving runs on
+this machine, the first at eight points of the cell's earlier 24 by 25 grid and
+the second at those nine points.
+
+Two-stage cells such as ``sky130_fd_sc_hd__clkbuf_8`` need no special case.
+Their internal node is solved by ngspice with the rest of the netlist, and the
+step follows the output edge like any other cell.
 
 A failed ngspice session, a missing raw file or a point whose output does not
 give clean crossings is an error for that point. The point is reported, the cell
@@ -120,55 +154,177 @@ report goes to ``build/reports/remeasure/``.
 Grids
 -----
 
-``python -m crossings grid`` starts each cell from 10 geometric input slews from
-5 ps to 1.5 ns and 10 geometric loads from 0.5 fF to the load at which the
-slowest output slew reaches 1.5 ns with the fastest input. It then simulates the
-midpoint of every interval along both axes and every cell centre, and compares
-each with bilinear interpolation, which is what OpenSTA and sign-off use between
-points. The kit's own delay and slew must agree within half of 5% or 2 ps, and
-the other trip points of the re-measurement within 0.8 of it. A missed midpoint
-is inserted into its axis (both axes for a missed centre), and the pass is
-repeated, at most six times. The result is committed in ``kits/<kit>.grids.toml``
-with the command that made it and one comment line per pass. CI uses the grids as
-they are.
+``python -m crossings grid`` refines the grid of one cell at one corner. It
+starts from 10 geometric input slews from 5 ps to 1.5 ns and 10 geometric loads
+from 0.5 fF to the load at which the slowest output slew reaches 1.5 ns with the
+fastest input. It then simulates the midpoint of every interval along both axes
+and every cell centre, and compares each with bilinear interpolation, which is
+what OpenSTA and sign-off use between points. For every side state, the kit's
+own delay and slew must agree within half of 5% or 2 ps, and the other trip
+points of the re-measurement within 0.8 of it. Where side states share a Liberty
+table, the slowest state's delay and the slew of that state must also agree
+within half the bound, because a change of the slowest state between grid points
+bends the table. A missed midpoint is inserted into its axis (both axes for a
+missed centre), and the pass is repeated, at most six times.
 
-The grids below are those of ``make grids``, whose pass lines follow each cell's
-entry in the grids files.
+``kits/<kit>.grids.toml`` holds one entry for every built cell and corner,
+``[<cell>.<corner>]``, with the command that made it, the slews in ns, the loads
+in pF and one line per pass. Each entry is written under a lock on the file, so
+``make -j grids`` can refine several cells at once. A cell and corner with no
+entry stops the characterisation with an error that names the command to run.
+CI uses the grids as they are.
+
+The grids below come from ``python -m crossings grid`` on this machine, run for
+every built cell and corner with seven ngspice processes at a time on eight
+cores. Their pass lines are in the grids files.
 
 .. list-table:: Committed grids
    :header-rows: 1
 
    * - cell
-     - refined at
-     - grid
+     - corner
+     - grid (slews by loads)
      - largest load
+     - refinement wall time
+   * - sky130_fd_sc_hd__a21oi_1
+     - ff_n55C_1v95
+     - 19 by 28, 3 passes
+     - 83.4 fF
+     - 920 s, 2 workers
+   * - sky130_fd_sc_hd__a21oi_1
+     - tt_025C_1v80
+     - 19 by 28, 3 passes
+     - 70.4 fF
+     - 865 s, 2 workers
+   * - sky130_fd_sc_hd__clkbuf_8
+     - ff_n55C_1v95
+     - 14 by 19, 3 passes
+     - 1249.3 fF
+     - 710 s, 1 worker
+   * - sky130_fd_sc_hd__clkbuf_8
+     - tt_025C_1v80
+     - 14 by 25, 3 passes
+     - 1137.6 fF
+     - 745 s, 1 worker
+   * - sky130_fd_sc_hd__inv_1
+     - ff_100C_1v95
+     - 19 by 24, 3 passes
+     - 165.4 fF
+     - 225 s, 1 worker
+   * - sky130_fd_sc_hd__inv_1
+     - ff_n40C_1v95
+     - 19 by 27, 3 passes
+     - 158.7 fF
+     - 240 s, 1 worker
+   * - sky130_fd_sc_hd__inv_1
+     - ff_n55C_1v95
+     - 19 by 27, 3 passes
+     - 156.2 fF
+     - 275 s, 1 worker
+   * - sky130_fd_sc_hd__inv_1
+     - ss_100C_1v60
+     - 18 by 27, 3 passes
+     - 104.1 fF
+     - 260 s, 1 worker
+   * - sky130_fd_sc_hd__inv_1
+     - ss_n40C_1v60
+     - 15 by 20, 3 passes
+     - 78.2 fF
+     - 210 s, 1 worker
+   * - sky130_fd_sc_hd__inv_1
+     - ss_n55C_1v60
+     - 15 by 19, 3 passes
+     - 75.1 fF
+     - 185 s, 1 worker
    * - sky130_fd_sc_hd__inv_1
      - tt_025C_1v80
-     - 18 slews by 27 loads, after 3 passes
+     - 18 by 27, 3 passes
      - 142.4 fF
+     - 220 s, 1 worker
+   * - sky130_fd_sc_hd__inv_1
+     - tt_100C_1v80
+     - 19 by 28, 3 passes
+     - 153.1 fF
+     - 280 s, 1 worker
+   * - sky130_fd_sc_hd__nand3_2
+     - ff_n55C_1v95
+     - 18 by 28, 3 passes
+     - 308.2 fF
+     - 900 s, 2 workers
+   * - sky130_fd_sc_hd__nand3_2
+     - tt_025C_1v80
+     - 18 by 27, 3 passes
+     - 280.7 fF
+     - 780 s, 2 workers
+   * - sg13g2_inv_4
+     - fast_1p32V_m40C
+     - 25 by 27, 4 passes
+     - 2336.6 fF
+     - 375 s, 1 worker
+   * - sg13g2_inv_4
+     - fast_1p32V_m55C
+     - 25 by 27, 4 passes
+     - 2379.7 fF
+     - 370 s, 1 worker
+   * - sg13g2_inv_4
+     - slow_1p08V_125C
+     - 23 by 26, 4 passes
+     - 966.2 fF
+     - 315 s, 1 worker
    * - sg13g2_inv_4
      - typ_1p20V_25C
-     - 24 slews by 25 loads, after 4 passes
-     - 1496.7 fF
+     - 24 by 25, 4 passes
+     - 1495.9 fF
+     - 325 s, 1 worker
+   * - sg13g2_nor2_1
+     - fast_1p32V_m55C
+     - 18 by 24, 3 passes
+     - 296.3 fF
+     - 845 s, 1 worker
+   * - sg13g2_nor2_1
+     - typ_1p20V_25C
+     - 19 by 25, 3 passes
+     - 184.6 fF
+     - 910 s, 1 worker
 
 Liberty
 -------
 
-``python -m crossings liberty`` writes one library per kit and corner,
-``build/liberty/<kit>/<corner>/icy_<kit library>__<corner>.lib``, from the store
-alone. Its header holds the units (ns, pF, V, mA, kohm, nW), the thresholds and
-``slew_derate_from_library`` copied from the kit's header, ``nom_process``,
-``nom_voltage``, ``nom_temperature``, one ``operating_conditions`` group that is
-also the default, the ``voltage_map`` of every supply pin, and one
-``lu_table_template`` per cell grid. Each cell has its LEF area, its supply and
+Each cell at each corner is written as a cell group,
+``build/cells/<kit>/<corner>/<cell>.lib``, from the store alone. A cell group is
+a small library of its own: the library header, the cell's
+``lu_table_template`` and the cell. The header holds the units (ns, pF, V, mA,
+kohm, nW), the thresholds and ``slew_derate_from_library`` copied from the kit's
+header, ``nom_process``, ``nom_voltage``, ``nom_temperature``, one
+``operating_conditions`` group that is also the default, and the
+``voltage_map`` of every supply pin. The cell has its LEF area, its supply and
 well pins as ``pg_pin`` groups, and its signal pins with direction and measured
 capacitance. Each output has its ``function`` and one ``timing`` group per input
-with ``related_pin``, ``timing_sense``, ``timing_type : combinational`` and the
-four tables. Where an arc depends on side inputs, each table point holds the
-slowest side state and the slew of that state.
+with ``related_pin``, ``timing_sense`` (from the function), ``timing_type :
+combinational`` and the four tables. No ``when`` is written. Where a pin has
+several side states, each table point holds the slowest state's delay and the
+slew of that same state, which is what sign-off simulates for an arc with no
+``when``.
 
-The typical corner of each kit is committed under ``liberty/`` (``make
-samples``), and sign-off's ``rebuilt`` check compares it with the fresh build.
+``python -m crossings assemble --kit K --corner C`` writes the corner's library,
+``build/liberty/<kit>/<corner>/icy_<kit library>__<corner>.lib``, with a fresh
+header, all templates and then all cells. For each cell built at the corner it
+takes the group built here when a store of that cell is in ``build/``, and the
+committed group otherwise. A cell whose store holds failed points is left out
+and is never replaced by its committed group. ``make`` assembles each corner
+once all of its cells are done, and ``python -m crossings liberty`` writes the
+groups of a corner from the store again and assembles it, with no ngspice run.
+
+Every built cell group is committed as ``liberty/<kit>/<corner>/<cell>.lib``
+(``make samples``). Each group carries a line with three hashes: ``decks`` over
+the transient and truth-table deck templates and the simulator settings (options, ramp start, survey window, steps per edge, idle
+load, capacitance slew and shares), ``kit`` over the kit file's entries other
+than ``[built]``, ``[sweep]`` and ``[devices]`` together with the corner's
+process, VDD and temperature, and ``grid`` over the slews and loads of the grid
+entry. ``tests/test_groups.py`` fails when a committed group's hashes differ
+from the current files, when a built cell has no committed group, and when a
+committed group belongs to a cell that is not built. Sign-off's ``rebuilt``
+check compares each group that CI builds with its committed copy.
 
 Sign-off and the pending list
 -----------------------------

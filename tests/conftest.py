@@ -24,7 +24,8 @@ def small_build(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     for kit_name, (corner, cell, slews, loads) in SMALL.items():
         print(f"characterising {cell} at {corner} on a 2 x 2 grid")
-        ch.characterise(load_kit(kit_name), corner, [cell], {cell: (slews, loads)}, build)
+        ch.characterise(load_kit(kit_name), corner, [cell], {(cell, corner): (slews, loads)},
+                        build)
     return build
 
 

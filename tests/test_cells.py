@@ -8,8 +8,9 @@ import pytest
 
 from crossings import characterise as ch
 from crossings import ngspice, store
-from crossings.grid import read_grids
 from crossings.kit import ROOT, load_kit
+from crossings.liberty import cell_tables, function_table
+from crossings.logic import unateness
 from crossings.measure import Thresholds, delay, ramp_duration, slew
 from crossings.remeasure import record_arcs
 
@@ -95,28 +96,73 @@ def test_input_capacitance_by_hand(small_build):
         assert 0.75 < value / hand < 1.33
 
 
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_dr6_step_halving(kit_name, tmp_path):
-    print(f"{kit_name}: halving the step moves no crossing by over 0.1 ps or 0.1%")
-    kit = load_kit(kit_name)
-    grids = read_grids(ROOT / "kits" / f"{kit.name}.grids.toml")
-    for corner_name, cells in kit.built.items():
-        corner = kit.corner(corner_name)
-        setups = ch.setup_cells(kit, cells)
-        ch.truth_tables(kit, corner, setups, tmp_path / "truth")
-        points = []
-        for setup in setups:
-            slews, loads = grids[setup.name]
-            for arc in setup.arcs:
-                points += [ch.Point(setup.index, arc, slews[-1], loads[0]),
-                           ch.Point(setup.index, arc, slews[0], loads[-1])]
-        normal, _, _ = ch.simulate(kit, corner, setups, points, tmp_path / "normal")
-        halved, _, _ = ch.simulate(kit, corner, setups, points, tmp_path / "halved",
-                                   steps_per_edge=2 * ch.STEPS_PER_EDGE)
-        for point, first, second in zip(points, normal, halved):
-            assert not isinstance(first, str) and not isinstance(second, str)
-            moved = np.abs(first - second)
-            limit = np.maximum(0.1e-12, 1e-3 * (second - ch.RAMP_START))
-            print(f"{point.arc.key} {point.slew * 1e12:.0f} ps {point.load * 1e15:.1f} fF: "
-                  f"largest move {moved.max() * 1e12:.4f} ps")
-            assert np.all(moved <= limit)
+def test_a21oi_b1_table_holds_the_slowest_side_state(tmp_path):
+    print("a21oi_1 pin B1 at tt_025C_1v80, off the grid: three side states against .measure")
+    kit = load_kit("sky130")
+    corner = kit.corner("tt_025C_1v80")
+    cell = "sky130_fd_sc_hd__a21oi_1"
+    slew_value, load = 137e-12, 7.3e-15
+    _, record = ch.characterise_cell(kit, corner, cell, ([slew_value], [load]), tmp_path / "build")
+    thresholds = Thresholds.from_header(kit.thresholds)
+    tables = cell_tables(record, thresholds)
+
+    # Measure every side state of B1 directly, in one session of the cell
+    setups = ch.setup_cells(kit, [cell])
+    setup = setups[0]
+    arcs = [arc for arc in record_arcs(record) if arc.related_pin == "B1"]
+    assert len(arcs) == 6
+    half, step = corner.vdd / 2, 0.2e-12
+    runs = []
+    for n, arc in enumerate(arcs):
+        duration = ramp_duration(slew_value, thresholds, arc.in_edge)
+        point = ch.Point(0, arc, slew_value, load)
+        runs += ch.point_runs(setup, point, n, corner, thresholds, ch.RAMP_START, step,
+                              ch.RAMP_START + duration + 3e-9)[:-2]
+        low, high = (0.2, 0.8) if arc.out_edge == "rise" else (0.8, 0.2)
+        runs += measure(f"d{n}", "c0_b1", half, arc.in_edge, "c0_y", half, arc.out_edge)
+        runs += measure(f"s{n}", "c0_y", low * corner.vdd, arc.out_edge, "c0_y",
+                        high * corner.vdd, arc.out_edge)
+        runs.append("destroy all")
+    values = ch.deck_values(kit, corner, setups)
+    text = Template((CASES / "direct_sequence.sp").read_text()).substitute(
+        runs="\n".join(runs), **{k: v for k, v in values.items() if k != "options"})
+    ch.write_cells(kit, setups, tmp_path / "direct")
+    found = ngspice.echoed(ngspice.run_deck(kit, tmp_path / "direct", "direct", text), "measured")
+
+    for edge in ("rise", "fall"):
+        states = [(found[f"d{n}"], found[f"s{n}"], arc.key) for n, arc in enumerate(arcs)
+                  if arc.out_edge == edge]
+        for value, slew_found, key in states:
+            print(f"{key}: .measure delay {value * 1e12:.3f} ps, slew {slew_found * 1e12:.3f} ps")
+        slowest = max(states)
+        delays, slews = tables[("B1", "Y", edge)]
+        print(f"table cell_{edge} {delays[0, 0] * 1e12:.3f} ps, {edge}_transition "
+              f"{slews[0, 0] * 1e12:.3f} ps; slowest state {slowest[2]}")
+        assert len(states) == 3
+        assert abs(delays[0, 0] - slowest[0]) <= 0.2e-12
+        assert abs(slews[0, 0] - slowest[1]) <= max(0.2e-12, 1e-3 * slowest[1])
+
+
+def test_senses_and_nand3_capacitance(tmp_path):
+    print("clkbuf_8 and nand3_2 at tt_025C_1v80: senses from their functions, and the "
+          "capacitance of nand3_2 pin A against gate area times oxide capacitance")
+    kit = load_kit("sky130")
+    corner = kit.corner("tt_025C_1v80")
+    setups = ch.setup_cells(kit, ["sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__nand3_2"])
+    ch.truth_tables(kit, corner, setups, tmp_path / "truth")
+    clkbuf, nand = setups
+    assert clkbuf.functions == {"X": "A"}
+    assert unateness(clkbuf.inputs, clkbuf.tables["X"], "A") == "positive_unate"
+    for pin in nand.inputs:
+        assert unateness(nand.inputs, nand.tables["Y"], pin) == "negative_unate"
+    written = function_table(nand.inputs, nand.functions["Y"])
+    assert written == nand.tables["Y"]
+
+    # Pin A drives two nfet_01v8 of 0.65 um and two pfet_01v8_hvt of 1 um, all 0.15 um long
+    capacitance = ch.input_capacitance(kit, corner, [nand], tmp_path / "capacitance")
+    oxide = 3.9 * 8.854e-12 / 4.148e-9
+    hand = oxide * 2 * (0.65e-6 + 1.0e-6) * 0.15e-6
+    for edge in ("rise", "fall"):
+        value = capacitance[(nand.name, "A", edge)]
+        print(f"pin A {edge}: charge over swing {value * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF")
+        assert 0.75 < value / hand < 1.33

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from crossings.grid import (BOUND_PICOSECONDS, EXTRA_DELAY_PAIRS, OTHER_SHARE_OF_BOUND,
-                            OWN_SHARE_OF_BOUND, misses, read_grids, write_grids)
+                            OWN_SHARE_OF_BOUND, grid_hash, grid_of, misses, read_entries,
+                            read_grids, write_grid)
 from crossings.kit import KitError
 from crossings.liberty import pick_slowest
 from crossings.logic import Arc
@@ -61,16 +62,60 @@ def test_slowest_side_state_in_both_orders():
 
 
 def test_grids_round_trip_and_garbage(tmp_path):
-    print("grids written and read back; missing, garbled and falling grids fail")
+    print("grids written per cell and corner and read back; missing, garbled and falling fail")
     path = tmp_path / "grids.toml"
-    write_grids(path, {"cell": (SLEWS, LOADS)}, "test", {"cell": ["pass 1"]})
-    slews, loads = read_grids(path)["cell"]
+    write_grid(path, "cell", "corner_a", SLEWS, LOADS, "test a", ["pass 1"])
+    write_grid(path, "cell", "corner_b", SLEWS[:2], LOADS, "test b", [])
+    grids = read_grids(path)
+    slews, loads = grids[("cell", "corner_a")]
     assert slews == pytest.approx(SLEWS) and loads == pytest.approx(LOADS)
+    assert grids[("cell", "corner_b")][0] == pytest.approx(SLEWS[:2])
+    assert read_entries(path)[("cell", "corner_a")]["command"] == "test a"
+    with pytest.raises(KitError, match="corner_c"):
+        grid_of(grids, path, "cell", "corner_c")
     with pytest.raises(KitError):
         read_grids(tmp_path / "absent.toml")
-    path.write_text("[cell]\nslews_ns = [0.01, 0.03\n")
-    with pytest.raises(KitError):
-        read_grids(path)
-    path.write_text("[cell]\nslews_ns = [0.03, 0.01]\nloads_pf = [0.001, 0.004]\n")
-    with pytest.raises(KitError):
-        read_grids(path)
+    for text in ("[cell.corner]\nslews_ns = [0.01, 0.03\n",
+                 "[cell.corner]\nslews_ns = [0.03, 0.01]\nloads_pf = [0.001, 0.004]\n",
+                 "[cell.corner]\nslews_ns = [0.01, 0.03]\n",
+                 "[cell.corner]\nslews_ns = [0.01, \"a\"]\nloads_pf = [0.001, 0.004]\n",
+                 "[cell]\nslews_ns = [0.01, 0.03]\nloads_pf = [0.001, 0.004]\n"):
+        path.write_text(text)
+        with pytest.raises(KitError):
+            read_grids(path)
+
+
+def test_grid_hash_follows_the_axes_only():
+    print("the grid hash changes with a value of either axis, not with the pass notes")
+    entry = {"slews_ns": [0.005, 0.1], "loads_pf": [0.0005, 0.01], "passes": ["a"]}
+    same = dict(entry, passes=["b"], command="other")
+    assert grid_hash(entry) == grid_hash(same)
+    assert grid_hash(entry) != grid_hash(dict(entry, slews_ns=[0.005, 0.11]))
+    assert grid_hash(entry) != grid_hash(dict(entry, loads_pf=[0.0005, 0.011]))
+
+
+class SideStates:
+    """Two side states, each linear in slew, crossing at 45 ps between grid slews."""
+
+    def __init__(self, first, second):
+        self.arcs = (first, second)
+        slews = SLEWS + [(a + b) / 2 for a, b in zip(SLEWS, SLEWS[1:])]
+        loads = LOADS + [(a + b) / 2 for a, b in zip(LOADS, LOADS[1:])]
+        self.values = {}
+        for s in slews:
+            for c in loads:
+                rising = np.full(QUANTITIES, 20e-12 + 2.0 * s)
+                flat = np.full(QUANTITIES, 20e-12 + 2.0 * 45e-12)
+                self.values[(first, s, c)] = rising
+                self.values[(second, s, c)] = flat
+
+
+def test_slowest_side_state_kink_is_refined_in_both_orders():
+    print("each state is linear, their slowest has a kink: refined, whichever state is first")
+    first = Arc("B", "Y", "rise", "fall", (("A", 0),))
+    second = Arc("B", "Y", "rise", "fall", (("A", 1),))
+    for order in ((first, second), (second, first)):
+        sims = SideStates(*order)
+        found, _, _ = misses(sims, list(order), SLEWS, LOADS)
+        labels = {f[0] for f in found}
+        assert labels == {"B>Y:fall:slowest"}, labels

@@ -23,16 +23,26 @@ make
 make check
 ```
 
-`make` creates the venv `.venv` with the package and its test extra when it is missing, characterises every built cell of both kits at their built corners, and writes one Liberty file per kit and corner under `build/liberty/`. `make check` runs the tests.
+`make` creates the venv `.venv` with the package and its test extra when it is missing, characterises every built cell at every corner where it is built, one cell a task, and assembles one Liberty file per kit and corner under `build/liberty/`. Use `make -j2` (or more) to run cells in parallel, each with one ngspice process. `make check` runs the tests.
 
 ## What is built
 
-| kit | corner | cells written | kit median error against the shipped tables |
+| kit | corner | cells written | kit median error against the shipped tables (limit 25%) |
 |---|---|---|---|
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | 9.85% over 1728 entries (limit 25%) |
-| sg13g2 | typ_1p20V_25C | sg13g2_inv_4 | 7.79% over 1932 entries (limit 25%) |
+| sky130 | tt_025C_1v80 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 6.32% over 13584 entries |
+| sky130 | ff_n55C_1v95 | inv_1, nand3_2, a21oi_1, clkbuf_8 | no shipped table |
+| sky130 | tt_100C_1v80 | inv_1 | 10.52% over 1904 entries |
+| sky130 | ss_100C_1v60 | inv_1 | 16.57% over 1728 entries |
+| sky130 | ss_n40C_1v60 | inv_1 | 14.69% over 1040 entries |
+| sky130 | ff_100C_1v95 | inv_1 | 12.71% over 1632 entries |
+| sky130 | ff_n40C_1v95 | inv_1 | 15.59% over 1836 entries |
+| sky130 | ss_n55C_1v60 | inv_1 | no shipped table |
+| sg13g2 | typ_1p20V_25C | sg13g2_nor2_1, sg13g2_inv_4 | 6.36% over 4748 entries |
+| sg13g2 | fast_1p32V_m55C | sg13g2_nor2_1, sg13g2_inv_4 | no shipped table |
+| sg13g2 | slow_1p08V_125C | sg13g2_inv_4 | 7.88% over 2000 entries |
+| sg13g2 | fast_1p32V_m40C | sg13g2_inv_4 | 7.92% over 1936 entries |
 
-The medians are those of `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` on the libraries that `make` built from the committed grids. Every other cell and corner of the specification, and every part that is not built yet, is listed in `signoff/pending`.
+The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 4 signoff/sky130.toml` and `signoff run -j 3 signoff/sg13g2.toml` on this machine, on the libraries that `make -j8 all` built from the committed grids. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check. Every other cell and corner of the specification, and every part that is not built yet, is listed in `signoff/pending`.
 
 Device tables are built for every process and temperature of both kits' corners, 8 sets for sky130 and 4 for sg13g2, each swept in one ngspice process on one core.
 
@@ -42,6 +52,13 @@ Device tables are built for every process and temperature of both kits' corners,
 | sg13g2 | 4 | 6 | 101 to 112 s | 0.29% | 0.05% |
 
 The figures come from `make -j6 tables` on this repository's machine (8 cores, six sets at a time), and the per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time. In a fresh-clone CI run of commit 6db576d that step took 418 s, with the sky130 sets at 172 s and 178 s each, so it is over the 5 minutes that the plan's budget gives the device sweeps and fits. The tests took 298 s in the same run, over the 4 minutes of their budget line.
+
+## Adding a cell or corner
+
+1. Add the cell to the corner's list in the `[built]` table of `kits/<kit>.toml`.
+2. Refine its grid with `make grid/<kit>/<corner>/<cell>`, which writes its entry into `kits/<kit>.grids.toml`.
+3. Characterise it with `make corner/<kit>/<corner>`, then commit its cell group with `make samples`.
+4. Give the corner a `lib` and the cell group a `[[rebuilt]]` entry in `signoff/<kit>.toml`, and remove its row from `signoff/pending`. `tests/test_groups.py` fails until the configuration, the pending list and the committed groups agree with the `[built]` table.
 
 ## Sign-off
 
@@ -53,13 +70,17 @@ The specification's files (`signoff/*.limits.toml`) are locked copies and must n
 
 | command | what it does |
 |---|---|
-| `make` | characterise and write Liberty at the built corners |
+| `make` | characterise every built cell and corner and assemble each corner's library |
 | `make check` | run the tests |
-| `make remeasure` | compare re-measured delays at 50/50, 20/50, 50/20 and 20/20 and slews 20-80 and 10-90 with direct ngspice `.measure` runs off the grid |
-| `make signoff` | run sign-off on both kits |
-| `make grids` | refine the NLDM grids and rewrite `kits/*.grids.toml` |
-| `make samples` | copy the typical-corner libraries to `liberty/` as the committed samples |
-| `make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80` | write Liberty again from the stored waveforms, with no new ngspice run |
+| `make cell/sky130/tt_025C_1v80/sky130_fd_sc_hd__nand3_2` | characterise one cell at one corner into `build/store/` and `build/cells/` |
+| `make corner/sky130/tt_025C_1v80` | characterise the cells of one corner and assemble its library |
+| `make steps` | halve the stored step on every built grid and check that no crossing moves by more than 0.1 ps or 0.1% |
+| `make remeasure` | compare re-measured delays at 50/50, 20/50, 50/20 and 20/20 and slews 20-80 and 10-90 with direct ngspice `.measure` runs off the grid, at the sample corners |
+| `make signoff` | run sign-off on both kits with two jobs |
+| `make grids` | refine the NLDM grid of every built cell and corner into `kits/*.grids.toml` |
+| `make samples` | copy every cell group just built to `liberty/<kit>/<corner>/<cell>.lib` as the committed groups |
+| `make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80` | write the corner's cell groups and library again from the stored waveforms, with no new ngspice run |
+| `python -m crossings summary` | list the points, failed points and wall time a point of every store |
 | `make tables` | sweep the device tables of every process and temperature of both kits and check each set against direct ngspice runs |
 | `make tables-sample` | the same for the four sets that CI runs (typical and -55 °C of each kit) |
 | `make reports` | fit the alpha-power law and write `reports/alpha/<kit>.md` and `reports/tables/<kit>.md` from the sets built |
