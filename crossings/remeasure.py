@@ -49,27 +49,34 @@ def off_grid_points(slews, loads, count, seed):
     return points
 
 
-def stored_values(record, arc_index, arc, thresholds, s, c):
-    """Delays and slews of an arc at a point between grid lines, from the store."""
+def value_tables(record, arc_index, arc, thresholds):
+    """Delay and slew tables of an arc at every pair checked here, over the store's grid."""
     shares, crossing = record["shares"], record["crossings"][arc_index]
     starts, durations = record["ramp_start"][arc_index], record["ramp_duration"][arc_index]
     rows, columns = crossing.shape[:2]
-    values = {}
+    tables = {}
     for x, y in DELAY_PAIRS:
-        table = np.array([[delay(shares, crossing[i, j], starts[i, j], durations[i, j],
-                                 arc.in_edge, arc.out_edge, x, y) for j in range(columns)]
-                          for i in range(rows)])
-        values[f"delay {x:g}/{y:g}"] = bilinear(record["slews"], record["loads"], table, s, c)
+        tables[f"delay {x:g}/{y:g}"] = np.array(
+            [[delay(shares, crossing[i, j], starts[i, j], durations[i, j], arc.in_edge,
+                    arc.out_edge, x, y) for j in range(columns)] for i in range(rows)])
     for lower, upper in SLEW_PAIRS:
         pair = Thresholds(50, 50, 50, 50, lower, lower, upper, upper, thresholds.derate)
-        table = np.array([[slew(shares, crossing[i, j], arc.out_edge, pair)
-                           for j in range(columns)] for i in range(rows)])
-        values[f"slew {lower:g}-{upper:g}"] = bilinear(record["slews"], record["loads"], table,
-                                                       s, c)
-    estimate = np.array([[crossing[i, j] for j in range(columns)] for i in range(rows)])
-    finish = bilinear(record["slews"], record["loads"], estimate[:, :, -1] - starts, s, c)
-    early = bilinear(record["slews"], record["loads"], estimate[:, :, 2] - starts, s, c)
-    late = bilinear(record["slews"], record["loads"], estimate[:, :, -3] - starts, s, c)
+        tables[f"slew {lower:g}-{upper:g}"] = np.array(
+            [[slew(shares, crossing[i, j], arc.out_edge, pair) for j in range(columns)]
+             for i in range(rows)])
+    return tables
+
+
+def stored_values(record, arc_index, arc, thresholds, s, c, tables=None):
+    """Delays and slews of an arc at a point between grid lines, from the store."""
+    if tables is None:
+        tables = value_tables(record, arc_index, arc, thresholds)
+    values = {label: bilinear(record["slews"], record["loads"], table, s, c)
+              for label, table in tables.items()}
+    crossing, starts = record["crossings"][arc_index], record["ramp_start"][arc_index]
+    finish = bilinear(record["slews"], record["loads"], crossing[:, :, -1] - starts, s, c)
+    early = bilinear(record["slews"], record["loads"], crossing[:, :, 2] - starts, s, c)
+    late = bilinear(record["slews"], record["loads"], crossing[:, :, -3] - starts, s, c)
     return values, finish, late - early
 
 
@@ -112,11 +119,12 @@ def direct_values(kit, corner, cell, build, count, seed, thresholds):
         raise MeasureError(f"{cell}: the store holds failed points")
     runs, stored, names = [], {}, {}
     for a, arc in enumerate(record_arcs(record)):
+        tables = value_tables(record, a, arc, thresholds)
         for s, c in off_grid_points(record["slews"], record["loads"], count, seed):
             name = f"{cell} {arc.key} {s * 1e12:.2f} ps {c * 1e15:.3f} fF"
             key = f"p{len(names)}"
             names[key] = name
-            values, finish, edge = stored_values(record, a, arc, thresholds, s, c)
+            values, finish, edge = stored_values(record, a, arc, thresholds, s, c, tables)
             stored.update({f"{name} {label}": v for label, v in values.items()})
             duration = ramp_duration(s, thresholds, arc.in_edge)
             step = min(duration, edge) / DIRECT_STEPS_PER_EDGE

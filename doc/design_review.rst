@@ -406,10 +406,11 @@ plan that this work builds.
      - high
      - The step rule of S-4 spends its fine steps only while the input ramp
        lasts, and the input-capacitance runs go ahead of the survey runs, which
-       saves one model load a cell. The 20 cell tasks of ``make -j8 all`` on
-       this machine still took 2142 s together, about 18 minutes on two jobs,
-       so the line is not met. The measured step times are written in the
-       README.
+       saves one model load a cell. In the fresh-clone CI run of commit
+       58e1c72 the characterisation still took 1053 s on two jobs (its 20 cell
+       tasks 2029 s together), so the 12-minute line is not met, and the step
+       check took 261 s with no line of its own. Both are written in the
+       README beside the other step times.
      - The CI step times.
    * - S-2
      - The hashes of a cell group were taken from the deck and kit files

@@ -316,21 +316,43 @@ once all of its cells are done, and ``python -m crossings liberty`` writes the
 groups of a corner from the store again and assembles it, with no ngspice run.
 
 Every built cell group is committed as ``liberty/<kit>/<corner>/<cell>.lib``
-(``make samples``). Each group carries a line with three hashes: ``decks`` over
-the transient and truth-table deck templates and the simulator settings (options, ramp start, survey window, steps per edge, idle
-load, capacitance slew and shares), ``kit`` over the kit file's entries other
-than ``[built]``, ``[sweep]`` and ``[devices]`` together with the corner's
-process, VDD and temperature, and ``grid`` over the slews and loads of the grid
-entry. ``tests/test_groups.py`` fails when a committed group's hashes differ
+(``make samples``). Each group carries a line of five hashes, the first four
+taken when the cell was simulated and kept in its store:
+
+.. list-table:: Cell group hashes
+   :header-rows: 1
+
+   * - hash
+     - taken over
+   * - ``decks``
+     - the transient and truth-table deck templates and the simulator settings
+       (options, ramp start, survey window, steps per edge, idle load,
+       capacitance slew and shares)
+   * - ``kit``
+     - the kit file's entries other than ``[built]``, ``[sweep]`` and
+       ``[devices]``, and the corner's process, VDD and temperature
+   * - ``grid``
+     - the slews and loads of the grid, as the grids file writes them
+   * - ``pdk``
+     - the contents of the kit's cell netlist, Liberty header, LEF, ngspice
+       start-up file, and model file where the kit names it by path
+   * - ``store``
+     - the stored crossings, ramps and capacitances the group was written from
+
+``tests/test_groups.py`` fails when a committed group's first four hashes differ
 from the current files, when a built cell has no committed group, and when a
-committed group belongs to a cell that is not built. Sign-off's ``rebuilt``
-check compares each group that CI builds with its committed copy.
+committed group belongs to a cell that is not built. The assembly stops when a
+group built here was not written from the store beside it. The measurement and
+Liberty code is not hashed. CI rebuilds every built group, and sign-off's
+``rebuilt`` check compares each with its committed copy, which finds such a
+change.
 
 Sign-off and the pending list
 -----------------------------
 
-``signoff/<kit>.toml`` includes the locked limits, gives ``lib`` only for the
-corners that are built, lists the committed samples and the planted fault. The
+``signoff/<kit>.toml`` includes the locked limits, gives ``lib`` for every
+corner at which a cell is built, a ``[[rebuilt]]`` entry for every built cell
+group, and the planted faults. The
 fault, ``tests/faults/slew_lower_threshold.patch``, makes the re-measurement
 read the lower slew threshold as 10% while the header that the writer copies
 stays at 20%. Its build writes Liberty again from the store, so only transition
