@@ -32,6 +32,13 @@ def built_cells(kit, corner, cells):
     return kit.built[corner]
 
 
+def selection(options):
+    """Kit, corner and cells named on the command line, the built cells by default."""
+    kit = load_kit(options.kit)
+    corner = kit.corner(options.corner)
+    return kit, corner, built_cells(kit, corner.name, options.cells)
+
+
 def publish(kit, corner_name, record, build):
     """Write a cell group from a store, or remove a stale one where the store failed."""
     cell = record["meta"]["cell"]
@@ -48,9 +55,7 @@ def publish(kit, corner_name, record, build):
 
 
 def run_characterise(options, argv):
-    kit = load_kit(options.kit)
-    corner = kit.corner(options.corner)
-    cells = built_cells(kit, corner.name, options.cells)
+    kit, corner, cells = selection(options)
     grids_path = ROOT / "kits" / f"{kit.name}.grids.toml"
     grids = grids_module.read_grids(grids_path)
     plan = [(cell, grids_module.grid_of(grids, grids_path, cell, corner.name)) for cell in cells]
@@ -63,9 +68,7 @@ def run_characterise(options, argv):
 
 
 def run_liberty(options, argv):
-    kit = load_kit(options.kit)
-    corner = kit.corner(options.corner)
-    cells = built_cells(kit, corner.name, options.cells)
+    kit, corner, cells = selection(options)
     for cell in cells:
         publish(kit, corner.name, load_store(store_path(options.build, kit.name, corner.name,
                                                         cell)), options.build)
@@ -73,9 +76,7 @@ def run_liberty(options, argv):
 
 
 def run_assemble(options, argv):
-    kit = load_kit(options.kit)
-    corner = kit.corner(options.corner)
-    cells = built_cells(kit, corner.name, options.cells)
+    kit, corner, cells = selection(options)
     path, left_out = assemble(kit, corner.name, cells, options.build)
     print(f"wrote {path} ({len(cells) - len(left_out)} cells, {len(left_out)} left out)")
     return 0
@@ -97,9 +98,7 @@ def run_grid(options, argv):
 
 
 def run_step_check(options, argv):
-    kit = load_kit(options.kit)
-    corner = kit.corner(options.corner)
-    cells = built_cells(kit, corner.name, options.cells)
+    kit, corner, cells = selection(options)
     grids_path = ROOT / "kits" / f"{kit.name}.grids.toml"
     grids = grids_module.read_grids(grids_path)
     failed = 0
@@ -149,9 +148,7 @@ def run_summary(options, argv):
 
 
 def run_remeasure(options, argv):
-    kit = load_kit(options.kit)
-    corner = kit.corner(options.corner)
-    cells = built_cells(kit, corner.name, options.cells)
+    kit, corner, cells = selection(options)
     passed, report = remeasure_check(kit, corner.name, cells, options.build)
     print(f"{'PASS' if passed else 'FAIL'} re-measurement, report {report}")
     return 0 if passed else 1
