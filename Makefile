@@ -11,7 +11,7 @@ CORNERS := $(shell python3 -m crossings.tasks corners)
 SAMPLES := $(shell python3 -m crossings.tasks samples)
 kit_of = $(word 1,$(subst /, ,$(1)))
 corner_of = $(word 2,$(subst /, ,$(1)))
-cells_of = $(foreach task,$(CELLS),$(if $(findstring $(1)/,$(task)),cell/$(task)))
+cells_of = $(addprefix cell/,$(filter $(1)/%,$(CELLS)))
 
 # Device sweep sets (kit/process/temperature) of every corner, and the CI sample
 TABLES = sky130/tt/25 sky130/tt/100 sky130/ss/100 sky130/ss/-40 sky130/ff/100 sky130/ff/-40 \

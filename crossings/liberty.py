@@ -303,18 +303,3 @@ def assemble(kit, corner_name, cells, build, root=ROOT, log=print):
     for source in sources:
         log(f"  {source}")
     return path, left_out
-
-
-def usable_records(kit, corner_name, cells, build, log=print):
-    """Stores of the cells, leaving out any with a failed point."""
-    records, left_out = [], []
-    for cell in cells:
-        record = store.load(store.store_path(build, kit.name, corner_name, cell))
-        failures = record["meta"]["failures"]
-        if failures:
-            left_out.append((cell, failures))
-            log(f"{cell} {corner_name}: left out, {len(failures)} failed points, first: "
-                f"{failures[0]}")
-            continue
-        records.append(record)
-    return records, left_out

@@ -1,6 +1,5 @@
 # ngspice runner
 
-import hashlib
 import os
 import re
 import shutil
@@ -13,6 +12,7 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from .kit import ROOT
+from .provenance import digest as deck_hash
 
 DECKS = ROOT / "decks"
 
@@ -32,10 +32,6 @@ def render(template_name, **values):
         return Template(text).substitute(values)
     except KeyError as error:
         raise NgspiceError(f"deck {template_name}: no value for {error}") from None
-
-
-def deck_hash(text):
-    return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 def version():

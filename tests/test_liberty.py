@@ -5,7 +5,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from crossings.kit import load_kit
-from crossings.liberty import function_table, liberty_path, usable_records, write_library
+from crossings import store
+from crossings.liberty import function_table, liberty_path, write_library
 from crossings.logic import vectors
 from crossings.measure import Thresholds, arc_tables
 from crossings.remeasure import record_arcs
@@ -30,8 +31,9 @@ def test_round_trip(small_build, kit_name):
     print(f"{kit_name}: write a library from the store and read it back")
     kit = load_kit(kit_name)
     corner_name, cell = SMALL[kit_name][:2]
-    records, left_out = usable_records(kit, corner_name, [cell], small_build)
-    assert not left_out
+    record = store.load(store.store_path(small_build, kit_name, corner_name, cell))
+    assert not record["meta"]["failures"]
+    records = [record]
     path = write_library(kit, corner_name, records, liberty_path(small_build, kit, corner_name),
                          "test")
     library = parse_liberty(path.read_text())

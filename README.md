@@ -70,7 +70,7 @@ The figures come from `make -j6 tables` on this repository's machine (8 cores, s
 | sign-off sg13g2 | 273 s | |
 | total | 2799 s | 44 min planned, 60 allowed |
 
-Four lines are missed. The tests take 8 s over their line. The characterisation takes 17.5 minutes against 12, although the survey runs were cut to about a quarter of the points, the fine step is held only while the input ramp lasts, and the input-capacitance runs share the survey's session (the wall time a point of every cell is printed by `python -m crossings summary` in the same step, from 24 ms for the sky130 inverters to 227 ms for `sky130_fd_sc_hd__clkbuf_8`). The step-halving check has no line in the plan. The re-measurement rebuilt every stored table once for every off-grid point. It now builds them once an arc, and the same check on the same stores took 132 s with two jobs on this machine after that change, with results equal to the CI run's.
+Four lines are missed. The tests take 8 s over their line. The characterisation takes 17.5 minutes against 12, although the survey runs were cut to about a quarter of the points, the fine step is held only while the input ramp lasts, and the input-capacitance runs share the survey's session (the wall time a point of every cell is printed by `python -m crossings summary` in the same step, from 24 ms for the sky130 inverters to 227 ms for `sky130_fd_sc_hd__clkbuf_8`). The step-halving check has no line in the plan. The re-measurement rebuilt every stored table once for every off-grid point. It now builds them once an arc, and `make -j2 remeasure` on the same stores took 132 s on this machine after that change, with results equal to the CI run's.
 
 ## Adding a cell or corner
 
