@@ -1,20 +1,23 @@
 # icy-crossings command line
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
 
+from . import files, ngspice
 from . import grid as grids_module
 from .kit import ROOT, KitError, load_kit
-from .liberty import assemble, group_path, write_cell_group
+from .liberty import (assemble, check_store_current, group_path, grids_file, withdraw,
+                      write_cell_group)
 from .characterise import characterise_cell
 from .logic import LogicError
 from .measure import MeasureError
-from .ngspice import NgspiceError
-from .pending import PendingError, read_rows, violations
+from .ngspice import NgspiceError, end_on_signals
+from .pending import PendingError, read_rows, unlisted, violations
 from .remeasure import check as remeasure_check
-from .store import CrossingError, store_path
+from .store import CrossingError, StoreError, failure_path, store_path
 from .store import load as load_store
 from . import alpha, sweep, tablecheck, tables
 from . import characterise as characterise_module
@@ -39,6 +42,33 @@ def selection(options):
     return kit, corner, built_cells(kit, corner.name, options.cells)
 
 
+def grids_path(options, kit):
+    return Path(options.grids) if options.grids else grids_file(kit)
+
+
+def cell_locks(options, kit, corner, cells, argv):
+    """Locks of the cells' run folders and stores, held for the whole command."""
+    folder = Path(options.build) / "runs" / kit.name / corner.name
+    return files.run_locks([folder / f"{cell}.lock" for cell in cells], command_line(argv))
+
+
+def set_lock(options, kit, sweep_set, argv):
+    """Lock of a sweep set's runs and tables, held for the whole command."""
+    path = Path(options.build) / "runs" / kit.name / f"{sweep_set.name}.lock"
+    return files.run_locks([path], command_line(argv))
+
+
+def left_out_status(options, kit, corner_name, left_out):
+    """0 when every cell left out stands on the pending list, else 1."""
+    if not left_out:
+        return 0
+    missing = unlisted(read_rows(options.pending), kit.name, corner_name, left_out)
+    for cell in left_out:
+        state = "not on" if cell in missing else "stands on"
+        print(f"{cell} {corner_name}: left out of the library, {state} {options.pending}")
+    return 1 if missing else 0
+
+
 def publish(kit, corner_name, record, build):
     """Write a cell group from a store, or remove a stale one where the store failed."""
     cell = record["meta"]["cell"]
@@ -54,72 +84,125 @@ def publish(kit, corner_name, record, build):
     return path
 
 
+# Errors that leave one cell out of a characterisation and let the others run
+CELL_ERRORS = (NgspiceError, CrossingError, MeasureError, LogicError, StoreError)
+
+
+def characterise_one(options, kit, corner, cell, grid, argv):
+    """Characterise one cell under its lock and publish it; return False if it is left out.
+
+    A marker stands beside the store from before the first removal until the
+    cell group is written, so a run that ends at any point, a SIGKILL included,
+    leaves the cell marked as failed.
+    """
+    marker = failure_path(options.build, kit.name, corner.name, cell)
+    folder = Path(options.build) / "runs" / kit.name / corner.name / cell
+    running = ngspice.left_running(folder)
+    if running:
+        raise NgspiceError(f"{folder}: ngspice process(es) {running} of an earlier run that "
+                           f"was killed still run there; end them first")
+    files.write_text(marker, f"did not finish: pid {os.getpid()}, {command_line(argv)}\n")
+    withdraw(kit, corner.name, cell, options.build, keep=[marker])
+    try:
+        _, record = characterise_cell(kit, corner, cell, grid, options.build, options.workers)
+    except BaseException as error:
+        reason = (f"ended with exit status {error.code}" if isinstance(error, SystemExit)
+                  else f"{type(error).__name__}: {error}")
+        files.write_text(marker, reason + "\n")
+        print(f"{cell} {corner.name}: characterisation failed, wrote {marker}")
+        if isinstance(error, CELL_ERRORS):
+            print(f"{cell} {corner.name}: {reason}")
+            return False
+        raise
+    published = publish(kit, corner.name, record, options.build)
+    marker.unlink()
+    return published is not None
+
+
 def run_characterise(options, argv):
     kit, corner, cells = selection(options)
-    grids_path = ROOT / "kits" / f"{kit.name}.grids.toml"
-    grids = grids_module.read_grids(grids_path)
-    plan = [(cell, grids_module.grid_of(grids, grids_path, cell, corner.name)) for cell in cells]
+    path = grids_path(options, kit)
+    grids = grids_module.read_grids(path)
+    plan = [(cell, grids_module.grid_of(grids, path, cell, corner.name)) for cell in cells]
     started = time.time()
-    for cell, grid in plan:
-        _, record = characterise_cell(kit, corner, cell, grid, options.build, options.workers)
-        publish(kit, corner.name, record, options.build)
+    with cell_locks(options, kit, corner, cells, argv):
+        left_out = [cell for cell, grid in plan
+                    if not characterise_one(options, kit, corner, cell, grid, argv)]
     print(f"characterised {len(cells)} cells at {corner.name} in {time.time() - started:.0f} s")
-    return 0
+    return left_out_status(options, kit, corner.name, left_out)
 
 
 def run_liberty(options, argv):
     kit, corner, cells = selection(options)
-    for cell in cells:
-        publish(kit, corner.name, load_store(store_path(options.build, kit.name, corner.name,
-                                                        cell)), options.build)
+    with cell_locks(options, kit, corner, cells, argv):
+        for cell in cells:
+            marker = failure_path(options.build, kit.name, corner.name, cell)
+            if marker.is_file():
+                print(f"{cell} {corner.name}: no cell group, its characterisation failed "
+                      f"({marker.read_text(errors='replace').strip()})")
+                continue
+            path = store_path(options.build, kit.name, corner.name, cell)
+            record = load_store(path)
+            check_store_current(kit, corner.name, record, path, grids_path(options, kit))
+            publish(kit, corner.name, record, options.build)
+
+    # Assemble once the locks are released, under its own
     return run_assemble(options, argv)
 
 
 def run_assemble(options, argv):
     kit, corner, cells = selection(options)
-    path, left_out = assemble(kit, corner.name, cells, options.build)
+    with cell_locks(options, kit, corner, cells, argv):
+        path, left_out = assemble(kit, corner.name, cells, options.build,
+                                  grids_path=grids_path(options, kit))
     print(f"wrote {path} ({len(cells) - len(left_out)} cells, {len(left_out)} left out)")
-    return 0
+    return left_out_status(options, kit, corner.name, left_out)
 
 
 def run_grid(options, argv):
     kit = load_kit(options.kit)
     corner = kit.corner(options.corner)
-    path = ROOT / "kits" / f"{kit.name}.grids.toml"
-    for cell in options.cells:
-        print(f"refining {cell} at {corner.name}")
-        slews, loads, report = grids_module.refine(kit, corner.name, cell, options.build,
-                                                   options.workers)
-        command = (f"python -m crossings grid --kit {kit.name} --corner {corner.name} "
-                   f"--cells {cell} --workers {options.workers}")
-        grids_module.write_grid(path, cell, corner.name, slews, loads, command, report)
-        print(f"wrote {cell} at {corner.name} into {path}")
+    path = grids_path(options, kit)
+    with cell_locks(options, kit, corner, options.cells, argv):
+        for cell in options.cells:
+            print(f"refining {cell} at {corner.name}")
+            slews, loads, report = grids_module.refine(kit, corner.name, cell, options.build,
+                                                       options.workers)
+            command = (f"python -m crossings grid --kit {kit.name} --corner {corner.name} "
+                       f"--cells {cell} --workers {options.workers}")
+            grids_module.write_grid(path, cell, corner.name, slews, loads, command, report)
+            print(f"wrote {cell} at {corner.name} into {path}")
     return 0
+
+
+def step_check_cell(options, kit, corner, cell, grid):
+    """Halve the step at a cell's sample points; return True when every move is in the limit."""
+    folder = Path(options.build) / "runs" / kit.name / corner.name / cell / "steps"
+    setups = characterise_module.setup_cells(kit, [cell])
+    characterise_module.truth_tables(kit, corner, setups, folder / "truth")
+    points, blocks = characterise_module.step_points(setups[0], grid)
+    moves = characterise_module.step_moves(kit, corner, setups, points, folder, blocks=blocks)
+    for point, ratio, share, move in moves:
+        print(f"{cell} {corner.name} {point.arc.key} {point.slew * 1e12:.1f} ps "
+              f"{point.load * 1e15:.2f} fF: halving moves share {share:g} by "
+              f"{move * 1e12:.3f} ps, {ratio:.2f} of the limit")
+    worst = max(moves, key=lambda m: m[1])
+    verdict = "PASS" if worst[1] <= 1 else "FAIL"
+    print(f"{verdict} step halving of {cell} at {corner.name}: worst {worst[1]:.2f} of the "
+          f"limit at {worst[0].arc.key} {worst[0].slew * 1e12:.1f} ps "
+          f"{worst[0].load * 1e15:.2f} fF")
+    return verdict == "PASS"
 
 
 def run_step_check(options, argv):
     kit, corner, cells = selection(options)
-    grids_path = ROOT / "kits" / f"{kit.name}.grids.toml"
-    grids = grids_module.read_grids(grids_path)
+    path = grids_path(options, kit)
+    grids = grids_module.read_grids(path)
     failed = 0
-    for cell in cells:
-        grid = grids_module.grid_of(grids, grids_path, cell, corner.name)
-        folder = Path(options.build) / "runs" / kit.name / corner.name / cell / "steps"
-        setups = characterise_module.setup_cells(kit, [cell])
-        characterise_module.truth_tables(kit, corner, setups, folder / "truth")
-        points, blocks = characterise_module.step_points(setups[0], grid)
-        moves = characterise_module.step_moves(kit, corner, setups, points, folder,
-                                               blocks=blocks)
-        for point, ratio, share, move in moves:
-            print(f"{cell} {corner.name} {point.arc.key} {point.slew * 1e12:.1f} ps "
-                  f"{point.load * 1e15:.2f} fF: halving moves share {share:g} by "
-                  f"{move * 1e12:.3f} ps, {ratio:.2f} of the limit")
-        worst = max(moves, key=lambda m: m[1])
-        verdict = "PASS" if worst[1] <= 1 else "FAIL"
-        failed += verdict == "FAIL"
-        print(f"{verdict} step halving of {cell} at {corner.name}: worst {worst[1]:.2f} of the "
-              f"limit at {worst[0].arc.key} {worst[0].slew * 1e12:.1f} ps "
-              f"{worst[0].load * 1e15:.2f} fF")
+    with cell_locks(options, kit, corner, cells, argv):
+        for cell in cells:
+            grid = grids_module.grid_of(grids, path, cell, corner.name)
+            failed += not step_check_cell(options, kit, corner, cell, grid)
     return 1 if failed else 0
 
 
@@ -149,7 +232,8 @@ def run_summary(options, argv):
 
 def run_remeasure(options, argv):
     kit, corner, cells = selection(options)
-    passed, report = remeasure_check(kit, corner.name, cells, options.build)
+    with cell_locks(options, kit, corner, cells, argv):
+        passed, report = remeasure_check(kit, corner.name, cells, options.build)
     print(f"{'PASS' if passed else 'FAIL'} re-measurement, report {report}")
     return 0 if passed else 1
 
@@ -158,7 +242,8 @@ def run_sweep(options, argv):
     kit = load_kit(options.kit)
     sweep_set = sweep.find_set(kit, options.process, options.temp)
     started = time.time()
-    summary = sweep.build_set(kit, sweep_set, options.build, command_line(argv))
+    with set_lock(options, kit, sweep_set, argv):
+        summary = sweep.build_set(kit, sweep_set, options.build, command_line(argv))
     print(f"swept {len(summary['geometries'])} geometries of {kit.name} at {sweep_set.name} "
           f"in {time.time() - started:.0f} s")
     return 0
@@ -167,8 +252,10 @@ def run_sweep(options, argv):
 def run_table_check(options, argv):
     kit = load_kit(options.kit)
     sweep_set = sweep.find_set(kit, options.process, options.temp)
-    passed, report = tablecheck.check_set(kit, sweep_set, options.build, count=options.points,
-                                          segment_count=options.segments)
+    with set_lock(options, kit, sweep_set, argv):
+        passed, report = tablecheck.check_set(kit, sweep_set, options.build,
+                                              count=options.points,
+                                              segment_count=options.segments)
     report["command"] = command_line(argv)
     path = tables.table_folder(options.build, kit.name, sweep_set.name) / "check.json"
     tablecheck.write_report(path, report)
@@ -218,6 +305,9 @@ def main(argv=None):
         command.add_argument("--cells", nargs="*", default=[])
         command.add_argument("--build", default=str(ROOT / "build"))
         command.add_argument("--workers", type=int, default=1)
+        command.add_argument("--grids", help="grids file (default kits/<kit>.grids.toml)")
+        command.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
+                             help="pending list that may hold the cells left out")
     command = sub.add_parser("remeasure", help="compare re-measured delays with direct measures")
     command.add_argument("--kit", required=True)
     command.add_argument("--corner", required=True)
@@ -242,6 +332,7 @@ def main(argv=None):
     command = sub.add_parser("pending", help="print the pending list and check its rows")
     command.add_argument("path")
     options = parser.parse_args(argv)
+    end_on_signals()
     handlers = {"characterise": run_characterise, "liberty": run_liberty, "grid": run_grid,
                 "assemble": run_assemble, "step-check": run_step_check,
                 "summary": run_summary,
@@ -250,7 +341,7 @@ def main(argv=None):
     try:
         return handlers[options.command](options, argv)
     except (KitError, NgspiceError, CrossingError, MeasureError, LogicError,
-            PendingError, FileNotFoundError, sweep.SweepError, tables.TableError,
+            PendingError, StoreError, files.LockError, FileNotFoundError, sweep.SweepError, tables.TableError,
             tablecheck.CheckError, alpha.FitError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import logic, ngspice, provenance, store
-from .kit import KitError
+from .kit import KitError, supply_pins
 from .measure import Thresholds, ramp_duration
 from .netlist import classify_ports, find_outputs, read_subckt, write_subckt
 from .ngspice import NgspiceError, number
@@ -72,6 +72,11 @@ def setup_cells(kit, names):
         missing = [pin for pin in kit.supplies if pin not in subckt.ports]
         if missing:
             raise KitError(f"{kit.netlist}: subckt {name} lacks supply pins {missing}")
+        unnamed = [pin for pin in supply_pins(kit.lef, name)
+                   if pin in subckt.ports and pin not in kit.supplies]
+        if unnamed:
+            raise KitError(f"{kit.path}: [supplies] lacks {', '.join(unnamed)}, which "
+                           f"{kit.lef.name} gives {name} as a supply or well pin")
         outputs = find_outputs(subckt, kit.supplies)
         inputs, outputs = classify_ports(subckt, kit.supplies, outputs)
         setups.append(CellSetup(index, name, subckt, inputs, outputs))
@@ -216,6 +221,20 @@ def extract(setups, points, plans, folder, vdd, thresholds):
     return results
 
 
+def finished(future):
+    """Result of a session's future, waking twice a second.
+
+    A signal can be taken by a worker thread, and that does not wake the main
+    thread from a plain wait. The short waits let the main thread run the signal
+    handler, which ends the ngspice processes. They put no limit on the session.
+    """
+    while True:
+        try:
+            return future.result(timeout=0.5)
+        except TimeoutError:
+            continue
+
+
 def chunks(items, count):
     count = max(1, min(count, len(items)))
     return [list(range(k, len(items), count)) for k in range(count)]
@@ -301,7 +320,8 @@ def simulate(kit, corner, setups, points, folder, workers=1, steps_per_edge=STEP
         if not wanted:
             return results, digests
         with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-            for indices, found, digest in pool.map(work, range(len(groups))):
+            for future in [pool.submit(work, worker) for worker in range(len(groups))]:
+                indices, found, digest = finished(future)
                 digests.append(digest)
                 results.update(zip(indices, found))
         return results, digests
@@ -405,9 +425,9 @@ def arcs_record(setup):
 
 
 def settings():
-    """Simulator settings that shape every stored waveform, as text."""
+    """Simulator settings and version that shape every stored waveform, as text."""
     return json.dumps([OPTIONS, RAMP_START, SURVEY_SETTLE, SURVEY_STEPS, STEPS_PER_EDGE,
-                       IDLE_LOAD, CAPACITANCE_SLEW, store.SHARES.tolist()])
+                       IDLE_LOAD, CAPACITANCE_SLEW, store.SHARES.tolist(), ngspice.version()])
 
 
 def characterise_cell(kit, corner, cell, grid, build, workers=1, log=print):

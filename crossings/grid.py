@@ -2,13 +2,13 @@
 
 import fcntl
 import json
-import os
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from . import characterise as ch
+from . import files
 from .kit import KitError
 from .measure import Thresholds, allowed, bilinear, delay, slew
 from .provenance import axes_entry, grid_hash
@@ -286,6 +286,4 @@ def write_grid(path, cell, corner, slews, loads, command, passes):
                  "# made it and the passes of its refinement.", ""]
         for key in sorted(entries):
             lines += entry_text(*key, entries[key])
-        temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-        temporary.write_text("\n".join(lines))
-        os.replace(temporary, path)
+        files.write_text(path, "\n".join(lines))

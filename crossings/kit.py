@@ -117,6 +117,53 @@ def mark_extrapolated(corners, header_temperatures):
             for name, c in corners.items()}
 
 
+# Liberty pg_type of a supply or well pin, and the level that each may take
+PG_TYPES = {"primary_power": ("vdd",), "primary_ground": ("0",), "nwell": ("vdd",),
+            "pwell": ("0",), "deepnwell": ("vdd",), "deeppwell": ("0",)}
+
+
+def check_supplies(path, supplies):
+    """Fail unless [supplies] gives each pin a level and pg_type, with one primary of each."""
+    if not isinstance(supplies, dict) or not supplies:
+        raise KitError(f"{path}: [supplies] is empty or not a table")
+    for pin, supply in supplies.items():
+        where = f"{path}: [supplies] {pin}"
+        if not isinstance(supply, dict):
+            raise KitError(f"{where} is not a table of level and pg_type")
+        for key in ("level", "pg_type"):
+            if key not in supply:
+                raise KitError(f"{where} lacks {key}")
+        if supply["pg_type"] not in PG_TYPES:
+            raise KitError(f"{where} pg_type {supply['pg_type']!r} is not one of "
+                           f"{', '.join(PG_TYPES)}")
+        if supply["level"] not in PG_TYPES[supply["pg_type"]]:
+            raise KitError(f"{where} level {supply['level']!r} does not suit pg_type "
+                           f"{supply['pg_type']} (give {PG_TYPES[supply['pg_type']][0]!r})")
+    for pg_type in ("primary_power", "primary_ground"):
+        count = sum(supply["pg_type"] == pg_type for supply in supplies.values())
+        if count != 1:
+            raise KitError(f"{path}: [supplies] has {count} pins of pg_type {pg_type}, "
+                           f"needs exactly one")
+
+
+def supply_pins(lef, cell):
+    """Pins of a LEF macro whose USE is POWER or GROUND."""
+    pins, inside, pin = [], False, None
+    with open(lef) as handle:
+        for line in handle:
+            words = line.replace(";", " ").split()
+            if words[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and words[:2] == ["END", cell]:
+                return pins
+            elif inside and words[:1] == ["PIN"] and len(words) > 1:
+                pin = words[1]
+            elif inside and pin and words[:1] == ["USE"] and words[1:2] in (["POWER"],
+                                                                            ["GROUND"]):
+                pins.append(pin)
+    raise KitError(f"{lef}: no macro {cell}")
+
+
 def load_kit(name, root=ROOT):
     root = Path(root)
     path = root / "kits" / f"{name}.toml"
@@ -148,6 +195,7 @@ def load_kit(name, root=ROOT):
     if Path(models).is_absolute() and not Path(models).is_file():
         raise KitError(f"{path}: model file {models} not found")
 
+    check_supplies(path, data["supplies"])
     corners, cells = read_corners(root / data["limits"])
     for corner in corners.values():
         if corner.process not in data["sections"]:

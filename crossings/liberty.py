@@ -1,13 +1,12 @@
 # Liberty writer
 
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
 from . import characterise as ch
-from . import grid, logic, provenance, store
+from . import files, grid, logic, provenance, store
 from .kit import ROOT, THRESHOLD_KEYS, KitError, cell_area
 from .measure import Thresholds, arc_tables
 
@@ -147,13 +146,8 @@ def template_lines(record):
 
 
 def write_text(path, lines):
-    """Write a file whole by rename, so that a reader never sees part of it."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text("\n".join(lines))
-    os.replace(temporary, path)
-    return path
+    """Write a Liberty file whole, so that a reader never sees part of it."""
+    return files.write_text(path, "\n".join(lines))
 
 
 def write_library(kit, corner_name, records, path, command, thresholds=None, suffix=""):
@@ -227,6 +221,31 @@ def read_group(path):
     return (dict(zip(HASH_KEYS, hashes.groups())), blocks["template"][1], blocks["cell"][1])
 
 
+def grids_file(kit, root=ROOT):
+    return Path(root) / "kits" / f"{kit.name}.grids.toml"
+
+
+def current_hashes(kit, corner_name, cell, grids_path, root=ROOT):
+    """Hashes of the files a cell would be made from now, with its grid from grids_path."""
+    entry = grid.read_entries(grids_path).get((cell, corner_name))
+    if entry is None:
+        raise KitError(f"{grids_path}: no grid for {cell} at {corner_name}")
+    slews = [v * 1e-9 for v in entry["slews_ns"]]
+    loads = [v * 1e-12 for v in entry["loads_pf"]]
+    return provenance.hashes(kit, kit.corner(corner_name), slews, loads, ch.settings(), root)
+
+
+# What each hash stands for, in messages
+HASH_NAMES = {"decks": "deck templates and simulator settings", "kit": "kit entries",
+              "grid": "grid axes", "pdk": "PDK files"}
+
+
+def changed_hashes(recorded, current):
+    """Each hash that differs, as 'grid axes (grid hash a, now b)'."""
+    return [f"{HASH_NAMES[key]} ({key} hash {recorded.get(key)}, now {current[key]})"
+            for key in current if recorded.get(key) != current[key]]
+
+
 def stale_groups(kit, root=ROOT):
     """Committed cell groups whose hashes differ from the current files, and missing ones."""
     root = Path(root)
@@ -238,18 +257,12 @@ def stale_groups(kit, root=ROOT):
             found.append(f"{path}: {cell} is not built at {corner} in {kit.path.name}")
             continue
         recorded, _, _ = read_group(path)
-        grids_path = root / "kits" / f"{kit.name}.grids.toml"
-        entry = grid.read_entries(grids_path).get((cell, corner))
-        if entry is None:
-            found.append(f"{path}: {grids_path} has no grid for {cell} at {corner}")
+        try:
+            current = current_hashes(kit, corner, cell, grids_file(kit, root), root)
+        except KitError as error:
+            found.append(f"{path}: {error}")
             continue
-        slews = [v * 1e-9 for v in entry["slews_ns"]]
-        loads = [v * 1e-12 for v in entry["loads_pf"]]
-        current = provenance.hashes(kit, kit.corner(corner), slews, loads, ch.settings(), root)
-        for key in current:
-            if recorded[key] != current[key]:
-                found.append(f"{path}: {key} hash {recorded[key]} differs from the current "
-                             f"{current[key]}")
+        found += [f"{path}: {change} differs" for change in changed_hashes(recorded, current)]
     for cell, corner in sorted(wanted):
         if not committed_group_path(root, kit.name, corner, cell).is_file():
             found.append(f"{committed_group_path(root, kit.name, corner, cell)}: "
@@ -257,17 +270,60 @@ def stale_groups(kit, root=ROOT):
     return found
 
 
-def assemble(kit, corner_name, cells, build, root=ROOT, log=print):
+def check_store_current(kit, corner_name, record, path, grids_path, root=ROOT):
+    """Fail unless a store was made from the current files."""
+    cell = record["meta"]["cell"]
+    recorded = record["meta"].get("hashes")
+    if recorded is None:
+        raise store.StoreError(f"{path}: the store records no hashes (characterise "
+                               f"{cell} again)")
+    changes = changed_hashes(recorded, current_hashes(kit, corner_name, cell, grids_path, root))
+    if changes:
+        raise store.StoreError(f"{path}: {cell} was simulated from other files than the "
+                               f"current ones: {'; '.join(changes)} (characterise it again)")
+
+
+def holds_cell(path, cell):
+    return path.is_file() and f"  cell ({cell}) {{" in path.read_text(errors="replace")
+
+
+def withdraw(kit, corner_name, cell, build, keep=(), log=print):
+    """Remove a cell's store, failure marker and group, and the corner library that holds it.
+
+    A characterisation calls this before its first run, so that a run that fails
+    leaves nothing in the build folder that claims the cell. Paths in keep stay.
+    """
+    paths = [store.store_path(build, kit.name, corner_name, cell),
+             store.failure_path(build, kit.name, corner_name, cell),
+             group_path(build, kit.name, corner_name, cell)]
+    library = liberty_path(build, kit, corner_name)
+    if holds_cell(library, cell):
+        paths.append(library)
+    for path in paths:
+        if path.is_file() and path not in keep:
+            path.unlink()
+            log(f"removed {path}, which {cell} replaces")
+
+
+def assemble(kit, corner_name, cells, build, root=ROOT, log=print, grids_path=None):
     """Write a corner's library from the cell groups built here, else the committed ones.
 
-    A cell characterised here whose store holds failed points is left out, never
-    replaced by its committed group.
+    A cell characterised here whose store holds failed points, or whose run
+    ended before it could store the cell, is left out, never replaced by its
+    committed group. Every group taken must match the current files.
     """
     corner = kit.corner(corner_name)
+    grids_path = grids_path or grids_file(kit, root)
     templates, bodies, left_out, sources = [], [], [], []
     for cell in cells:
         stored = store.store_path(build, kit.name, corner_name, cell)
+        marker = store.failure_path(build, kit.name, corner_name, cell)
         built = group_path(build, kit.name, corner_name, cell)
+        if marker.is_file():
+            left_out.append(cell)
+            reason = marker.read_text(errors="replace").strip()
+            log(f"{cell} {corner_name}: left out, its characterisation failed ({reason})")
+            continue
         if stored.is_file():
             record = store.load(stored)
             failures = record["meta"]["failures"]
@@ -288,18 +344,25 @@ def assemble(kit, corner_name, cells, build, root=ROOT, log=print):
             if not path.is_file():
                 raise KitError(f"{cell} at {corner_name}: neither a store in {build} nor a "
                                f"committed cell group {path}")
-        _, template, body = read_group(path)
+        recorded, template, body = read_group(path)
+        grids_of_group = grids_path if path == built else grids_file(kit, root)
+        changes = changed_hashes(recorded, current_hashes(kit, corner_name, cell,
+                                                          grids_of_group, root))
+        if changes:
+            raise KitError(f"{path}: {cell} was simulated from other files than the current "
+                           f"ones: {'; '.join(changes)}")
         templates.append(template)
         bodies.append(body)
         sources.append(str(path))
+    library = liberty_path(build, kit, corner_name)
     if not bodies:
+        library.unlink(missing_ok=True)
         raise KitError(f"{kit.name} {corner_name}: no cell could be written")
     command = f"python -m crossings assemble --kit {kit.name} --corner {corner_name}"
     lines = [f"/* Generated by: {command} */",
              "/* Cell groups re-measured from the icy-crossings waveform store (ngspice). */"]
     lines += header_lines(kit, corner, kit.thresholds, library_name(kit, corner_name))
-    path = write_text(liberty_path(build, kit, corner_name), lines + templates + bodies
-                      + ["}", ""])
+    path = write_text(library, lines + templates + bodies + ["}", ""])
     for source in sources:
         log(f"  {source}")
     return path, left_out

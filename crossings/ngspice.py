@@ -1,15 +1,18 @@
 # ngspice runner
 
+import functools
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import threading
 from pathlib import Path
 from string import Template
 
 import numpy as np
 from spicelib import RawRead
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from .kit import ROOT
 from .provenance import digest as deck_hash
@@ -34,6 +37,7 @@ def render(template_name, **values):
         raise NgspiceError(f"deck {template_name}: no value for {error}") from None
 
 
+@functools.lru_cache(maxsize=None)
 def version():
     result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     match = re.search(r"ngspice-(\S+)", result.stdout + result.stderr)
@@ -54,8 +58,111 @@ def prepare_folder(kit, folder):
     return folder
 
 
+# Signals that end a command and every ngspice it started
+ENDING_SIGNALS = (signal.SIGTERM, signal.SIGINT, signal.SIGHUP)
+
+
+class Children:
+    """Every ngspice process that this Python process has started and not yet reaped."""
+
+    def __init__(self):
+        self.lock = threading.RLock()
+        self.live = {}
+        self.peak = 0
+        self.stopping = None
+        self.starting = False
+        self.deferred = None
+
+    def start(self, command, **options):
+        # Mark a start in the main thread, whose signal handler then defers to the
+        # end of the start, so that no child is started and then missed
+        main = threading.current_thread() is threading.main_thread()
+        if main:
+            self.starting = True
+        try:
+            with self.lock:
+                if self.stopping is not None:
+                    raise NgspiceError(f"not started, the command is ending on signal "
+                                       f"{self.stopping}")
+                process = subprocess.Popen(command, **options)
+                self.live[process.pid] = process
+                self.peak = max(self.peak, len(self.live))
+        finally:
+            if main:
+                self.starting = False
+                if self.deferred is not None:
+                    number, self.deferred = self.deferred, None
+                    end_command(number)
+        return process
+
+    def wait(self, process):
+        try:
+            return process.wait()
+        finally:
+            with self.lock:
+                self.live.pop(process.pid, None)
+
+    def end_all(self, number):
+        """Stop new starts and kill every live child.
+
+        The children are not waited for here: the handler may have interrupted
+        a wait on one of them in the same thread, and that wait holds the lock a
+        second wait would need. The waits under way reap the children.
+        """
+        with self.lock:
+            self.stopping = number
+            processes = list(self.live.values())
+        for process in processes:
+            process.kill()
+        return len(processes)
+
+
+CHILDREN = Children()
+
+
+def end_command(number):
+    ended = CHILDREN.end_all(number)
+    print(f"crossings: ended by signal {signal.Signals(number).name}, killed {ended} "
+          f"ngspice process(es)", file=sys.stderr)
+    raise SystemExit(128 + number)
+
+
+def end_on_signals():
+    """Kill every ngspice child, then exit, on SIGTERM, SIGINT or SIGHUP.
+
+    Python runs the handler in the main thread only. Worker threads block
+    nothing, so every child starts with the signal mask of a plain process.
+    """
+    def handler(number, frame):
+        if CHILDREN.starting:
+            CHILDREN.deferred = number
+            return
+        end_command(number)
+    for number in ENDING_SIGNALS:
+        signal.signal(number, handler)
+
+
+def left_running(folder):
+    """Process ids of live ngspice processes whose working folder is inside folder."""
+    folder = str(Path(folder).resolve())
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            name = (entry / "comm").read_text().strip()
+            cwd = os.readlink(entry / "cwd")
+            state = (entry / "stat").read_text().rsplit(")", 1)[1].split()[0]
+        except OSError:
+            continue
+        if name == "ngspice" and state != "Z" and (cwd == folder
+                                                   or cwd.startswith(folder + os.sep)):
+            found.append(int(entry.name))
+    return sorted(found)
+
+
 def run_deck(kit, folder, name, text):
-    """Run one deck through spicelib in its folder and return the log text."""
+    """Run one deck in batch mode in its folder and return the log text."""
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
     folder = prepare_folder(kit, folder)
@@ -65,22 +172,17 @@ def run_deck(kit, folder, name, text):
     log.unlink(missing_ok=True)
 
     # Start ngspice with one thread and the kit's environment
-    environment = {"OMP_NUM_THREADS": "1"}
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
     if kit.pdk:
         environment["PDK"] = kit.pdk
-    saved = {key: os.environ.get(key) for key in environment}
-    os.environ.update(environment)
-    NGspiceSimulator.set_compatibility_mode(kit.ngbehavior or None)
-    try:
-        with open(folder / f"{name}.out", "w") as output:
-            code = NGspiceSimulator.run(deck.name, cwd=folder, stdout=output,
-                                        stderr=subprocess.STDOUT)
-    finally:
-        for key, value in saved.items():
-            if value is None:
-                os.environ.pop(key, None)
-            else:
-                os.environ[key] = value
+    command = ["ngspice"]
+    if kit.ngbehavior:
+        command += ["-D", f"ngbehavior={kit.ngbehavior}"]
+    command += ["-b", "-o", log.name, "-r", deck.with_suffix(".raw").name, deck.name]
+    with open(folder / f"{name}.out", "w") as output:
+        process = CHILDREN.start(command, cwd=folder, env=environment, stdout=output,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        code = CHILDREN.wait(process)
 
     text = log.read_text(errors="replace") if log.exists() else ""
     text += (folder / f"{name}.out").read_text(errors="replace")
@@ -95,7 +197,7 @@ def run_deck(kit, folder, name, text):
 
 
 def read_raw(path, names):
-    """Read traces of an ngspice binary raw file as arrays."""
+    """Read traces of an ngspice binary raw file as arrays, through spicelib."""
     path = Path(path)
     if not path.is_file():
         raise NgspiceError(f"{path}: raw file missing")

@@ -1,5 +1,6 @@
 # Pending list rules
 
+import fnmatch
 import re
 from pathlib import Path
 
@@ -17,8 +18,13 @@ def read_rows(path):
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path}: pending list not found")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise PendingError(f"{path}: can't read the pending list as UTF-8 text ({error})") \
+            from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         match = ROW.match(line)
@@ -36,9 +42,24 @@ def violations(rows):
     found = []
     for number, key, reason in rows:
         parts = key.split(":")
-        name, check = parts[0], parts[1]
+        name, check = parts[0].lower(), parts[1].lower()
         if check in ACCURACY_CHECKS:
             found.append(f"line {number}: {key} names the accuracy check {check}")
         elif name == "crossings" and not key.endswith("/present"):
             found.append(f"line {number}: {key} is an own row that does not end in /present")
     return found
+
+
+def covers(key, name, check, item):
+    """Whether a row's key covers an item: '*' in NAME and ITEM, no ITEM covers every item."""
+    parts = key.split(":", 2)
+    if not fnmatch.fnmatchcase(name, parts[0]) or parts[1].lower() != check.lower():
+        return False
+    return len(parts) == 2 or fnmatch.fnmatchcase(item, parts[2])
+
+
+def unlisted(rows, kit_name, corner, cells):
+    """Cells of a corner that no liberty row of the pending list covers."""
+    return [cell for cell in cells
+            if not any(covers(key, kit_name, "liberty", f"{cell}/{corner}/present")
+                       for _, key, _ in rows)]

@@ -1,8 +1,12 @@
 # Hashes of what a cell group is made from
 
+import functools
 import hashlib
 import json
+import os
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -32,14 +36,59 @@ def grid_hash(entry):
     return digest(json.dumps([entry["slews_ns"], entry["loads_pf"]]))
 
 
-def pdk_files(kit):
-    """The kit's netlist, header, LEF and start-up file, and its model file where named by path."""
-    files = [kit.netlist, kit.header, kit.lef]
-    if kit.spiceinit is not None:
-        files.append(kit.spiceinit)
-    if Path(kit.models).is_absolute():
-        files.append(Path(kit.models))
-    return files
+# Lines that pull another file into a model deck: .include FILE, .inc FILE, .lib FILE SECTION
+PULLS = re.compile(r"^[ \t]*\.(?:include|inc|lib)[ \t]+['\"]?([^'\"\s]+)['\"]?([ \t]+\S+)?",
+                   re.I | re.M)
+
+
+def spiceinit_paths(kit):
+    """Source path folders and OSDI files that the kit's ngspice start-up file names."""
+    if kit.spiceinit is None:
+        return [], []
+    environment = dict(os.environ, PDK=kit.pdk or os.environ.get("PDK", ""))
+    text = Path(kit.spiceinit).read_text(errors="replace")
+    expand = lambda word: os.path.expandvars(word.strip("'\"").replace("$PDK_ROOT",
+                                             environment.get("PDK_ROOT", "$PDK_ROOT"))
+                                             .replace("$PDK", environment["PDK"]))
+    folders, osdi = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ["setcs", "sourcepath"]:
+            folders += [Path(expand(w)) for w in words[4:-1] if w != "$sourcepath"]
+        elif words[:1] == ["osdi"] and len(words) > 1:
+            osdi.append(Path(expand(words[1])))
+    return folders, osdi
+
+
+@functools.lru_cache(maxsize=None)
+def reached_files(models, spiceinit, pdk):
+    kit = SimpleNamespace(models=models, spiceinit=spiceinit, pdk=pdk)
+    return model_files(kit)
+
+
+def model_files(kit):
+    """The kit's model file, every file it pulls in, and the OSDI files of its start-up file."""
+    folders, osdi = spiceinit_paths(kit)
+    start = Path(kit.models)
+    if not start.is_absolute():
+        start = next((folder / start for folder in folders if (folder / start).is_file()), start)
+    found, queue, missing = [], [start], []
+    while queue:
+        path = queue.pop()
+        if path in found:
+            continue
+        if not path.is_file():
+            missing.append(str(path))
+            continue
+        found.append(path)
+        for match in PULLS.finditer(path.read_text(errors="replace")):
+            if match.group(0).lstrip().lower().startswith(".lib") and not match.group(2):
+                continue
+            name = Path(match.group(1))
+            candidates = [name] if name.is_absolute() else \
+                [path.parent / name] + [folder / name for folder in folders]
+            queue.append(next((c for c in candidates if c.is_file()), candidates[0]))
+    return sorted(found) + [p for p in osdi], sorted(set(missing))
 
 
 def hashes(kit, corner, slews, loads, settings, root=ROOT):
@@ -49,11 +98,27 @@ def hashes(kit, corner, slews, loads, settings, root=ROOT):
     entries = {key: value for key, value in kit.raw.items() if key not in KIT_KEYS_NOT_HASHED}
     kit_text = json.dumps([entries, [corner.name, corner.process, corner.vdd,
                                      corner.temperature]], sort_keys=True)
-    pdk = hashlib.sha256()
-    for path in pdk_files(kit):
-        pdk.update(Path(path).read_bytes())
     return {"decks": digest(decks + settings), "kit": digest(kit_text),
-            "grid": grid_hash(axes_entry(slews, loads)), "pdk": pdk.hexdigest()[:16]}
+            "grid": grid_hash(axes_entry(slews, loads)), "pdk": pdk_hash(kit)}
+
+
+def pdk_hash(kit):
+    models, missing = reached_files(kit.models, kit.spiceinit, kit.pdk)
+    paths = [kit.netlist, kit.header, kit.lef] + ([kit.spiceinit] if kit.spiceinit else [])
+    paths += models
+    stamps = tuple((str(p), os.stat(p).st_size, os.stat(p).st_mtime_ns) for p in paths)
+    return stamped_hash(stamps, tuple(missing))
+
+
+@functools.lru_cache(maxsize=None)
+def stamped_hash(stamps, missing):
+    """Hash of the files named in stamps, read again whenever a size or time changes."""
+    pdk = hashlib.sha256()
+    for path, _, _ in stamps:
+        pdk.update(Path(path).read_bytes())
+    for name in missing:
+        pdk.update(f"missing {name}".encode())
+    return pdk.hexdigest()[:16]
 
 
 def store_digest(record):

@@ -1,9 +1,13 @@
 # Waveform store
 
 import json
+import zipfile
+import zlib
 from pathlib import Path
 
 import numpy as np
+
+from . import files
 
 # Positions along an output transition that the store keeps
 SHARES = np.round(np.concatenate(([0.02], np.arange(0.05, 0.951, 0.05), [0.98])), 4)
@@ -11,6 +15,10 @@ SHARES = np.round(np.concatenate(([0.02], np.arange(0.05, 0.951, 0.05), [0.98]))
 
 class CrossingError(Exception):
     """An output waveform that does not give clean crossings."""
+
+
+class StoreError(Exception):
+    """A store that is missing, damaged, inconsistent or made from other files."""
 
 
 def transition(voltage, vdd, edge):
@@ -59,23 +67,111 @@ def store_path(build, kit, corner, cell):
     return Path(build) / "store" / kit / corner / f"{cell}.npz"
 
 
+def failure_path(build, kit, corner, cell):
+    """Marker of a characterisation that ended before it could store its cell."""
+    return store_path(build, kit, corner, cell).with_suffix(".failed")
+
+
 def save(path, record):
-    """Write one cell's store; record holds arrays and a 'meta' dict."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    """Write one cell's store whole; record holds arrays and a 'meta' dict."""
     arrays = {key: np.asarray(value) for key, value in record.items() if key != "meta"}
     arrays["meta"] = np.array(json.dumps(record["meta"], sort_keys=True))
-    np.savez_compressed(path, **arrays)
+    check(path, {**arrays, "meta": record["meta"]})
+    return files.write_whole(path, lambda handle: np.savez_compressed(handle, **arrays), "wb")
+
+
+# Arrays of a store and the axes that shape them: a arcs, s slews, l loads, h shares, p pins
+SHAPES = {"slews": "s", "loads": "l", "shares": "h", "crossings": "aslh", "ramp_start": "asl",
+          "ramp_duration": "asl", "cap_pins": "p", "cap_rise": "p", "cap_fall": "p",
+          "arc_keys": "a", "arc_related": "a", "arc_pin": "a", "arc_in_edge": "a",
+          "arc_out_edge": "a"}
+META_KEYS = ("kit", "corner", "cell", "vdd", "failures", "inputs", "outputs", "functions")
+
+
+def check(path, record):
+    """Fail unless every array of a store fits its axes and its NaNs are its failed points."""
+    try:
+        check_contents(path, record)
+    except (ValueError, TypeError, KeyError, IndexError, AttributeError) as error:
+        raise StoreError(f"{path}: damaged store ({type(error).__name__}: {error})") from None
+
+
+def text_list(value):
+    return isinstance(value, list) and all(isinstance(item, str) for item in value)
+
+
+def check_contents(path, record):
+    missing = [key for key in SHAPES if key not in record]
+    missing += [f"meta {key}" for key in META_KEYS if key not in record["meta"]]
+    if missing:
+        raise StoreError(f"{path}: store lacks {', '.join(missing)}")
+    meta = record["meta"]
+    cell = meta["cell"]
+    for key in ("failures", "inputs", "outputs"):
+        if not text_list(meta[key]):
+            raise StoreError(f"{path}: {cell} meta {key} is not a list of names")
+    if not isinstance(meta["functions"], dict) or sorted(meta["functions"]) \
+            != sorted(meta["outputs"]):
+        raise StoreError(f"{path}: {cell} functions do not name exactly the outputs "
+                         f"{meta['outputs']}")
+    if [str(pin) for pin in record["cap_pins"]] != meta["inputs"]:
+        raise StoreError(f"{path}: {cell} capacitance pins differ from the inputs "
+                         f"{meta['inputs']}")
+    for key, allowed in (("arc_related", meta["inputs"]), ("arc_pin", meta["outputs"]),
+                         ("arc_in_edge", ["rise", "fall"]),
+                         ("arc_out_edge", ["rise", "fall"])):
+        strays = sorted({str(v) for v in np.ravel(record[key])} - set(allowed))
+        if strays:
+            raise StoreError(f"{path}: {cell} {key} holds {strays}, not among {allowed}")
+    sizes = {"s": record["slews"].size, "l": record["loads"].size, "h": record["shares"].size,
+             "a": record["arc_keys"].size, "p": record["cap_pins"].size}
+    for key, axes in SHAPES.items():
+        wanted = tuple(sizes[axis] for axis in axes)
+        if record[key].shape != wanted:
+            raise StoreError(f"{path}: {cell} {key} has shape {record[key].shape}, its axes "
+                             f"give {wanted}")
+
+    # Check the axes
+    for key in ("slews", "loads", "shares"):
+        values = np.asarray(record[key], dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0) \
+                or np.any(np.diff(values) <= 0):
+            raise StoreError(f"{path}: {cell} {key} are not positive and increasing")
+    if record["shares"][-1] >= 1:
+        raise StoreError(f"{path}: {cell} shares reach 1 or more")
+
+    # Check that NaN crossings stand exactly at the failed points
+    crossing = np.asarray(record["crossings"], dtype=float)
+    empty = np.any(np.isnan(crossing), axis=-1)
+    failures = record["meta"]["failures"]
+    if int(empty.sum()) != len(failures):
+        arc, slew, load = np.argwhere(empty)[0] if empty.any() else (0, 0, 0)
+        where = (f", first at arc {record['arc_keys'][arc]} slew {slew} load {load}"
+                 if empty.any() else "")
+        raise StoreError(f"{path}: {cell} has {int(empty.sum())} points without crossings but "
+                         f"lists {len(failures)} failed points{where}")
+    done = crossing[~empty]
+    if np.any(np.diff(done, axis=-1) < 0) or not np.all(np.isfinite(done)):
+        raise StoreError(f"{path}: {cell} crossings fall back along the shares")
+    for key in ("ramp_start", "ramp_duration", "cap_rise", "cap_fall"):
+        values = np.asarray(record[key], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise StoreError(f"{path}: {cell} {key} holds a value that is not finite")
 
 
 def load(path):
+    """Read one cell's store and check it, naming the file in every error."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: no stored waveforms (run the characterisation first)")
-    with np.load(path, allow_pickle=False) as data:
-        record = {key: data[key] for key in data.files if key != "meta"}
-        record["meta"] = json.loads(str(data["meta"]))
-    for key in ("slews", "loads", "shares", "crossings", "ramp_start", "ramp_duration"):
-        if key not in record:
-            raise ValueError(f"{path}: store lacks {key}")
+        raise StoreError(f"{path}: no stored waveforms (run the characterisation first)")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            record = {key: data[key] for key in data.files if key != "meta"}
+            record["meta"] = json.loads(str(data["meta"]))
+    except (OSError, EOFError, ValueError, KeyError, TypeError, zipfile.BadZipFile,
+            zlib.error) as error:
+        raise StoreError(f"{path}: damaged store ({type(error).__name__}: {error})") from None
+    if not isinstance(record["meta"], dict):
+        raise StoreError(f"{path}: damaged store (meta is not a table)")
+    check(path, record)
     return record

@@ -394,7 +394,9 @@ plan that this work builds.
      - CI runs ``make -j2`` with one worker a task and ``signoff run -j 2``.
        The input-capacitance runs go ahead of the survey runs in the same
        session, never beside it.
-     - The CI step times.
+     - The CI step times, and ``tests/test_failures.py``
+       (``test_workers_are_the_ngspice_count``), which reads the peak count of
+       live ngspice processes at one and two workers.
    * - S-1
      - The budget line of 12 minutes for the characterisation cannot hold.
        From per-point costs measured on the refinement's raw files, the two
@@ -455,3 +457,97 @@ plan that this work builds.
        (section Simulation of the method). The worst move at the same point
        fell to 0.38 of the limit.
      - The CI step "step halving at the corners and middle of every grid".
+
+Review of failures, damage and concurrent runs
+----------------------------------------------
+
+Before the failure handling was built, the changed plan for it (failure
+markers, hash checks when Liberty is written, store checks on every read,
+writes by rename, ngspice children ended on signals, cell locks, kit checks
+and exit codes tied to the pending list) was given with the requirements to one
+more reading. That reading ran small Python experiments against the project's
+own functions and read the code. It ran no ngspice. Rows F-1 to F-7 are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F-1
+     - ``python -m crossings liberty`` takes the cell locks and then assembles,
+       and the assembly takes the same locks. A second lock of the same file in
+       one process is refused, so the command would always stop.
+     - high
+     - None needed. The case was tried on nested locks. The command releases
+       its locks before the assembly takes its own.
+     - ``tests/test_fault.py``, whose two ``liberty`` runs must exit 0.
+   * - F-2
+     - A characterisation killed with SIGKILL after it removed the cell's old
+       store and group left neither a store nor a marker, so the assembly took
+       the committed group again.
+     - high
+     - The marker is written before anything is removed and is removed only
+       after the store and the group are written.
+     - ``tests/test_failures.py``
+       (``test_killed_command_leaves_its_marker_and_blocks_the_next_run``).
+   * - F-3
+     - The PDK hash missed the model files. The sg13g2 model file is named
+       relative to the start-up file's source path and was never hashed, nor
+       were the files that either kit's model file includes, nor the OSDI
+       files. The ngspice version was stored but never compared.
+     - high
+     - The PDK hash follows every ``.include`` and ``.lib`` line from the
+       model file and adds the OSDI files of the start-up file. The deck hash
+       takes the ngspice version. Every committed group was simulated again.
+     - ``tests/test_failures.py`` (``test_model_files_reach_includes_and_osdi``,
+       ``test_changed_included_model_changes_the_pdk_hash``) and
+       ``tests/test_groups.py``.
+   * - F-4
+     - Worker threads blocked the ending signals, and every ngspice started
+       from them inherited that mask, so an ngspice left by a killed command
+       ignored Ctrl-C and SIGTERM. The next run of the cell reused its run
+       folders while such a process could still write into them.
+     - medium
+     - No thread blocks a signal. The main thread waits on the sessions in
+       half-second waits so that it runs the handler, and a handler that
+       arrives during a start takes effect once the start is recorded. A
+       characterisation stops when an ngspice process still runs in the
+       cell's run folder. SIGKILL of the command still leaves its ngspice
+       processes running until they are ended by hand.
+     - ``tests/test_failures.py`` (``test_signal_ends_every_ngspice`` reads
+       each child's blocked mask, and the SIGKILL test above).
+   * - F-5
+     - A pending row with ``*``, such as
+       ``sky130:liberty:sky130_fd_sc_hd__inv_1/*/present``, covers the cell
+       for sign-off but not for the exit code, so CI would stop at
+       ``make all``.
+     - medium
+     - Rows are matched as sign-off reads them: ``*`` in the name and item,
+       and a row without an item covers every item of its check.
+     - ``tests/test_failures.py`` (``test_unlisted_cells_with_wildcards``).
+   * - F-6
+     - A cell on the pending list whose session fails with an ngspice error
+       stopped the command with exit 1, so make never assembled the corner's
+       other cells.
+     - medium
+     - An ngspice, crossing, measurement, logic or store error leaves the cell
+       out with its marker, and the command goes on with the next cell. The
+       exit code then follows the pending list. ``liberty`` skips a marked
+       cell.
+     - ``tests/test_failures.py`` (``test_broken_deck_leaves_a_marker``).
+   * - F-7
+     - Text slews and ``failures: null`` gave tracebacks, ``failures: "x"``
+       was taken for a list, an arc of a pin that is not an input was
+       accepted and its timing silently dropped, and a store whose functions
+       lack an output failed late in the Liberty writer.
+     - low
+     - Every check error is a store error with the file's path. The meta
+       lists must be lists of names, the capacitance pins must be the inputs,
+       the arcs' pins must be inputs and outputs and the functions must name
+       exactly the outputs.
+     - ``tests/test_failures.py`` (``test_store_with_wrong_contents_fails``).

@@ -42,8 +42,9 @@ command with an error that names the file, before anything is written.
 Simulation
 ----------
 
-All decks are templates in ``decks/`` and run through spicelib, one ngspice
-process with one thread per run folder under ``build/runs/``. Each cell of a kit
+All decks are templates in ``decks/`` and run in ngspice's batch mode, one
+ngspice process with one thread per run folder under ``build/runs/``. Raw files
+are read with spicelib. Each cell of a kit
 and corner runs in sessions of its own, with only that cell in the deck, because
 ngspice solves every instance of a deck at every time step. The sessions of a
 cell run one after the other, so a characterisation with one worker never has
@@ -325,17 +326,20 @@ taken when the cell was simulated and kept in its store:
    * - hash
      - taken over
    * - ``decks``
-     - the transient and truth-table deck templates and the simulator settings
+     - the transient and truth-table deck templates, the simulator settings
        (options, ramp start, survey window, steps per edge, idle load,
-       capacitance slew and shares)
+       capacitance slew and shares) and the ngspice version
    * - ``kit``
      - the kit file's entries other than ``[built]``, ``[sweep]`` and
        ``[devices]``, and the corner's process, VDD and temperature
    * - ``grid``
      - the slews and loads of the grid, as the grids file writes them
    * - ``pdk``
-     - the contents of the kit's cell netlist, Liberty header, LEF, ngspice
-       start-up file, and model file where the kit names it by path
+     - the contents of the kit's cell netlist, Liberty header, LEF and ngspice
+       start-up file, of every model file reached from the kit's model file
+       through ``.include`` and ``.lib`` lines (looked up beside the including
+       file and on the start-up file's source path), and of the OSDI files
+       that the start-up file loads
    * - ``store``
      - the stored crossings, ramps and capacitances the group was written from
 
@@ -346,6 +350,67 @@ group built here was not written from the store beside it. The measurement and
 Liberty code is not hashed. CI rebuilds every built group, and sign-off's
 ``rebuilt`` check compares each with its committed copy, which finds such a
 change.
+
+Failed, stale, damaged and concurrent runs
+------------------------------------------
+
+A characterisation first writes a failure marker,
+``build/store/<kit>/<corner>/<cell>.failed``, and then removes what an earlier
+run left for the cell: its store, its cell group and the corner's assembled
+library when that library holds the cell. A removal is printed. The marker is
+removed only once the store and the cell group are written, so a run that ends
+at any point, even on SIGKILL, leaves the cell marked. A run that ends on an
+ngspice, crossing or measurement error writes its reason into the marker and
+goes on with the next cell. A run whose points fail writes the store, with the
+failures listed, but no cell group. The assembly leaves out a cell with failed
+points or a marker, never takes its committed group instead, and writes no
+library at all when no cell is left. ``characterise``, ``liberty`` and
+``assemble`` then exit with 1 unless a row of ``signoff/pending`` covers every
+cell left out, as ``<kit>:liberty:<cell>/<corner>/present`` or a row with ``*``
+in its name or item, which is how sign-off reads it.
+
+``python -m crossings liberty`` compares the hashes that a store recorded with
+those of the current decks and settings, kit entries, grids file and PDK files,
+and stops on a difference with the store's path and each changed hash. You then
+characterise the cell again. The assembly checks every group it takes, built or
+committed, in the same way. ``--grids`` names another grids file for
+``characterise``, ``liberty``, ``assemble``, ``grid`` and ``step-check``. The
+liberty command and the assembly must be given the grids file that the
+characterisation used.
+
+Every read of a store checks the shape of each array against the axes and the
+arc and pin counts, that the axes and shares increase, that the crossings of a
+point do not fall back along the shares, and that the points without crossings
+are exactly as many as the listed failures. A truncated, empty, garbled or
+bit-flipped file, or one lacking an array or meta entry, stops the command with
+``damaged store`` and the file's path. Stores, Liberty files and the grids file
+are written to a temporary file in the same folder and renamed, so a reader
+never sees part of one.
+
+Every ngspice process that a command starts is recorded by its process id. On
+SIGTERM, SIGINT or SIGHUP the command kills all of them, starts no more, writes
+the failure marker of the cell it was characterising and exits with 128 plus the
+signal number. A SIGKILL of the command cannot be caught and leaves its ngspice
+processes running. The next characterisation of that cell stops with their
+process ids until you end them, so they never write into its run folders.
+
+``characterise``, ``liberty``, ``assemble``, ``grid``, ``step-check`` and
+``remeasure`` lock ``build/runs/<kit>/<corner>/<cell>.lock`` for each cell they
+name before any run. A second command on a locked cell stops at once with the
+lock's path and the process id and command line of the run that holds it. Wait
+for that run to end, or stop it. Device sweeps and table checks lock their set
+the same way. The kernel drops a lock when its holder ends, however it ends.
+
+The workers of a command are its ngspice processes. With ``--workers N`` at
+most N run at once, because the input-capacitance runs go at the head of the
+first survey session rather than in a session of their own.
+
+A kit file is checked when it is loaded. Each ``[supplies]`` entry needs a
+``level`` and a ``pg_type`` that agree (``vdd`` for power and n-well, ``0`` for
+ground and p-well), and exactly one pin must be ``primary_power`` and one
+``primary_ground``. Before a cell's first run, every pin of the cell that the
+LEF marks ``USE POWER`` or ``USE GROUND`` must be in ``[supplies]``, so a
+missing well pin is never taken for a signal input.
 
 Sign-off and the pending list
 -----------------------------
@@ -366,8 +431,9 @@ fail.
 
 ``signoff/pending`` lists every cell, corner and part of the requirements that
 is not built yet. ``python -m crossings pending signoff/pending`` prints it and
-fails on any row that names the ``arcs`` or ``reference`` check, and on any own
-row that does not end in ``/present``.
+fails on any row that names the ``arcs`` or ``reference`` check, whatever its
+case, and on any own row that does not end in ``/present``. A pending list that
+is not UTF-8 text stops the check with its path.
 
 Device tables
 -------------

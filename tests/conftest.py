@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from crossings import characterise as ch
-from crossings import store
+from crossings import grid, store
 from crossings.kit import load_kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,3 +34,10 @@ def record_of(build, kit_name):
     return store.load(store.store_path(build, kit_name, corner, cell))
 
 
+
+
+def small_grids_file(path, kit_name):
+    """A grids file that holds the small grid of a kit, for commands that take --grids."""
+    corner, cell, slews, loads = SMALL[kit_name]
+    grid.write_grid(path, cell, corner, slews, loads, "small test grid", [])
+    return path

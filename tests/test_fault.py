@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import SMALL
+from conftest import SMALL, small_grids_file
 
 pytestmark = pytest.mark.ngspice
 
@@ -25,8 +25,9 @@ def copy_project(target):
 
 
 def build_liberty(project, build, kit, corner, cell):
+    grids = small_grids_file(build / "grids.toml", kit)
     subprocess.run([sys.executable, "-m", "crossings", "liberty", "--kit", kit, "--corner",
-                    corner, "--cells", cell, "--build", str(build)],
+                    corner, "--cells", cell, "--build", str(build), "--grids", str(grids)],
                    cwd=project, env={**os.environ, "PYTHONPATH": str(project)}, check=True)
     files = list((build / "liberty" / kit / corner).glob("*.lib"))
     assert len(files) == 1

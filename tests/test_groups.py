@@ -101,24 +101,28 @@ def test_garbled_group_fails(tmp_path):
 
 
 def failed_store(build, cell, failures=("A>Y:rise:- slew 10.0 ps load 1.00 fF: test",)):
-    shape = (2, 2, 2)
+    """A store of one arc on a 2 x 2 grid with a failed point for each failure given."""
+    shape = (1, 2, 2)
+    crossing = np.tile(np.linspace(1e-10, 2e-10, len(store.SHARES)), shape + (1,))
+    crossing.reshape(-1, len(store.SHARES))[:len(failures)] = np.nan
     record = {"slews": np.array([1e-11, 1e-10]), "loads": np.array([1e-15, 1e-14]),
-              "shares": store.SHARES, "crossings": np.full(shape + (len(store.SHARES),), np.nan),
+              "shares": store.SHARES, "crossings": crossing,
               "ramp_start": np.zeros(shape), "ramp_duration": np.ones(shape),
-              "cap_rise": np.array([1e-15]), "cap_fall": np.array([1e-15]),
-              "meta": {"cell": cell, "failures": list(failures)}}
+              "cap_pins": np.array(["A"]), "cap_rise": np.array([1e-15]),
+              "cap_fall": np.array([1e-15]), "arc_keys": np.array(["A>Y:rise:-"]),
+              "arc_related": np.array(["A"]), "arc_pin": np.array(["Y"]),
+              "arc_in_edge": np.array(["rise"]), "arc_out_edge": np.array(["fall"]),
+              "meta": {"kit": "sky130", "corner": CORNER, "cell": cell, "vdd": 1.8,
+                       "failures": list(failures), "inputs": ["A"], "outputs": ["Y"],
+                       "functions": {"Y": "!A"}}}
     store.save(store.store_path(build, "sky130", CORNER, cell), record)
 
 
 def test_failed_cell_is_left_out_not_replaced(tmp_path):
     print("a cell whose store failed here is left out, even with a committed group beside it")
-    root, build = tmp_path / "project", tmp_path / "build"
-    folder = root / "liberty" / "sky130" / CORNER
-    folder.mkdir(parents=True)
-    for cell in (INV, NAND):
-        (folder / f"{cell}.lib").write_text(group_text(cell))
+    root, build = copy_project(tmp_path / "project"), tmp_path / "build"
     failed_store(build, NAND)
-    kit = load_kit("sky130")
+    kit = load_kit("sky130", root)
     path, left_out = assemble(kit, CORNER, [INV, NAND], build, root)
     text = path.read_text()
     assert left_out == [NAND]
@@ -128,9 +132,9 @@ def test_failed_cell_is_left_out_not_replaced(tmp_path):
 
 def test_assembly_without_a_source_fails(tmp_path):
     print("no store and no committed group, or a store with no group beside it, fails")
-    root, build = tmp_path / "project", tmp_path / "build"
-    (root / "liberty" / "sky130" / CORNER).mkdir(parents=True)
-    kit = load_kit("sky130")
+    root, build = copy_project(tmp_path / "project"), tmp_path / "build"
+    (root / "liberty" / "sky130" / CORNER / f"{INV}.lib").unlink()
+    kit = load_kit("sky130", root)
     with pytest.raises(KitError, match="neither a store"):
         assemble(kit, CORNER, [INV], build, root)
     failed_store(build, INV)
@@ -145,6 +149,16 @@ def test_assembly_without_a_source_fails(tmp_path):
     built.parent.mkdir(parents=True)
     built.write_text(group_text(INV))
     with pytest.raises(KitError, match="was not written from the store"):
+        assemble(kit, CORNER, [INV], build, root)
+
+
+def test_assembly_refuses_a_stale_committed_group(tmp_path):
+    print("a committed group made from another transient deck is refused by the assembly")
+    root, build = copy_project(tmp_path / "project"), tmp_path / "build"
+    deck = root / "decks" / "cell_transient.sp"
+    deck.write_text(deck.read_text().replace("cell transient", "cell transient run"))
+    kit = load_kit("sky130", root)
+    with pytest.raises(KitError, match=f"{INV}.lib: .*deck templates"):
         assemble(kit, CORNER, [INV], build, root)
 
 

@@ -79,6 +79,10 @@ Four lines are missed. The tests take 8 s over their line. The characterisation 
 3. Characterise it with `make corner/<kit>/<corner>`, then commit its cell group with `make samples`.
 4. Give the corner a `lib` and the cell group a `[[rebuilt]]` entry in `signoff/<kit>.toml`, and remove its row from `signoff/pending`. `tests/test_groups.py` fails until the configuration, the pending list and the committed groups agree with the `[built]` table.
 
+## When a run fails
+
+A cell whose run fails is left out of its corner's library and marked by `build/store/<kit>/<corner>/<cell>.failed`, which holds the reason. The command exits with 1 unless `signoff/pending` lists the cell. `python -m crossings liberty` refuses a store that was simulated from other decks, settings, kit entries, grid, PDK files or ngspice version, and names each change. You then characterise the cell again. A damaged store stops every command with its path. A second command on a cell that another run holds stops at once and names that run. Ctrl-C or SIGTERM ends every ngspice process that the command started. The section "Failed, stale, damaged and concurrent runs" of `doc/method.rst` gives the rules.
+
 ## Sign-off
 
 The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state while cells and corners are still missing.
