@@ -215,6 +215,12 @@ def run_summary(options, argv):
         for corner, cells in kit.built.items():
             for cell in cells:
                 path = store_path(options.build, kit.name, corner, cell)
+                marker = failure_path(options.build, kit.name, corner, cell)
+                if marker.is_file():
+                    print(f"| {kit.name} | {corner} | {cell} | | | | characterisation "
+                          f"failed: {marker.read_text(errors='replace').strip()} |")
+                    found += 1
+                    continue
                 if not path.is_file():
                     continue
                 record = load_store(path)
@@ -233,6 +239,10 @@ def run_summary(options, argv):
 def run_remeasure(options, argv):
     kit, corner, cells = selection(options)
     with cell_locks(options, kit, corner, cells, argv):
+        for cell in cells:
+            path = store_path(options.build, kit.name, corner.name, cell)
+            check_store_current(kit, corner.name, load_store(path), path,
+                                grids_path(options, kit))
         passed, report = remeasure_check(kit, corner.name, cells, options.build)
     print(f"{'PASS' if passed else 'FAIL'} re-measurement, report {report}")
     return 0 if passed else 1
@@ -313,6 +323,7 @@ def main(argv=None):
     command.add_argument("--corner", required=True)
     command.add_argument("--cells", nargs="*", default=[])
     command.add_argument("--build", default=str(ROOT / "build"))
+    command.add_argument("--grids", help="grids file (default kits/<kit>.grids.toml)")
     for name, helptext in (("sweep", "sweep every device geometry of a kit at one set"),
                            ("table-check", "compare a set's tables with direct ngspice runs")):
         command = sub.add_parser(name, help=helptext)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import sweep, tables
+from . import files, sweep, tables
 
 # Fit points: at least this far above the fitted threshold
 OVERDRIVE = 0.1
@@ -148,4 +148,4 @@ def write_report(path, kit, rows, missing, command):
     lines += ["The -55 C sets lie below the temperatures of the shipped Liberty headers, so "
               "their rows are marked as extrapolated.", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines))
+    files.write_text(path, "\n".join(lines))

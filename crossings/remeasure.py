@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise as ch
-from . import ngspice, store
+from . import files, ngspice, store
 from .logic import Arc
 from .measure import (MeasureError, Thresholds, allowed, bilinear, delay, ramp_duration,
                       slew, worst_miss)
@@ -176,7 +176,7 @@ def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
     lines += [f"- miss {l}: store {v * 1e12:.3f} ps, direct {r * 1e12:.3f} ps" for l, v, r in failed]
     report = Path(build) / "reports" / "remeasure" / f"{kit.name}_{corner.name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(lines) + "\n")
+    files.write_text(report, "\n".join(lines) + "\n")
     for line in lines:
         if line:
             log(line)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, tables
+from . import files, ngspice, tables
 from .kit import KitError
 from .netlist import read_subckt
 
@@ -592,7 +592,7 @@ def _children_cpu():
 
 
 def write_summary(path, summary):
-    Path(path).write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    files.write_text(path, json.dumps(summary, indent=1, sort_keys=True) + "\n")
 
 
 def on_current(table, vdd, sign):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, sweep, tables
+from . import files, ngspice, sweep, tables
 
 # Currents within 1% where above 1% of the on-current, charge differences within 2%
 CURRENT_BOUND = 0.01
@@ -299,7 +299,7 @@ def check_set(kit, sweep_set, build, geometries_list=None, plan=None, count=POIN
 
 
 def write_report(path, report):
-    Path(path).write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+    files.write_text(path, json.dumps(report, indent=1, sort_keys=True) + "\n")
 
 
 def write_tables_report(path, kit, build, command):
@@ -397,4 +397,4 @@ def write_tables_report(path, kit, build, command):
                          f"{shown} ({worst[0]}) |")
     lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines))
+    files.write_text(path, "\n".join(lines))

@@ -369,14 +369,14 @@ library at all when no cell is left. ``characterise``, ``liberty`` and
 cell left out, as ``<kit>:liberty:<cell>/<corner>/present`` or a row with ``*``
 in its name or item, which is how sign-off reads it.
 
-``python -m crossings liberty`` compares the hashes that a store recorded with
-those of the current decks and settings, kit entries, grids file and PDK files,
-and stops on a difference with the store's path and each changed hash. You then
-characterise the cell again. The assembly checks every group it takes, built or
-committed, in the same way. ``--grids`` names another grids file for
-``characterise``, ``liberty``, ``assemble``, ``grid`` and ``step-check``. The
-liberty command and the assembly must be given the grids file that the
-characterisation used.
+``python -m crossings liberty`` and ``python -m crossings remeasure`` compare
+the hashes that a store recorded with those of the current decks, settings and
+ngspice version, kit entries, grids file and PDK files, and stop on a
+difference with the store's path and each changed hash. You then characterise
+the cell again. The assembly checks every group it takes, built or committed,
+in the same way. ``--grids`` names another grids file for every command that
+takes a cell, and ``liberty``, ``remeasure`` and the assembly must be given the
+grids file that the characterisation used.
 
 Every read of a store checks the shape of each array against the axes and the
 arc and pin counts, that the axes and shares increase, that the crossings of a

@@ -246,6 +246,15 @@ def test_changed_included_model_changes_the_pdk_hash(tmp_path):
     assert provenance.model_files(kit)[1] == [str(fet)]
 
 
+def test_stale_grid_stops_the_remeasurement(small_build, tmp_path, capsys):
+    print("python -m crossings remeasure exits 1 on a store made on another grid")
+    corner, cell, slews, loads = SMALL[KIT]
+    fewer = small_grids(tmp_path, [slews[0] * 1e9], [v * 1e12 for v in loads])
+    code = main(["remeasure", "--kit", KIT, "--corner", corner, "--cells", cell,
+                 "--build", str(small_build), "--grids", str(fewer)])
+    assert code == 1 and "grid axes" in capsys.readouterr().err
+
+
 # Case 1: a failed characterisation
 
 def old_outputs(build):
@@ -334,6 +343,15 @@ def test_partial_library_exits_non_zero_unless_pending(tmp_path, capsys):
     pending.write_text("sg13g2:LIBERTY:sg13g2_nor2_1/typ_1p20V_25C/present  failed here\n")
     assert main(words) == 0
     assert "stands on" in capsys.readouterr().out
+
+
+def test_summary_names_a_failed_cell(tmp_path, capsys):
+    print("the store summary gives a row for a cell whose characterisation failed")
+    build = tmp_path / "build"
+    files.write_text(store.failure_path(build, KIT, CORNER, CELL), "NgspiceError: test\n")
+    assert main(["summary", "--build", str(build)]) == 0
+    assert f"| {CELL} | | | | characterisation failed: NgspiceError: test |" in \
+        capsys.readouterr().out
 
 
 # Case 5: whole-file writes
