@@ -42,7 +42,7 @@ make check
 | sg13g2 | slow_1p08V_125C | sg13g2_inv_4 | 7.88% over 2000 entries |
 | sg13g2 | fast_1p32V_m40C | sg13g2_inv_4 | 7.92% over 1936 entries |
 
-The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit 58e1c72, on the libraries that the run had just built from the committed grids. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check. Every other cell and corner of the specification, and every part that is not built yet, is listed in `signoff/pending`.
+The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit 58e1c72, on the libraries that the run had just built from the committed grids, and the CI run of commit d48f081 gave the same figures. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check. Every other cell and corner of the specification, and every part that is not built yet, is listed in `signoff/pending`.
 
 Device tables are built for every process and temperature of both kits' corners, 8 sets for sky130 and 4 for sg13g2, each swept in one ngspice process on one core.
 
@@ -55,22 +55,22 @@ The figures come from `make -j6 tables` on this repository's machine (8 cores, s
 
 ## CI times
 
-`.ci/run` prints the wall time of each step. The table gives them for the fresh-clone CI run of commit 58e1c72 (empty HOME, two jobs in every step) beside the budget lines of the plan.
+`.ci/run` prints the wall time of each step. The table gives them for the fresh-clone CI run of commit d48f081 (empty HOME, two jobs in every step) beside the budget lines of the plan.
 
 | step | wall time | budget line |
 |---|---|---|
-| install | 67 s | 1 min |
-| tests (`make check`, 138 tests) | 248 s | 4 min |
-| device sweeps and table checks, 4 sets | 340 s | 5 min (with the fits) |
-| alpha-power fits and table reports | 11 s | |
-| characterisation, 20 cells and corners | 1053 s | 12 min |
-| step halving on every grid | 261 s | none |
-| re-measurement at the 4 sample corners | 459 s | 2 min |
-| sign-off sky130 | 84 s | 10 min (both kits) |
-| sign-off sg13g2 | 273 s | |
-| total | 2799 s | 44 min planned, 60 allowed |
+| install | 60 s | 1 min |
+| tests (`make check`, 180 tests) | 317 s | 4 min |
+| device sweeps and table checks, 4 sets | 416 s | 5 min (with the fits) |
+| alpha-power fits and table reports | 12 s | |
+| characterisation, 20 cells and corners | 1241 s | 12 min |
+| step halving on every grid | 348 s | none |
+| re-measurement at the 4 sample corners | 122 s | 2 min |
+| sign-off sky130 | 90 s | 10 min (both kits) |
+| sign-off sg13g2 | 159 s | |
+| total | 2767 s | 44 min planned, 45 budgeted, 60 allowed |
 
-Four lines are missed. The tests take 8 s over their line. The characterisation takes 17.5 minutes against 12, although the survey runs were cut to about a quarter of the points, the fine step is held only while the input ramp lasts, and the input-capacitance runs share the survey's session (the wall time a point of every cell is printed by `python -m crossings summary` in the same step, from 24 ms for the sky130 inverters to 227 ms for `sky130_fd_sc_hd__clkbuf_8`). The step-halving check has no line in the plan. The re-measurement rebuilt every stored table once for every off-grid point. It now builds them once an arc, and `make -j2 remeasure` on the same stores took 132 s on this machine after that change, with results equal to the CI run's.
+Five lines are missed, and the total is 46 minutes against the 45 budgeted. The tests take 77 s over their line. The tests of failed, damaged and concurrent runs take about 20 s of it, and the suite without them took 248 s in the CI run of commit 58e1c72. The sweeps with their fits take 428 s against 5 minutes (the same step took 340 s, 322 s and 401 s in the three CI runs before). The characterisation takes 20.7 minutes against 12, although the survey runs were cut to about a quarter of the points, the fine step is held only while the input ramp lasts, and the input-capacitance runs share the survey's session (the wall time a point of every cell is printed by `python -m crossings summary` in the same step, from 24 ms for the sky130 inverters to 227 ms for `sky130_fd_sc_hd__clkbuf_8`). The re-measurement takes 2 s over its line. The step-halving check has no line in the plan.
 
 ## Adding a cell or corner
 
