@@ -45,11 +45,13 @@ def spiceinit_paths(kit):
     """Source path folders and OSDI files that the kit's ngspice start-up file names."""
     if kit.spiceinit is None:
         return [], []
-    environment = dict(os.environ, PDK=kit.pdk or os.environ.get("PDK", ""))
+    pdk = kit.pdk or os.environ.get("PDK", "")
+
+    def expand(word):
+        word = word.strip("'\"").replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
+        return os.path.expandvars(word.replace("$PDK", pdk))
+
     text = Path(kit.spiceinit).read_text(errors="replace")
-    expand = lambda word: os.path.expandvars(word.strip("'\"").replace("$PDK_ROOT",
-                                             environment.get("PDK_ROOT", "$PDK_ROOT"))
-                                             .replace("$PDK", environment["PDK"]))
     folders, osdi = [], []
     for line in text.splitlines():
         words = line.split()

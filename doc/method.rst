@@ -374,7 +374,8 @@ the hashes that a store recorded with those of the current decks, settings and
 ngspice version, kit entries, grids file and PDK files, and stop on a
 difference with the store's path and each changed hash. You then characterise
 the cell again. The assembly checks every group it takes, built or committed,
-in the same way. ``--grids`` names another grids file for every command that
+in the same way, and an assembly that stops removes the corner's earlier
+library. ``--grids`` names another grids file for every command that
 takes a cell, and ``liberty``, ``remeasure`` and the assembly must be given the
 grids file that the characterisation used.
 

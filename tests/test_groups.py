@@ -8,7 +8,7 @@ import pytest
 
 from crossings import store
 from crossings.kit import KitError, load_kit
-from crossings.liberty import assemble, group_path, read_group, stale_groups
+from crossings.liberty import assemble, group_path, liberty_path, read_group, stale_groups
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
@@ -153,13 +153,18 @@ def test_assembly_without_a_source_fails(tmp_path):
 
 
 def test_assembly_refuses_a_stale_committed_group(tmp_path):
-    print("a committed group made from another transient deck is refused by the assembly")
+    print("a committed group made from another transient deck is refused by the assembly, "
+          "and the corner's earlier library is removed")
     root, build = copy_project(tmp_path / "project"), tmp_path / "build"
     deck = root / "decks" / "cell_transient.sp"
     deck.write_text(deck.read_text().replace("cell transient", "cell transient run"))
     kit = load_kit("sky130", root)
+    earlier = liberty_path(build, kit, CORNER)
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text(group_text(INV))
     with pytest.raises(KitError, match=f"{INV}.lib: .*deck templates"):
         assemble(kit, CORNER, [INV], build, root)
+    assert not earlier.exists()
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
