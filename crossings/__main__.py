@@ -14,7 +14,7 @@ from .liberty import (assemble, check_store_current, group_path, grids_file, wit
 from .characterise import characterise_cell
 from .logic import LogicError
 from .measure import MeasureError
-from .ngspice import NgspiceError, end_on_signals
+from .ngspice import NgspiceError, end_on_signals, restore_signals
 from .pending import PendingError, read_rows, unlisted, violations
 from .remeasure import check as remeasure_check
 from .store import CrossingError, StoreError, failure_path, store_path
@@ -343,7 +343,7 @@ def main(argv=None):
     command = sub.add_parser("pending", help="print the pending list and check its rows")
     command.add_argument("path")
     options = parser.parse_args(argv)
-    end_on_signals()
+    earlier = end_on_signals()
     handlers = {"characterise": run_characterise, "liberty": run_liberty, "grid": run_grid,
                 "assemble": run_assemble, "step-check": run_step_check,
                 "summary": run_summary,
@@ -351,11 +351,13 @@ def main(argv=None):
                 "table-check": run_table_check, "report": run_report}
     try:
         return handlers[options.command](options, argv)
-    except (KitError, NgspiceError, CrossingError, MeasureError, LogicError,
-            PendingError, StoreError, files.LockError, FileNotFoundError, sweep.SweepError, tables.TableError,
-            tablecheck.CheckError, alpha.FitError) as error:
+    except (KitError, NgspiceError, CrossingError, MeasureError, LogicError, PendingError,
+            StoreError, files.LockError, FileNotFoundError, sweep.SweepError,
+            tables.TableError, tablecheck.CheckError, alpha.FitError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1
+    finally:
+        restore_signals(earlier)
 
 
 if __name__ == "__main__":

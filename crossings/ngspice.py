@@ -128,7 +128,7 @@ def end_command(number):
 
 
 def end_on_signals():
-    """Kill every ngspice child, then exit, on SIGTERM, SIGINT or SIGHUP.
+    """Kill every ngspice child, then exit, on SIGTERM, SIGINT or SIGHUP; return the old handlers.
 
     Python runs the handler in the main thread only. Worker threads block
     nothing, so every child starts with the signal mask of a plain process.
@@ -138,8 +138,14 @@ def end_on_signals():
             CHILDREN.deferred = number
             return
         end_command(number)
-    for number in ENDING_SIGNALS:
+    return {number: signal.signal(number, handler) for number in ENDING_SIGNALS}
+
+
+def restore_signals(earlier):
+    """Put back the handlers that end_on_signals replaced, and allow new starts."""
+    for number, handler in earlier.items():
         signal.signal(number, handler)
+    CHILDREN.stopping = None
 
 
 def left_running(folder):

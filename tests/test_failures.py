@@ -457,6 +457,15 @@ def test_run_refuses_an_ngspice_left_in_its_folder(tmp_path, capsys):
     assert not store.failure_path(build, KIT, CORNER, CELL).exists()
 
 
+def test_command_puts_back_the_signal_handlers(tmp_path):
+    print("a command run in-process leaves the caller's signal handlers as they were")
+    path = tmp_path / "pending"
+    path.write_text("sky130:liberty:x/y/present  r\n")
+    before = [signal.getsignal(number) for number in ngspice.ENDING_SIGNALS]
+    assert main(["pending", str(path)]) == 0
+    assert [signal.getsignal(number) for number in ngspice.ENDING_SIGNALS] == before
+
+
 # Case 7: two runs of one cell
 
 def test_second_run_of_a_cell_stops(tmp_path, capsys):
