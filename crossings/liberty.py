@@ -280,8 +280,12 @@ def check_store_current(kit, corner_name, record, path, grids_path, root=ROOT):
                                f"{cell} again)")
     changes = changed_hashes(recorded, current_hashes(kit, corner_name, cell, grids_path, root))
     if changes:
-        raise store.StoreError(f"{path}: {cell} was simulated from other files than the "
-                               f"current ones: {'; '.join(changes)} (characterise it again)")
+        raise store.StoreError(stale_message(path, cell, changes))
+
+
+def stale_message(path, cell, changes):
+    return (f"{path}: {cell} was simulated from other files than the current ones: "
+            f"{'; '.join(changes)} (characterise it again)")
 
 
 def holds_cell(path, cell):
@@ -359,8 +363,7 @@ def assemble_groups(kit, corner_name, cells, build, root, log, grids_path):
         changes = changed_hashes(recorded, current_hashes(kit, corner_name, cell,
                                                           grids_of_group, root))
         if changes:
-            raise KitError(f"{path}: {cell} was simulated from other files than the current "
-                           f"ones: {'; '.join(changes)}")
+            raise KitError(stale_message(path, cell, changes))
         templates.append(template)
         bodies.append(body)
         sources.append(str(path))

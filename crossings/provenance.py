@@ -6,7 +6,6 @@ import json
 import os
 import re
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 
@@ -41,19 +40,18 @@ PULLS = re.compile(r"^[ \t]*\.(?:include|inc|lib)[ \t]+['\"]?([^'\"\s]+)['\"]?([
                    re.I | re.M)
 
 
-def spiceinit_paths(kit):
-    """Source path folders and OSDI files that the kit's ngspice start-up file names."""
-    if kit.spiceinit is None:
+def spiceinit_paths(spiceinit, pdk):
+    """Source path folders and OSDI files that an ngspice start-up file names."""
+    if spiceinit is None:
         return [], []
-    pdk = kit.pdk or os.environ.get("PDK", "")
+    pdk = pdk or os.environ.get("PDK", "")
 
     def expand(word):
         word = word.strip("'\"").replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
         return os.path.expandvars(word.replace("$PDK", pdk))
 
-    text = Path(kit.spiceinit).read_text(errors="replace")
     folders, osdi = [], []
-    for line in text.splitlines():
+    for line in Path(spiceinit).read_text(errors="replace").splitlines():
         words = line.split()
         if words[:2] == ["setcs", "sourcepath"]:
             folders += [Path(expand(w)) for w in words[4:-1] if w != "$sourcepath"]
@@ -62,16 +60,13 @@ def spiceinit_paths(kit):
     return folders, osdi
 
 
-@functools.lru_cache(maxsize=None)
-def reached_files(models, spiceinit, pdk):
-    kit = SimpleNamespace(models=models, spiceinit=spiceinit, pdk=pdk)
-    return model_files(kit)
+def model_files(models, spiceinit=None, pdk=""):
+    """A model file, every file it pulls in, and the OSDI files of the start-up file.
 
-
-def model_files(kit):
-    """The kit's model file, every file it pulls in, and the OSDI files of its start-up file."""
-    folders, osdi = spiceinit_paths(kit)
-    start = Path(kit.models)
+    Returns the files found and the names of pulled-in files that do not exist.
+    """
+    folders, osdi = spiceinit_paths(spiceinit, pdk)
+    start = Path(models)
     if not start.is_absolute():
         start = next((folder / start for folder in folders if (folder / start).is_file()), start)
     found, queue, missing = [], [start], []
@@ -90,7 +85,11 @@ def model_files(kit):
             candidates = [name] if name.is_absolute() else \
                 [path.parent / name] + [folder / name for folder in folders]
             queue.append(next((c for c in candidates if c.is_file()), candidates[0]))
-    return sorted(found) + [p for p in osdi], sorted(set(missing))
+    return sorted(found) + osdi, sorted(set(missing))
+
+
+# Walk each kit's model files once a process; their contents are hashed on every call
+reached_files = functools.lru_cache(maxsize=None)(model_files)
 
 
 def hashes(kit, corner, slews, loads, settings, root=ROOT):

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import NdBSpline, make_interp_spline
 
+from . import files
+
 FORMAT = "icy-crossings device table 4"
 DEGREE = 3
 AXES = ("vgs", "vds", "vbs")
@@ -238,8 +240,6 @@ class Curve:
 
 def write_table(path, meta, axes, arrays, curves):
     """Write a table: 3-D currents, charges and junction voltages, 1-D junction currents."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     payload = {f"axis_{name}": np.asarray(axis, dtype=float) for name, axis in zip(AXES, axes)}
     for name in (*QUANTITIES, *VOLTAGES):
         payload[name] = np.asarray(arrays[name], dtype=float)
@@ -250,10 +250,7 @@ def write_table(path, meta, axes, arrays, curves):
     payload["meta_checksum"] = np.array(checksum(payload))
     for key in META:
         payload[f"meta_{key}"] = np.array(str(meta[key]))
-    temporary = path.with_name(path.name + ".part")
-    with open(temporary, "wb") as handle:
-        np.savez(handle, **payload)
-    temporary.replace(path)
+    files.write_whole(path, lambda handle: np.savez(handle, **payload), "wb")
 
 
 def checksum(payload):

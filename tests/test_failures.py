@@ -221,9 +221,11 @@ def test_stale_grid_through_the_command(small_build, tmp_path, capsys):
 
 def test_model_files_reach_includes_and_osdi():
     print("the PDK hash takes every model file reached and the OSDI files of the start-up file")
-    sky130 = [p.name for p in provenance.model_files(load_kit("sky130"))[0]]
+    kit = load_kit("sky130")
+    sky130 = [p.name for p in provenance.model_files(kit.models, kit.spiceinit, kit.pdk)[0]]
     assert "sky130.lib.spice" in sky130 and "parameters_fet_tt.spice" in sky130
-    sg13g2 = [p.name for p in provenance.model_files(load_kit("sg13g2"))[0]]
+    kit = load_kit("sg13g2")
+    sg13g2 = [p.name for p in provenance.model_files(kit.models, kit.spiceinit, kit.pdk)[0]]
     assert "cornerMOSlv.lib" in sg13g2 and "sg13g2_moslv_mod.lib" in sg13g2
     assert "psp103.osdi" in sg13g2
 
@@ -243,7 +245,7 @@ def test_changed_included_model_changes_the_pdk_hash(tmp_path):
     fet.write_text(".model n nmos level=54 vth0=0.5\n")
     assert provenance.pdk_hash(kit) != before
     fet.unlink()
-    assert provenance.model_files(kit)[1] == [str(fet)]
+    assert provenance.model_files(kit.models)[1] == [str(fet)]
 
 
 def test_stale_grid_stops_the_remeasurement(small_build, tmp_path, capsys):

@@ -158,7 +158,7 @@ def test_table_round_trip(tmp_path):
     assert np.isclose(table.value("qg", *point), 5 * synthetic(*point))
     # The junction curves are taken out of the drain current and added back
     assert np.isclose(table.value("id", *point), synthetic(*point))
-    assert not list(tmp_path.glob("*.part"))
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["good.npz"]
 
 
 @pytest.mark.parametrize("damage", ["truncated", "empty", "garbage", "flipped"])
