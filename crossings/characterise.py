@@ -10,7 +10,6 @@ import numpy as np
 
 from . import logic, ngspice, provenance, store
 from .kit import KitError, supply_pins
-from .measure import Thresholds, ramp_duration
 from .netlist import classify_ports, find_outputs, read_subckt, write_subckt
 from .ngspice import NgspiceError, number
 
@@ -165,9 +164,24 @@ def truth_tables(kit, corner, setups, folder):
 
 # Transients
 
-def point_runs(setup, point, index, corner, thresholds, start, step, stop, segments=1):
+def ramp_duration(slew, header, edge):
+    """Rail-to-rail time of a straight input ramp whose table slew is slew.
+
+    header holds the kit's slew thresholds and derating. The simulation reads them
+    here, apart from the measurement code, so that every input ramp is covered by
+    the hashes that a store records.
+    """
+    lower = header[f"slew_lower_threshold_pct_{edge}"]
+    upper = header[f"slew_upper_threshold_pct_{edge}"]
+    if not 0 < lower < upper < 100:
+        raise KitError(f"slew thresholds {lower}% and {upper}% of a {edge} edge do not "
+                       f"rise inside (0, 100)")
+    return slew * header["slew_derate_from_library"] * 100.0 / (upper - lower)
+
+
+def point_runs(setup, point, index, corner, header, start, step, stop, segments=1):
     arc = point.arc
-    duration = ramp_duration(point.slew, thresholds, arc.in_edge)
+    duration = ramp_duration(point.slew, header, arc.in_edge)
     low, high = (0.0, corner.vdd) if arc.in_edge == "rise" else (corner.vdd, 0.0)
     lines = [ramp(setup, arc.related_pin, start, duration, low, high, segments)]
     for pin, level in arc.side:
@@ -184,13 +198,12 @@ def point_runs(setup, point, index, corner, thresholds, start, step, stop, segme
 
 def run_points(kit, corner, setups, points, plans, folder, name, first_runs=()):
     """Run one session of transients after first_runs; plans gives (step, stop, segments)."""
-    thresholds = Thresholds.from_header(kit.thresholds)
     runs = list(first_runs)
     for index, (point, plan) in enumerate(zip(points, plans)):
         if plan is None:
             continue
         setup = setups[point.cell]
-        runs += point_runs(setup, point, index, corner, thresholds, RAMP_START, *plan)
+        runs += point_runs(setup, point, index, corner, kit.thresholds, RAMP_START, *plan)
     for setup in setups:
         for pin in setup.inputs:
             runs.append(hold(setup, pin, 0))
@@ -201,7 +214,7 @@ def run_points(kit, corner, setups, points, plans, folder, name, first_runs=()):
     return ngspice.deck_hash(text)
 
 
-def extract(setups, points, plans, folder, vdd, thresholds):
+def extract(setups, points, plans, folder, vdd):
     """Crossings of every planned point, or the reason it failed."""
     results = []
     for index, (point, plan) in enumerate(zip(points, plans)):
@@ -298,7 +311,6 @@ def simulate(kit, corner, setups, points, folder, workers=1, steps_per_edge=STEP
     blocks, one label a point, keeps apart the grids that plan from neighbours.
     first_runs go ahead of the first survey session's points, in its folder.
     """
-    thresholds = Thresholds.from_header(kit.thresholds)
     folder = Path(folder)
     if np.ndim(steps_per_edge) == 0:
         steps_per_edge = [steps_per_edge] * len(points)
@@ -313,8 +325,8 @@ def simulate(kit, corner, setups, points, folder, workers=1, steps_per_edge=STEP
             sub_folder = folder / f"{label}{worker}"
             digest = run_points(kit, corner, setups, sub_points, sub_plans, sub_folder, label,
                                 first if worker == 0 else ())
-            return indices, extract(setups, sub_points, sub_plans, sub_folder, corner.vdd,
-                                    thresholds), digest
+            return indices, extract(setups, sub_points, sub_plans, sub_folder, corner.vdd), \
+                digest
 
         results, digests = {}, []
         if not wanted:
@@ -327,7 +339,7 @@ def simulate(kit, corner, setups, points, folder, workers=1, steps_per_edge=STEP
         return results, digests
 
     # Survey the points that plan their own runs and those of their neighbours
-    durations = [ramp_duration(p.slew, thresholds, p.arc.in_edge) for p in points]
+    durations = [ramp_duration(p.slew, kit.thresholds, p.arc.in_edge) for p in points]
     blocks = blocks or [None] * len(points)
     around = neighbours(points, list(zip(steps_per_edge, blocks)))
     surveyed = sorted({i for group in around.values() for i in group})
@@ -370,7 +382,7 @@ def simulate(kit, corner, setups, points, folder, workers=1, steps_per_edge=STEP
 
 # Input capacitance
 
-def capacitance_runs(corner, setups, thresholds):
+def capacitance_runs(corner, setups, header):
     """Runs that ramp every input rising and falling, and the (setup, pin, edge) of each."""
     runs, jobs = [], []
     for setup in setups:
@@ -381,9 +393,9 @@ def capacitance_runs(corner, setups, thresholds):
             for edge in ("rise", "fall"):
                 arc = next(a for a in arcs if a.in_edge == edge)
                 point = Point(setup.index, arc, CAPACITANCE_SLEW, IDLE_LOAD)
-                duration = ramp_duration(CAPACITANCE_SLEW, thresholds, edge)
+                duration = ramp_duration(CAPACITANCE_SLEW, header, edge)
                 index = len(jobs)
-                lines = point_runs(setup, point, index, corner, thresholds, RAMP_START,
+                lines = point_runs(setup, point, index, corner, header, RAMP_START,
                                    duration / 100, RAMP_START + duration + 2e-9)
                 lines[-2] = (f"write c{index:03d}.raw v({setup.node(pin)}) "
                              f"i({setup.source(pin)})")
@@ -406,7 +418,7 @@ def read_capacitance(folder, jobs, vdd):
 
 def input_capacitance(kit, corner, setups, folder):
     """Charge over swing of every input, in a session of its own."""
-    runs, jobs = capacitance_runs(corner, setups, Thresholds.from_header(kit.thresholds))
+    runs, jobs = capacitance_runs(corner, setups, kit.thresholds)
     text = ngspice.render("cell_transient.sp", runs="\n".join(runs),
                           **deck_values(kit, corner, setups))
     write_cells(kit, setups, folder)
@@ -441,8 +453,7 @@ def characterise_cell(kit, corner, cell, grid, build, workers=1, log=print):
 
     log(f"{kit.name} {corner.name} {cell}: truth table")
     truth_tables(kit, corner, setups, folder / "truth")
-    capacitance_lines, capacitance_jobs = capacitance_runs(
-        corner, setups, Thresholds.from_header(kit.thresholds))
+    capacitance_lines, capacitance_jobs = capacitance_runs(corner, setups, kit.thresholds)
 
     points = [Point(0, arc, s, c) for arc in setup.arcs for s in slews for c in loads]
     log(f"{kit.name} {corner.name} {cell}: input capacitance, {len(setup.arcs)} arcs and "

@@ -60,12 +60,6 @@ class Thresholds:
                           self.lower_fall, self.upper_rise, self.upper_fall, self.derate)
 
 
-def ramp_duration(slew, thresholds, edge):
-    """Rail-to-rail time of a straight ramp whose table slew is slew."""
-    lower, upper = thresholds.slew(edge)
-    return slew * thresholds.derate / (abs(share(upper, edge) - share(lower, edge)))
-
-
 def input_time(ramp_start, duration, position):
     """Time at which a straight input ramp reaches a position along its transition."""
     return ramp_start + position * duration

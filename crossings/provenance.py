@@ -9,13 +9,26 @@ from pathlib import Path
 
 import numpy as np
 
-from .kit import ROOT
+from .kit import ROOT, KitError
 
 # Deck templates behind every stored waveform
 GROUP_DECKS = ("cell_transient.sp", "truth_table.sp")
 
 # Kit entries that do not shape a cell's tables
 KIT_KEYS_NOT_HASHED = ("built", "sweep", "devices")
+
+# Hashes that a store records when its cell is simulated, besides those of its modules
+STORE_HASHES = ("decks", "kit", "grid", "pdk")
+
+# Package modules behind a store's waveforms, checked with the store
+SIMULATION_MODULES = ("kit", "netlist", "logic", "characterise", "ngspice", "store")
+
+# Package modules that measure a store and write its Liberty text, checked with the cell group
+WRITER_MODULES = ("measure", "liberty")
+
+# Modules that the hashed ones may use without being hashed: they move no number into a
+# store or a table (hashing, whole-file writes, and the grids file read for its axes)
+UNHASHED_HELPERS = ("provenance", "files", "grid")
 
 
 def digest(data):
@@ -92,15 +105,36 @@ def model_files(models, spiceinit=None, pdk=""):
 reached_files = functools.lru_cache(maxsize=None)(model_files)
 
 
+def module_file(name):
+    return f"crossings/{name}.py"
+
+
+def module_keys(names):
+    return [module_file(name) for name in names]
+
+
+def module_hashes(names, root=ROOT):
+    """Hash of each package module, keyed by its path in the repository."""
+    found = {}
+    for name in names:
+        path = Path(root) / module_file(name)
+        try:
+            found[module_file(name)] = digest(path.read_bytes())
+        except OSError as error:
+            raise KitError(f"{path}: can't read the module to hash it ({error})") from None
+    return found
+
+
 def hashes(kit, corner, slews, loads, settings, root=ROOT):
-    """Hashes of the decks and simulator settings, the kit entries, the grid and the PDK files."""
+    """Hashes of the decks and settings, kit entries, grid, PDK files and simulation modules."""
     root = Path(root)
     decks = "".join((root / "decks" / name).read_text() for name in GROUP_DECKS)
     entries = {key: value for key, value in kit.raw.items() if key not in KIT_KEYS_NOT_HASHED}
     kit_text = json.dumps([entries, [corner.name, corner.process, corner.vdd,
                                      corner.temperature]], sort_keys=True)
     return {"decks": digest(decks + settings), "kit": digest(kit_text),
-            "grid": grid_hash(axes_entry(slews, loads)), "pdk": pdk_hash(kit)}
+            "grid": grid_hash(axes_entry(slews, loads)), "pdk": pdk_hash(kit),
+            **module_hashes(SIMULATION_MODULES, root)}
 
 
 def pdk_hash(kit):

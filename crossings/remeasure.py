@@ -7,8 +7,7 @@ import numpy as np
 from . import characterise as ch
 from . import files, ngspice, store
 from .logic import Arc
-from .measure import (MeasureError, Thresholds, allowed, bilinear, delay, ramp_duration,
-                      slew, worst_miss)
+from .measure import MeasureError, Thresholds, allowed, bilinear, delay, slew, worst_miss
 from .ngspice import NgspiceError, number
 
 # Trip-point pairs (input %, output %) and slew pairs (lower %, upper %) compared
@@ -126,11 +125,11 @@ def direct_values(kit, corner, cell, build, count, seed, thresholds):
             names[key] = name
             values, finish, edge = stored_values(record, a, arc, thresholds, s, c, tables)
             stored.update({f"{name} {label}": v for label, v in values.items()})
-            duration = ramp_duration(s, thresholds, arc.in_edge)
+            duration = ch.ramp_duration(s, kit.thresholds, arc.in_edge)
             step = min(duration, edge) / DIRECT_STEPS_PER_EDGE
             stop = ch.RAMP_START + 1.5 * max(duration, finish)
             point = ch.Point(setup.index, arc, s, c)
-            lines = ch.point_runs(setup, point, len(names), corner, thresholds,
+            lines = ch.point_runs(setup, point, len(names), corner, kit.thresholds,
                                   ch.RAMP_START, step, stop)
             runs += lines[:-2] + measure_lines(setup, arc, corner.vdd, key) + ["destroy all"]
     folder = Path(build) / "runs" / kit.name / corner.name / "remeasure" / cell
@@ -166,7 +165,8 @@ def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
               if abs(v - r) > allowed(r, BOUND_PERCENT, BOUND_PICOSECONDS)]
     lines = [f"# Re-measurement against direct .measure, {kit.name} {corner.name}", "",
              f"Made by: python -m crossings remeasure --kit {kit.name} --corner {corner.name} "
-             f"(seed {seed}, {count} random points and one in the last interval per arc).", "",
+             f"--cells {' '.join(cells)} (seed {seed}, {count} random points and one in the "
+             f"last interval per arc).", "",
              f"{len(pairs)} values compared, {len(failed)} beyond {BOUND_PERCENT:g}% or "
              f"{BOUND_PICOSECONDS:g} ps.", "",
              f"Worst: {label}: store {value * 1e12:.3f} ps, direct {reference * 1e12:.3f} ps "

@@ -195,13 +195,40 @@ def test_stale_grid_and_deck_are_named(small_build, tmp_path):
 
     # Change the temperature line of the transient deck
     root = tmp_path / "root"
-    shutil.copytree(ROOT / "decks", root / "decks")
+    for folder in ("decks", "crossings"):
+        shutil.copytree(ROOT / folder, root / folder)
     deck = root / "decks" / "cell_transient.sp"
     text = deck.read_text()
     assert ".temp" in text
     deck.write_text(text.replace(".temp", ".temp 1 +", 1))
     same = small_grids(tmp_path, [v * 1e9 for v in slews], [v * 1e12 for v in loads])
     with pytest.raises(store.StoreError, match=re.escape(str(path)) + ".*deck templates"):
+        liberty.check_store_current(kit, corner, record, path, same, root=root)
+    deck.write_text(text)
+    liberty.check_store_current(kit, corner, record, path, same, root=root)
+
+
+def test_store_check_takes_simulation_modules_not_the_writer(small_build, tmp_path):
+    print("a changed simulation module makes a store stale; a changed measurement or "
+          "Liberty module leaves it to the cell group's check")
+    kit = load_kit(KIT)
+    corner, cell, slews, loads = SMALL[KIT]
+    path = store.store_path(small_build, KIT, corner, cell)
+    record = store.load(path)
+    same = small_grids(tmp_path, [v * 1e9 for v in slews], [v * 1e12 for v in loads])
+    root = tmp_path / "root"
+    for folder in ("decks", "crossings"):
+        shutil.copytree(ROOT / folder, root / folder)
+    for name in ("measure", "liberty"):
+        module = root / "crossings" / f"{name}.py"
+        module.write_text(module.read_text() + "\n# changed\n")
+    liberty.check_store_current(kit, corner, record, path, same, root=root)
+    module = root / "crossings" / "netlist.py"
+    module.write_text(module.read_text() + "\n# changed\n")
+    with pytest.raises(store.StoreError, match=re.escape(str(path)) + ".*crossings/netlist.py"):
+        liberty.check_store_current(kit, corner, record, path, same, root=root)
+    module.unlink()
+    with pytest.raises(KitError, match="netlist.py: can't read the module"):
         liberty.check_store_current(kit, corner, record, path, same, root=root)
 
 

@@ -63,6 +63,10 @@ def test_round_trip(small_build, kit_name):
         assert written == pytest.approx(delays * 1e9, rel=1e-5)
         written = table_values(timing, f"{arc.out_edge}_transition")
         assert written == pytest.approx(slews * 1e9, rel=1e-5)
+    assert float(output["max_capacitance"]) == pytest.approx(record["loads"][-1] * 1e12,
+                                                            rel=1e-6)
+    assert float(library["default_max_transition"]) == pytest.approx(
+        record["slews"][-1] * 1e9, rel=1e-6)
     template = library.get_groups("lu_table_template")[0]
     assert np.array(template.get_array("index_1"), dtype=float).ravel() == pytest.approx(
         np.array(SMALL[kit_name][2]) * 1e9)

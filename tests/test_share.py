@@ -2,7 +2,9 @@
 
 import pytest
 
-from crossings.measure import MeasureError, Thresholds, ramp_duration, share
+from crossings.characterise import ramp_duration
+from crossings.kit import KitError
+from crossings.measure import MeasureError, Thresholds, share
 
 
 def test_share_rising_and_falling():
@@ -38,8 +40,23 @@ def test_unequal_rise_and_fall_thresholds():
     assert thresholds.slew("fall") == (25, 85)
 
     # ramp of a 60 ps table slew: 60 ps x 0.5 over the 60% or 60% between thresholds
-    assert ramp_duration(60e-12, thresholds, "rise") == pytest.approx(50e-12)
-    assert ramp_duration(60e-12, thresholds, "fall") == pytest.approx(50e-12)
+    assert ramp_duration(60e-12, values, "rise") == pytest.approx(50e-12)
+    assert ramp_duration(60e-12, values, "fall") == pytest.approx(50e-12)
     values["slew_upper_threshold_pct_fall"] = 75
-    thresholds = Thresholds.from_header(values)
-    assert ramp_duration(60e-12, thresholds, "fall") == pytest.approx(60e-12)
+    assert ramp_duration(60e-12, values, "fall") == pytest.approx(60e-12)
+    assert ramp_duration(60e-12, values, "rise") == pytest.approx(50e-12)
+
+
+def test_ramp_reads_the_header_apart_from_the_measurement():
+    print("the simulated ramp follows the header even where the measurement's thresholds "
+          "would differ, and refuses thresholds that do not rise")
+    values = {"slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
+              "slew_lower_threshold_pct_fall": 20, "slew_upper_threshold_pct_fall": 80,
+              "slew_derate_from_library": 1.0}
+    assert ramp_duration(100e-12, values, "rise") == pytest.approx(100e-12 / 0.6)
+    values["slew_lower_threshold_pct_fall"] = 80
+    with pytest.raises(KitError, match="do not rise"):
+        ramp_duration(100e-12, values, "fall")
+    del values["slew_derate_from_library"]
+    with pytest.raises(KeyError):
+        ramp_duration(100e-12, values, "rise")

@@ -128,7 +128,7 @@ class FakeSessions:
     def run_points(self, kit, corner, setups, points, plans, folder, name, first_runs=()):
         return name
 
-    def extract(self, setups, points, plans, folder, vdd, thresholds):
+    def extract(self, setups, points, plans, folder, vdd):
         label = folder.name.rstrip("0123456789")
         found = []
         for point, plan in zip(points, plans):
@@ -147,7 +147,8 @@ class FakeKit:
     thresholds = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
                   "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
                   "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
-                  "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80}
+                  "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
+                  "slew_derate_from_library": 1.0}
 
 
 class FakeCorner:
