@@ -1,8 +1,8 @@
 # Re-measurement against direct .measure, sky130 ff_n55C_1v95
 
-Made by: python -m crossings remeasure --kit sky130 --corner ff_n55C_1v95 (seed 20261219, 6 random points and one in the last interval per arc).
+Made by: python -m crossings remeasure --kit sky130 --corner ff_n55C_1v95 --cells sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nand3_2 (seed 20261219, 6 random points and one in the last interval per arc).
 
-840 values compared, 0 beyond 5% or 2 ps.
+672 values compared, 0 beyond 5% or 2 ps.
 
 Worst: sky130_fd_sc_hd__a21oi_1 B1>Y:fall:A1=0,A2=0 1430.34 ps 73.432 fF delay 20/20: store 85.225 ps, direct 87.231 ps (0.46 of the bound).
 
@@ -10,6 +10,4 @@ Worst: sky130_fd_sc_hd__a21oi_1 B1>Y:fall:A1=0,A2=0 1430.34 ps 73.432 fF delay 2
 |---|---|---|---|
 | sky130_fd_sc_hd__a21oi_1 | 420 | 0.46 | sky130_fd_sc_hd__a21oi_1 B1>Y:fall:A1=0,A2=0 1430.34 ps 73.432 fF delay 20/20 |
 | sky130_fd_sc_hd__nand3_2 | 252 | 0.31 | sky130_fd_sc_hd__nand3_2 A>Y:fall:B=1,C=1 1430.34 ps 265.420 fF delay 20/20 |
-| sky130_fd_sc_hd__clkbuf_8 | 84 | 0.10 | sky130_fd_sc_hd__clkbuf_8 A>X:fall:- 761.44 ps 5.037 fF delay 20/20 |
-| sky130_fd_sc_hd__inv_1 | 84 | 0.25 | sky130_fd_sc_hd__inv_1 A>Y:fall:- 1430.34 ps 136.005 fF delay 20/20 |
 
