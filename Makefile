@@ -6,12 +6,17 @@ RUN = PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PYTHON) -u -m crossings
 WORKERS ?= 1
 
 # Built cells and corners, from the [built] tables of the kit files
-CELLS := $(shell python3 -m crossings.tasks cells)
+CELL_TASKS := $(shell python3 -m crossings.tasks cells)
 CORNERS := $(shell python3 -m crossings.tasks corners)
-SAMPLES := $(shell python3 -m crossings.tasks samples)
+SAMPLE_CELLS := $(shell python3 -m crossings.tasks sample-cells)
+SAMPLE_CORNERS := $(shell python3 -m crossings.tasks sample-corners)
 kit_of = $(word 1,$(subst /, ,$(1)))
 corner_of = $(word 2,$(subst /, ,$(1)))
-cells_of = $(addprefix cell/,$(filter $(1)/%,$(CELLS)))
+cell_of = $(word 3,$(subst /, ,$(1)))
+cells_of = $(addprefix cell/,$(filter $(1)/%,$(CELL_TASKS)))
+sample_cells_of = $(addprefix cell/,$(filter $(1)/%,$(SAMPLE_CELLS)))
+sample_names_of = $(patsubst $(1)/%,%,$(filter $(1)/%,$(SAMPLE_CELLS)))
+comma := ,
 
 # Device sweep sets (kit/process/temperature) of every corner, and the CI sample
 TABLES = sky130/tt/25 sky130/tt/100 sky130/ss/100 sky130/ss/-40 sky130/ff/100 sky130/ff/-40 \
@@ -20,8 +25,10 @@ SAMPLE_TABLES = sky130/tt/25 sky130/ff/-55 sg13g2/tt/25 sg13g2/ff/-55
 REPORTS ?= reports
 
 .PHONY: all venv check remeasure remeasure-kit signoff samples grids liberty-from-store \
-        $(addprefix corner/,$(CORNERS)) $(addprefix cell/,$(CELLS)) \
-        $(addprefix remeasure/,$(SAMPLES)) $(addprefix grid/,$(CELLS)) steps $(addprefix steps/,$(CELLS)) tables tables-sample reports $(addprefix tables/,$(TABLES))
+        cells-sample steps-sample $(addprefix corner/,$(CORNERS)) \
+        $(addprefix sample-corner/,$(CORNERS)) $(addprefix cell/,$(CELL_TASKS)) \
+        $(addprefix remeasure/,$(SAMPLE_CORNERS)) $(addprefix grid/,$(CELL_TASKS)) steps \
+        $(addprefix steps/,$(CELL_TASKS)) tables tables-sample reports $(addprefix tables/,$(TABLES))
 
 all: $(addprefix corner/,$(CORNERS))
 
@@ -34,38 +41,48 @@ $(PYTHON):
 venv: | $(PYTHON)
 
 # One cell at one corner: its store and its cell group, in sessions of that cell alone
-$(addprefix cell/,$(CELLS)): cell/%: | $(PYTHON)
+$(addprefix cell/,$(CELL_TASKS)): cell/%: | $(PYTHON)
 	$(RUN) characterise --kit $(call kit_of,$*) --corner $(call corner_of,$*) \
-	    --cells $(word 3,$(subst /, ,$*)) --workers $(WORKERS)
+	    --cells $(call cell_of,$*) --workers $(WORKERS)
 
 # A corner's library, assembled from its cell groups once every cell is done
 .SECONDEXPANSION:
 $(addprefix corner/,$(CORNERS)): corner/%: $$(call cells_of,$$*)
 	$(RUN) assemble --kit $(call kit_of,$*) --corner $(call corner_of,$*)
 
+# CI: the sample cell groups afresh, longest first, then every corner's library, which
+# takes the committed groups of the other cells
+cells-sample: $(addprefix cell/,$(SAMPLE_CELLS)) $(addprefix sample-corner/,$(CORNERS))
+
+$(addprefix sample-corner/,$(CORNERS)): sample-corner/%: $$(call sample_cells_of,$$*)
+	$(RUN) assemble --kit $(call kit_of,$*) --corner $(call corner_of,$*)
+
 check: | $(PYTHON)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest
 
-# Liberty again from the stored waveforms, with no new ngspice run
+# Liberty again from the stored waveforms, with no new ngspice run; CELLS=a,b for some cells
 liberty-from-store: | $(PYTHON)
-	$(RUN) liberty --kit $(KIT) --corner $(CORNER)
+	$(RUN) liberty --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(subst $(comma), ,$(CELLS)))
 
-# Step halving (0.1 ps or 0.1%) at the corners and middle of every built grid
-steps: $(addprefix steps/,$(CELLS))
+# Step halving (0.1 ps or 0.1%) at the corners and middle of every built grid, or of the sample
+steps: $(addprefix steps/,$(CELL_TASKS))
 
-$(addprefix steps/,$(CELLS)): steps/%: | $(PYTHON)
+steps-sample: $(addprefix steps/,$(SAMPLE_CELLS))
+
+$(addprefix steps/,$(CELL_TASKS)): steps/%: | $(PYTHON)
 	$(RUN) step-check --kit $(call kit_of,$*) --corner $(call corner_of,$*) \
-	    --cells $(word 3,$(subst /, ,$*))
+	    --cells $(call cell_of,$*)
 
-# Re-measurement check at the sample corners
-remeasure: $(addprefix remeasure/,$(SAMPLES))
+# Re-measurement check of the sample cell groups
+remeasure: $(addprefix remeasure/,$(SAMPLE_CORNERS))
 
-$(addprefix remeasure/,$(SAMPLES)): remeasure/%: | $(PYTHON)
-	$(RUN) remeasure --kit $(call kit_of,$*) --corner $(call corner_of,$*)
+$(addprefix remeasure/,$(SAMPLE_CORNERS)): remeasure/%: | $(PYTHON)
+	$(RUN) remeasure --kit $(call kit_of,$*) --corner $(call corner_of,$*) \
+	    --cells $(call sample_names_of,$*)
 
-# One kit and corner of the re-measurement check
+# One kit and corner of the re-measurement check; CELLS=a,b for some cells
 remeasure-kit: | $(PYTHON)
-	$(RUN) remeasure --kit $(KIT) --corner $(CORNER)
+	$(RUN) remeasure --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(subst $(comma), ,$(CELLS)))
 
 signoff:
 	signoff run -j 2 signoff/sky130.toml
@@ -73,16 +90,16 @@ signoff:
 
 # Committed cell groups: every cell group just built
 samples:
-	for task in $(CELLS); do \
+	for task in $(CELL_TASKS); do \
 	    mkdir -p liberty/$$(dirname $$task) && cp build/cells/$$task.lib liberty/$$task.lib; \
 	done
 
 # Refine the grid of every built cell and corner; each writes its own entry
-grids: $(addprefix grid/,$(CELLS))
+grids: $(addprefix grid/,$(CELL_TASKS))
 
-$(addprefix grid/,$(CELLS)): grid/%: | $(PYTHON)
+$(addprefix grid/,$(CELL_TASKS)): grid/%: | $(PYTHON)
 	$(RUN) grid --kit $(call kit_of,$*) --corner $(call corner_of,$*) \
-	    --cells $(word 3,$(subst /, ,$*)) --workers $(WORKERS)
+	    --cells $(call cell_of,$*) --workers $(WORKERS)
 
 # One device sweep set and its check against direct ngspice runs
 $(addprefix tables/,$(TABLES)): | $(PYTHON)

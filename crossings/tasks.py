@@ -7,9 +7,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KITS = ("sky130", "sg13g2")
 
-# Corners that CI runs in full, the sample of the table-based parts
-SAMPLE = {"sky130": ("tt_025C_1v80", "ff_n55C_1v95"),
-          "sg13g2": ("typ_1p20V_25C", "fast_1p32V_m55C")}
+# Cell groups that CI characterises afresh; every other group is taken as committed.
+# The sample spans both kits, the typical and the -55 C corners, the two-stage cell and
+# every multi-input cell. It is listed by kit, corner and cell, the most points first, so
+# that two jobs finish close together.
+SAMPLE = (("sky130", "ff_n55C_1v95", "sky130_fd_sc_hd__a21oi_1"),
+          ("sky130", "ff_n55C_1v95", "sky130_fd_sc_hd__nand3_2"),
+          ("sg13g2", "fast_1p32V_m55C", "sg13g2_nor2_1"),
+          ("sky130", "tt_025C_1v80", "sky130_fd_sc_hd__clkbuf_8"),
+          ("sg13g2", "typ_1p20V_25C", "sg13g2_inv_4"),
+          ("sky130", "tt_025C_1v80", "sky130_fd_sc_hd__inv_1"))
+
+
+def sample_corners_of(kit):
+    return list(dict.fromkeys(corner for name, corner, _ in SAMPLE if name == kit))
 
 
 def built(kit):
@@ -22,9 +33,9 @@ def corners():
     found = []
     for kit in KITS:
         names = list(built(kit))
-        names.sort(key=lambda name: name not in SAMPLE[kit])
+        names.sort(key=lambda name: name not in sample_corners_of(kit))
         found += [f"{kit}/{name}" for name in names]
-    found.sort(key=lambda task: task.split("/")[1] not in SAMPLE[task.split("/")[0]])
+    found.sort(key=lambda task: task.split("/")[1] not in sample_corners_of(task.split("/")[0]))
     return found
 
 
@@ -37,13 +48,19 @@ def cells():
     return found
 
 
-def samples():
-    return [f"{kit}/{corner}" for kit in KITS for corner in SAMPLE[kit] if corner in built(kit)]
+def sample_cells():
+    """The kit/corner/cell of every cell group that CI characterises, the most points first."""
+    return ["/".join(task) for task in SAMPLE]
+
+
+def sample_corners():
+    return [f"{kit}/{corner}" for kit in KITS for corner in sample_corners_of(kit)]
 
 
 if __name__ == "__main__":
     what = sys.argv[1] if len(sys.argv) > 1 else ""
-    lists = {"corners": corners, "cells": cells, "samples": samples}
+    lists = {"corners": corners, "cells": cells, "sample-cells": sample_cells,
+             "sample-corners": sample_corners}
     if what not in lists:
         sys.exit(f"usage: python3 -m crossings.tasks {'|'.join(lists)}")
     print(" ".join(lists[what]()))
