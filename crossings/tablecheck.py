@@ -93,13 +93,19 @@ def parse_points(text, count, names):
     return values
 
 
-def operating_points(kit, sweep_set, geometries_list, plan, points, folder):
-    """Terminal currents of every geometry at each point by a direct .op."""
-    names = sweep.vector_names(plan, geometries_list, ())
+def point_runs(names, points):
+    """An .op at each bias point, printing the named vectors after an 'icy-point k' marker."""
     runs = []
     for number, (vgs, vds, vbs) in enumerate(points):
         runs += [f"alter vg dc={vgs:.9g}", f"alter vd dc={vds:.9g}", f"alter vb dc={vbs:.9g}",
                  "op", f"echo icy-point {number}", "print " + " ".join(names.values())]
+    return runs
+
+
+def operating_points(kit, sweep_set, geometries_list, plan, points, folder):
+    """Terminal currents of every geometry at each point by a direct .op."""
+    names = sweep.vector_names(plan, geometries_list, ())
+    runs = point_runs(names, points)
     text = sweep.deck_text(kit, sweep_set, geometries_list, runs, "device_point.sp")
     output = ngspice.run_deck(kit, folder, "points", text)
     return parse_points(output, len(points), names)

@@ -1,17 +1,15 @@
 # Cell characterisation against direct ngspice runs
 
-from pathlib import Path
 from string import Template
 
-import numpy as np
 import pytest
 
 from crossings import characterise as ch
-from crossings import ngspice, store
+from crossings import ngspice
 from crossings.kit import ROOT, load_kit
 from crossings.liberty import cell_tables, function_table
 from crossings.logic import unateness
-from crossings.measure import Thresholds, delay, ramp_duration, slew
+from crossings.measure import Thresholds, delay, slew
 from crossings.remeasure import record_arcs
 
 from conftest import SMALL, record_of
@@ -20,22 +18,12 @@ pytestmark = pytest.mark.ngspice
 
 CASES = ROOT / "tests" / "cases"
 
-def direct(kit, corner, cell, arc, slew_value, load, measures, folder, step=0.2e-12):
-    """One transient of one arc with .measure lines, in its own deck and folder."""
-    setups = ch.setup_cells(kit, [cell])
-    setup = setups[0]
-    thresholds = Thresholds.from_header(kit.thresholds)
-    duration = ramp_duration(slew_value, thresholds, arc.in_edge)
-    point = ch.Point(0, arc, slew_value, load)
-    runs = ch.point_runs(setup, point, 0, corner, thresholds, ch.RAMP_START, step, 1)[:-3]
-    values = ch.deck_values(kit, corner, setups)
-    text = Template((CASES / "direct_measure.sp").read_text()).substitute(
-        runs="\n".join(runs), step=ngspice.number(step),
-        stop=ngspice.number(ch.RAMP_START + duration + 3e-9),
-        measures="\n".join(measures), **{k: v for k, v in values.items() if k != "options"})
-    ch.write_cells(kit, setups, folder)
-    log = ngspice.run_deck(kit, folder, "direct", text)
-    return ngspice.echoed(log, "measured")
+# Step limit of every direct transient
+STEP = 0.2e-12
+
+# Grid point of the 20% test, and the off-grid point of a21oi_1
+FALLING_POINT = (0, 1)
+A21OI_SLEW, A21OI_LOAD = 137e-12, 7.3e-15
 
 
 def measure(name, signal_in, level_in, edge_in, signal_out, level_out, edge_out):
@@ -44,41 +32,121 @@ def measure(name, signal_in, level_in, edge_in, signal_out, level_out, edge_out)
             f'echo "measured {name} $&{name}"']
 
 
-def test_dr1_negative_cell_fall(small_build, tmp_path):
-    print("inv_1, tt_025C_1v80, 1.5 ns slew, 0.5 fF: negative cell_fall against .measure")
+def arc_runs(kit, corner, setup, arc, slew_value, load, measures):
+    """One transient of one arc with .measure lines, cleared for the next run."""
+    duration = ch.ramp_duration(slew_value, kit.thresholds, arc.in_edge)
+    point = ch.Point(setup.index, arc, slew_value, load)
+    runs = ch.point_runs(setup, point, 0, corner, kit.thresholds, ch.RAMP_START, STEP,
+                         ch.RAMP_START + duration + 3e-9)[:-2]
+    return runs + measures + ["destroy all"]
+
+
+def direct_session(kit, corner, setups, runs, folder):
+    values = ch.deck_values(kit, corner, setups)
+    text = Template((CASES / "direct_sequence.sp").read_text()).substitute(
+        runs="\n".join(runs), **{k: v for k, v in values.items() if k != "options"})
+    ch.write_cells(kit, setups, folder)
+    return ngspice.run_deck(kit, folder, "direct", text)
+
+
+def first_fall(record):
+    return next((i, a) for i, a in enumerate(record_arcs(record)) if a.out_edge == "fall")
+
+
+def falling_20_percent(vdd):
+    return (measure("delay", "c0_a", 0.5 * vdd, "rise", "c0_y", 0.2 * vdd, "fall")
+            + measure("slew", "c0_y", 0.8 * vdd, "fall", "c0_y", 0.2 * vdd, "fall"))
+
+
+@pytest.fixture(scope="module")
+def direct_runs(small_build, tmp_path_factory):
+    """The .measure runs of the tests below, one ngspice session a kit.
+
+    The store of a21oi_1, whose arcs the runs take, is made here too. Every cell
+    in a deck slows the transients of the others, so the capacitance runs of
+    nand3_2 keep their own session.
+    """
+    folder = tmp_path_factory.mktemp("direct")
+    found = {}
+
+    # Characterise a21oi_1 at one point off the grid
     kit = load_kit("sky130")
     corner = kit.corner("tt_025C_1v80")
+    cell = "sky130_fd_sc_hd__a21oi_1"
+    _, found["a21oi_record"] = ch.characterise_cell(kit, corner, cell,
+                                                    ([A21OI_SLEW], [A21OI_LOAD]),
+                                                    folder / "build")
+    inverter, a21oi = ch.setup_cells(kit, [SMALL["sky130"][1], cell])
+
+    # Measure inv_1 at the points of DR-1 and DR-2, then hold its input still
     record = record_of(small_build, "sky130")
-    index, arc = next((i, a) for i, a in enumerate(record_arcs(record)) if a.out_edge == "fall")
+    _, arc = first_fall(record)
+    half = corner.vdd / 2
+    runs = arc_runs(kit, corner, inverter, arc, 1.5e-9, 0.5e-15,
+                    measure("cellfall", "c0_a", half, "rise", "c0_y", half, "fall"))
+    i, j = FALLING_POINT
+    runs += arc_runs(kit, corner, inverter, arc, record["slews"][i], record["loads"][j],
+                     falling_20_percent(corner.vdd))
+    runs += [ch.hold(inverter, pin, 0) for pin in inverter.inputs]
+
+    # Measure every side state of a21oi_1 pin B1
+    side_states = [arc for arc in record_arcs(found["a21oi_record"]) if arc.related_pin == "B1"]
+    for n, arc in enumerate(side_states):
+        low, high = (0.2, 0.8) if arc.out_edge == "rise" else (0.8, 0.2)
+        lines = measure(f"d{n}", a21oi.node("B1"), half, arc.in_edge, a21oi.node("Y"), half,
+                        arc.out_edge)
+        lines += measure(f"s{n}", a21oi.node("Y"), low * corner.vdd, arc.out_edge,
+                         a21oi.node("Y"), high * corner.vdd, arc.out_edge)
+        runs += arc_runs(kit, corner, a21oi, arc, A21OI_SLEW, A21OI_LOAD, lines)
+
+    print(f"running 2 transients of inv_1 and {len(side_states)} of a21oi_1 in one ngspice "
+          f"session")
+    found["sky130"] = ngspice.echoed(direct_session(kit, corner, [inverter, a21oi], runs,
+                                                    folder / "sky130"), "measured")
+    found["a21oi"] = {arc.key: (found["sky130"][f"d{n}"], found["sky130"][f"s{n}"])
+                      for n, arc in enumerate(side_states)}
+
+    # Measure sg13g2_inv_4 at the point of DR-2
+    kit = load_kit("sg13g2")
+    corner_name, cell = SMALL["sg13g2"][:2]
+    corner = kit.corner(corner_name)
+    setups = ch.setup_cells(kit, [cell])
+    record = record_of(small_build, "sg13g2")
+    _, arc = first_fall(record)
+    runs = arc_runs(kit, corner, setups[0], arc, record["slews"][i], record["loads"][j],
+                    falling_20_percent(corner.vdd))
+    print(f"running 1 transient of {cell} in one ngspice session")
+    found["sg13g2"] = ngspice.echoed(direct_session(kit, corner, setups, runs,
+                                                    folder / "sg13g2"), "measured")
+    return found
+
+
+def test_dr1_negative_cell_fall(small_build, direct_runs):
+    print("inv_1, tt_025C_1v80, 1.5 ns slew, 0.5 fF: negative cell_fall against .measure")
+    record = record_of(small_build, "sky130")
+    index, arc = first_fall(record)
     stored = delay(record["shares"], record["crossings"][index, 1, 0],
                    record["ramp_start"][index, 1, 0], record["ramp_duration"][index, 1, 0],
                    arc.in_edge, arc.out_edge, 50, 50)
-    half = corner.vdd / 2
-    found = direct(kit, corner, "sky130_fd_sc_hd__inv_1", arc, 1.5e-9, 0.5e-15,
-                   measure("cellfall", "c0_a", half, "rise", "c0_y", half, "fall"), tmp_path)
+    found = direct_runs["sky130"]
     print(f"store {stored * 1e12:.3f} ps, .measure {found['cellfall'] * 1e12:.3f} ps")
     assert stored < -40e-12
     assert abs(stored - found["cellfall"]) <= 0.2e-12
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_dr2_falling_20_percent(small_build, tmp_path, kit_name):
+def test_dr2_falling_20_percent(small_build, direct_runs, kit_name):
     print(f"{kit_name}: falling 20% delay and 20-80 slew against .measure at 0.2 and 0.8 VDD")
     kit = load_kit(kit_name)
-    corner_name, cell = SMALL[kit_name][:2]
-    corner = kit.corner(corner_name)
     record = record_of(small_build, kit_name)
-    index, arc = next((i, a) for i, a in enumerate(record_arcs(record)) if a.out_edge == "fall")
-    i, j = 0, 1
+    index, arc = first_fall(record)
+    i, j = FALLING_POINT
     times = record["crossings"][index, i, j]
     thresholds = Thresholds.from_header(kit.thresholds)
     stored_delay = delay(record["shares"], times, record["ramp_start"][index, i, j],
                          record["ramp_duration"][index, i, j], arc.in_edge, arc.out_edge, 50, 20)
     stored_slew = slew(record["shares"], times, arc.out_edge, thresholds)
-    vdd = corner.vdd
-    lines = measure("delay", "c0_a", 0.5 * vdd, "rise", "c0_y", 0.2 * vdd, "fall")
-    lines += measure("slew", "c0_y", 0.8 * vdd, "fall", "c0_y", 0.2 * vdd, "fall")
-    found = direct(kit, corner, cell, arc, record["slews"][i], record["loads"][j], lines, tmp_path)
+    found = direct_runs[kit_name]
     for name, value in (("delay", stored_delay), ("slew", stored_slew)):
         print(f"{name}: store {value * 1e12:.3f} ps, .measure {found[name] * 1e12:.3f} ps")
         assert abs(value - found[name]) <= max(0.2e-12, 1e-3 * abs(found[name]))
@@ -96,42 +164,18 @@ def test_input_capacitance_by_hand(small_build):
         assert 0.75 < value / hand < 1.33
 
 
-def test_a21oi_b1_table_holds_the_slowest_side_state(tmp_path):
+def test_a21oi_b1_table_holds_the_slowest_side_state(direct_runs):
     print("a21oi_1 pin B1 at tt_025C_1v80, off the grid: three side states against .measure")
     kit = load_kit("sky130")
-    corner = kit.corner("tt_025C_1v80")
-    cell = "sky130_fd_sc_hd__a21oi_1"
-    slew_value, load = 137e-12, 7.3e-15
-    _, record = ch.characterise_cell(kit, corner, cell, ([slew_value], [load]), tmp_path / "build")
+    record = direct_runs["a21oi_record"]
     thresholds = Thresholds.from_header(kit.thresholds)
     tables = cell_tables(record, thresholds)
-
-    # Measure every side state of B1 directly, in one session of the cell
-    setups = ch.setup_cells(kit, [cell])
-    setup = setups[0]
     arcs = [arc for arc in record_arcs(record) if arc.related_pin == "B1"]
     assert len(arcs) == 6
-    half, step = corner.vdd / 2, 0.2e-12
-    runs = []
-    for n, arc in enumerate(arcs):
-        duration = ramp_duration(slew_value, thresholds, arc.in_edge)
-        point = ch.Point(0, arc, slew_value, load)
-        runs += ch.point_runs(setup, point, n, corner, thresholds, ch.RAMP_START, step,
-                              ch.RAMP_START + duration + 3e-9)[:-2]
-        low, high = (0.2, 0.8) if arc.out_edge == "rise" else (0.8, 0.2)
-        runs += measure(f"d{n}", "c0_b1", half, arc.in_edge, "c0_y", half, arc.out_edge)
-        runs += measure(f"s{n}", "c0_y", low * corner.vdd, arc.out_edge, "c0_y",
-                        high * corner.vdd, arc.out_edge)
-        runs.append("destroy all")
-    values = ch.deck_values(kit, corner, setups)
-    text = Template((CASES / "direct_sequence.sp").read_text()).substitute(
-        runs="\n".join(runs), **{k: v for k, v in values.items() if k != "options"})
-    ch.write_cells(kit, setups, tmp_path / "direct")
-    found = ngspice.echoed(ngspice.run_deck(kit, tmp_path / "direct", "direct", text), "measured")
+    measured = direct_runs["a21oi"]
 
     for edge in ("rise", "fall"):
-        states = [(found[f"d{n}"], found[f"s{n}"], arc.key) for n, arc in enumerate(arcs)
-                  if arc.out_edge == edge]
+        states = [(*measured[arc.key], arc.key) for arc in arcs if arc.out_edge == edge]
         for value, slew_found, key in states:
             print(f"{key}: .measure delay {value * 1e12:.3f} ps, slew {slew_found * 1e12:.3f} ps")
         slowest = max(states)

@@ -55,6 +55,67 @@ def sg13g2_box(tmp_path_factory):
     return kit, build, chosen, plan, sweep_set
 
 
+@pytest.fixture(scope="module")
+def sky130_direct(sky130_box, tmp_path_factory):
+    """Direct runs on the geometries of sky130_box, sharing one model load.
+
+    A capacitance segment of both geometries, the on-current point and a slow
+    gate ramp of each geometry, in that order.
+    """
+    kit, build, chosen, plan, sweep_set = sky130_box
+    folder = tmp_path_factory.mktemp("sky130_direct")
+    vdd = sweep.set_vdd(kit, sweep_set)
+
+    # Sweep Vgs from 0 to 1.8 V at Vds = Vbs = 0, in n-type terms for either type
+    family = sweep.FAMILIES["bsim4"]
+    quantities = family["capacitances"] + family["extrinsic"]
+    segment = [(0, 0.0, 1.8, (0.0, 0.0, 0.0))]
+    names, runs, files = tablecheck.segment_runs(plan, chosen, segment, quantities)
+
+    # Take the on-current point by .op
+    currents = sweep.vector_names(plan, chosen, ())
+    runs += tablecheck.point_runs(currents, [(vdd, vdd, 0.0)])
+
+    # Ramp the gate of a copy of each device, with the save list dropped
+    # The sweep's own sources stay at DC. The ramps' tolerances hold from the option
+    # command on, so the segment and the .op above keep the defaults.
+    runs += ["delete all", "option reltol=1e-5 abstol=1e-16", "tran 0.1n 100n 0 0.1n"]
+    for number in range(1, len(chosen) + 1):
+        runs += [f"let charge{number} = -integ(i(vrg{number}))",
+                 f"print charge{number}[length(charge{number})-1]"]
+    devices = "\n".join([sweep.device_lines(chosen), *ramp_lines(chosen, 1.8)])
+    text = ngspice.render("device_sweep.sp", kit=kit.name, process=sweep_set.process,
+                          temperature=f"{sweep_set.temperature:g}",
+                          models=f".lib {kit.models} {kit.sections[sweep_set.process]}",
+                          devices=devices, runs="\n".join(runs))
+    print(f"running a segment, an operating point and {len(chosen)} gate ramps of {kit.name} "
+          f"in one ngspice session")
+    log = ngspice.run_deck(kit, folder, "direct", text)
+
+    # Read each part of the log and the segment file
+    ramps = [float(value) for value in re.findall(r"^charge\d+\[\S*\] = (\S+)", log, re.M)]
+    assert len(ramps) == len(chosen)
+    return {"segment_names": names,
+            "segment": ngspice.read_vectors(folder / files[0], ["v(g)", *names.values()]),
+            "points": tablecheck.parse_points(log, 1, currents), "ramps": ramps}
+
+
+def ramp_lines(chosen, level):
+    """Each device with its own sources: drain at level, gate ramped to it in 100 ns.
+
+    level is in n-type terms, and source and body sit at 0 V.
+    """
+    lines = []
+    for number, geometry_ in enumerate(chosen, 1):
+        actual = geometry_.sign * level
+        lines += [f"vrd{number} rd{number} 0 {actual:g}",
+                  f"vrg{number} rg{number} 0 pwl(0 0 100n {actual:g})",
+                  f"vrs{number} rs{number} 0 0", f"vrb{number} rb{number} 0 0",
+                  f"xr{number} rd{number} rg{number} rs{number} rb{number} "
+                  f"{geometry_.model} {geometry_.params}"]
+    return lines
+
+
 def table_of(box, number=0):
     kit, build, chosen, plan, sweep_set = box
     return tables.read_table(tables.table_path(build, kit.name, sweep_set.name,
@@ -134,7 +195,7 @@ def ac_currents(kit, sweep_set, chosen, point, folder):
             "qb": scale * float(values["vb"])}
 
 
-def test_gate_charge_against_a_slow_ramp(sky130_box, tmp_path):
+def test_gate_charge_against_a_slow_ramp(sky130_box, sky130_direct):
     """Gate charge from 0 to 1.8 V at Vds = 1.8 V against the integrated gate current."""
     kit, build, chosen, plan, sweep_set = sky130_box
     for number, geometry_ in enumerate(chosen):
@@ -142,28 +203,17 @@ def test_gate_charge_against_a_slow_ramp(sky130_box, tmp_path):
         table = table_of(sky130_box, number)
         found = float(table.value("qg", sign * 1.8, sign * 1.8, 0.0)
                       - table.value("qg", 0.0, sign * 1.8, 0.0))
-        ramped = ramp_charge(kit, sweep_set, geometry_, sign * 1.8, tmp_path / str(number))
+        ramped = sky130_direct["ramps"][number]
         print(f"  {geometry_.model}: table {found * 1e15:.4f} fC, ramp {ramped * 1e15:.4f} fC")
         assert found == pytest.approx(ramped, rel=0.02)
 
 
-def ramp_charge(kit, sweep_set, chosen, level, folder):
-    deck = (f"* gate ramp\n.lib {kit.models} {kit.sections[sweep_set.process]}\n"
-            f".temp {sweep_set.temperature:g}\n.option reltol=1e-5 abstol=1e-16\n"
-            f"vd d 0 {level}\nvg g 0 pwl(0 0 100n {level})\nvs s 0 0\nvb b 0 0\n"
-            f"x1 d g s b {chosen.model} {chosen.params}\n"
-            f".control\ntran 0.1n 100n 0 0.1n\nlet charge = -integ(i(vg))\n"
-            f"print charge[length(charge)-1]\necho icy-done\n.endc\n.end\n")
-    text = ngspice.run_deck(kit, folder, "ramp", deck)
-    return float(re.search(r"^charge\[\S*\] = (\S+)", text, re.M).group(1))
-
-
-def test_fitted_on_current_against_direct_run(sky130_box, tmp_path):
+def test_fitted_on_current_against_direct_run(sky130_box, sky130_direct):
     kit, build, chosen, plan, sweep_set = sky130_box
     table = table_of(sky130_box)
     vdd = sweep.set_vdd(kit, sweep_set)
     fit = alpha.fit_table(table, vdd)
-    direct = run_points(kit, sweep_set, chosen, plan, [(vdd, vdd, 0.0)], tmp_path)[0][(1, "id")]
+    direct = sky130_direct["points"][0][(1, "id")]
     found = float(fit.current(vdd, vdd))
     print(f"  fit Vth {fit.vth:.3f} V, alpha {fit.alpha:.3f}: {found:.4e} A against {direct:.4e} A")
     assert found == pytest.approx(direct, rel=0.05)
@@ -205,21 +255,15 @@ def test_axis_that_misses_the_range_fails(tmp_path):
         sweep.sweep_plan(kit)
 
 
-def test_gate_charge_against_integrated_capacitances(sky130_box, tmp_path):
+def test_gate_charge_against_integrated_capacitances(sky130_box, sky130_direct):
     """Qg from 0 to 1.8 V at Vds = Vbs = 0 against BSIM4's capacitances, integrated."""
     kit, build, chosen, plan, sweep_set = sky130_box
     family = sweep.FAMILIES["bsim4"]
     quantities = family["capacitances"] + family["extrinsic"]
+    names, vectors = sky130_direct["segment_names"], sky130_direct["segment"]
     for number, geometry_ in enumerate(chosen):
         sign = geometry_.sign
-        # The segment runs in n-type terms, 0 to 1.8 V for either type
-        segment = [(0, 0.0, 1.8, (0.0, 0.0, 0.0))]
-        names, runs, files = tablecheck.segment_runs(plan, [geometry_], segment, quantities)
-        text = sweep.deck_text(kit, sweep_set, [geometry_], runs)
-        folder = tmp_path / str(number)
-        ngspice.run_deck(kit, folder, "segment", text)
-        vectors = ngspice.read_vectors(folder / files[0], ["v(g)", *names.values()])
-        caps = {key: vectors[names[(1, key)]] for key in quantities}
+        caps = {key: vectors[names[(number + 1, key)]] for key in quantities}
         slope = tables.charge_slopes("bsim4", caps, geometry_.sign, "total")["qg"][0]
         along = vectors["v(g)"]
         integrated = float(tables.cumulative(along, slope, 0)[-1])

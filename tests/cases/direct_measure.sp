@@ -1,14 +1,0 @@
-* icy-crossings test: direct .measure on one cell, ${kit} ${corner}
-${models}
-.temp ${temperature}
-.option method=gear reltol=1e-5 abstol=1e-14
-.include cells.sp
-vvdd nvdd 0 ${vdd}
-${instances}
-.control
-${runs}
-tran ${step} ${stop} 0 ${step}
-${measures}
-echo icy-done
-.endc
-.end
