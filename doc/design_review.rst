@@ -378,14 +378,18 @@ plan that this work builds.
        still matched.
      - medium
      - Every built cell group is committed as
-       ``liberty/<kit>/<corner>/<cell>.lib`` and rebuilt in CI, where sign-off's
-       ``rebuilt`` compares it with the committed copy. Each group records the
-       hashes of its deck templates and settings, its kit entries, its grid and
-       the PDK files it was simulated with.
+       ``liberty/<kit>/<corner>/<cell>.lib``. Each group records the hashes of
+       its deck templates and settings, its kit entries, its grid, the PDK files
+       it was simulated with and, since rows R4-3 and C-1, the package modules
+       from netlist reading to Liberty writing. CI rebuilds a fixed sample of
+       six groups, which sign-off's ``rebuilt`` compares with the committed
+       copies, and the assembly refuses any other group whose hashes differ
+       from the current files.
      - ``tests/test_groups.py``: every committed group against the current
-       files, and a copy with a changed deck, kit entry or grid entry, which
-       must be found. The ``[[rebuilt]]`` entries of ``signoff/sky130.toml``
-       and ``signoff/sg13g2.toml``, one a built cell group.
+       files, a copy with a changed deck, kit entry, grid entry or measurement
+       module, which must be found, and the ``[[rebuilt]]`` entries of
+       ``signoff/sky130.toml`` and ``signoff/sg13g2.toml`` against the sample
+       that ``make cells-sample`` characterises.
    * - R3-4
      - Sign-off used every core by default, and the characterisation ran an
        input-capacitance ngspice beside its transient sessions, so the CI times
@@ -427,8 +431,8 @@ plan that this work builds.
        it by path) are taken when the cell is simulated and kept in its store.
        The group copies them and adds a hash of the store's waveforms, and the
        assembly stops when a built group does not match its store. The
-       measurement and Liberty code is not hashed. A change to it is found by
-       ``rebuilt``, because CI rebuilds every built group.
+       measurement and Liberty code was not hashed at first (row R4-3 gives
+       how it is now).
      - ``tests/test_groups.py`` (``test_assembly_without_a_source_fails``, the
        group left from an earlier run, and the committed groups against the
        current files).
@@ -551,3 +555,116 @@ findings.
        the arcs' pins must be inputs and outputs and the functions must name
        exactly the outputs.
      - ``tests/test_failures.py`` (``test_store_with_wrong_contents_fails``).
+
+Review of every cell at every corner and the CI sample
+------------------------------------------------------
+
+Before every cell was built at every corner and CI moved to a fixed sample of
+six cell groups, the plan for it (the sample, code hashes in the cell groups,
+faults built from the sample alone, output limits and the budget) was given
+with the requirements to one more reading. That reading read the code, ran
+``make -n`` on the fault and README commands, one ``liberty`` command on an
+empty build and small Python experiments in a copy of the project. It ran no
+ngspice, no test and no sign-off. Rows C-1 to C-5 are its findings. Rows R4-3
+and R4-4 are the findings of the review of the plan for the study and the CI
+sample that this work builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-3
+     - With only six groups rebuilt in CI and the measurement module in the
+       group hash, the slew fault's ``make liberty-from-store`` at
+       ``tt_025C_1v80`` stops on the missing nand3_2 store, or the assembly
+       refuses the committed groups whose hash no longer matches the patched
+       module. The falling-share command fails on the clean copy, because the
+       ``sg13g2_nor2_1`` store at ``typ_1p20V_25C`` is not built in CI.
+     - high
+     - Every fault names the cells that CI rebuilt at its corner
+       (``CELLS=sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__clkbuf_8`` at
+       ``tt_025C_1v80``, ``CELLS=sg13g2_inv_4`` at ``typ_1p20V_25C``), writes
+       their groups from their stores alone and assembles a corner library of
+       those cells. A store is checked against the simulation modules only, and
+       the measurement and Liberty modules are checked with the cell group.
+     - ``tests/test_groups.py`` (``test_faults_name_only_sample_cells``, which
+       reads what ``make -n`` runs for every fault, and
+       ``test_cells_outside_the_sample_are_refused``),
+       ``tests/test_failures.py``
+       (``test_store_check_takes_simulation_modules_not_the_writer``) and the
+       fault runs of both sign-offs in CI.
+   * - R4-4
+     - The budget lines for tests (4 minutes) and sweeps with fits (7
+       minutes) lay below the plan's own measurements (317 s and 428 s).
+     - low
+     - The README gives every line of the plan's budget beside the step time
+       of a named fresh-clone run, and names each line that is missed with
+       its reason. The slowest tests share ngspice sessions.
+     - The CI step times printed by ``.ci/run`` on every landing.
+   * - C-1
+     - The cell transients took their input ramp from ``measure.py``
+       (``Thresholds.from_header`` and ``ramp_duration``), which the store
+       hash did not cover. With the slew patch applied, a 100 ps rising ramp
+       ran 142.86 ps rail to rail instead of 166.67 ps while every store hash
+       stayed the same, so a changed ramp rule followed by
+       ``make liberty-from-store`` would have given groups that pass the
+       assembly over waveforms of the old ramp.
+     - medium
+     - The ramp is computed in ``characterise.py`` from the kit header's slew
+       thresholds and derating, and ``characterise.py`` no longer imports
+       ``measure.py``. ``kit.py``, which reads the header, is hashed with the
+       simulation modules.
+     - ``tests/test_groups.py`` (``test_hashed_modules_import_only_hashed_ones``)
+       and ``tests/test_share.py``
+       (``test_ramp_reads_the_header_apart_from_the_measurement``).
+   * - C-2
+     - A text hash of the modules makes every committed group stale on any
+       edit of them, a comment or an error message included, and CI then
+       fails until ``make all`` has run and every group is committed again.
+     - medium
+     - None in the code. The plan asks for a hash of the module files, because
+       a fingerprint of their behaviour on a few points could miss a change
+       that moves other points. The cost is one ``make all`` (10 to 15
+       minutes on eight cores) after such an edit, and the assembly's message
+       names the modules and the two commands to run.
+     - ``tests/test_groups.py``
+       (``test_changed_measurement_module_refuses_every_group``).
+   * - C-3
+     - The Makefile named its list of every cell task ``CELLS``, the same
+       name as the variable that picks cells on the command line. Without it,
+       ``make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80`` passed all
+       20 task names as cells and stopped on a store path that does not
+       exist, and a given ``CELLS`` replaced the task list.
+     - medium
+     - The task list is ``CELL_TASKS``. ``CELLS=a,b`` picks cells, and
+       without it a command takes every built cell of the corner.
+     - ``tests/test_groups.py``
+       (``test_cells_outside_the_sample_are_refused``, which expects no
+       ``--cells`` where no ``CELLS`` is given).
+   * - C-4
+     - The plan's own items added up to 31 minutes, the sample
+       characterisation needs about 8 to 9 minutes on two jobs from the
+       per-point costs of earlier runs, and the lines for the solver, the
+       study with playback, and the SDF, mapping and paths were left out.
+     - medium
+     - The sample is started with its most points first
+       (``sky130_fd_sc_hd__a21oi_1`` at ``ff_n55C_1v95``). The README gives
+       the measured step times beside the plan's lines, and the lines of parts
+       not built yet stay in it marked as such.
+     - The CI step times printed by ``.ci/run`` on every landing.
+   * - C-5
+     - ``default_max_transition`` taken as the largest last slew of the
+       cells' grids would let OpenSTA use a cell beyond its own grid wherever
+       grids end at different slews, and with every grid ending at 1.5 ns no
+       test could tell the largest from the least.
+     - low
+     - The library takes the least of its cells' last slews, which every grid
+       holds, and a test gives two grids ending at 1.2 ns and 1.5 ns in both
+       orders.
+     - ``tests/test_groups.py``
+       (``test_max_transition_is_the_least_last_slew_in_both_orders``).

@@ -81,7 +81,8 @@ stored crossing by more than 0.1 ps or 0.1% of its time from the ramp start.
 the four corners, the middle, the middle slew at the last load and the last slew
 at the middle load, each planned from its own survey, and on a 3 by 3 block
 around the middle that is planned from neighbours as the store plans it. It fails
-beyond the limit. ``make steps`` runs it on every built grid, and CI runs it.
+beyond the limit. ``make steps`` runs it on every built grid, and CI runs it on
+the grids of the six sample groups (``make steps-sample``).
 
 An earlier rule held a step of a fortieth of the faster edge, input ramp or
 output, over the whole run. It moved the 2% crossing of ``sg13g2_inv_4`` at
@@ -102,7 +103,10 @@ is left out of the written library, and nothing is filled in.
 
 The input is a straight ramp from rail to rail whose time between the lower and
 upper slew thresholds, times ``slew_derate_from_library``, equals the table
-slew. It starts 20 ps into the run, after the DC operating point.
+slew. It starts 20 ps into the run, after the DC operating point. The ramp is
+computed in ``crossings/characterise.py`` from the kit header's values, apart
+from the measurement code, so that every simulated ramp is covered by the
+hashes that a store records.
 
 Waveform store
 --------------
@@ -150,7 +154,9 @@ the last interval of both axes, interpolates the re-measured delays at 50/50,
 and compares them with ngspice ``.measure`` statements in a separate run whose
 step limit is a hundredth of the faster edge. A value that misses by more than
 5% or 2 ps fails the command, and so does a value missing on either side. The
-report goes to ``build/reports/remeasure/``.
+report goes to ``build/reports/remeasure/``. ``make remeasure`` runs it on the
+six sample groups of CI, and ``make remeasure-kit KIT=K CORNER=C CELLS=a,b`` on
+any stored cells.
 
 Grids
 -----
@@ -175,9 +181,16 @@ in pF and one line per pass. Each entry is written under a lock on the file, so
 entry stops the characterisation with an error that names the command to run.
 CI uses the grids as they are.
 
-The grids below come from ``python -m crossings grid`` on this machine, run for
-every built cell and corner with seven ngspice processes at a time on eight
-cores. Their pass lines are in the grids files.
+The grids below come from ``python -m crossings grid`` on this machine, with the
+workers that the table gives. The grids of the four sample corners and those of
+``sky130_fd_sc_hd__inv_1`` and ``sg13g2_inv_4`` at every corner were refined with
+seven ngspice processes at a time on eight cores, and the other 18 with eight at a
+time, while the test suite also ran for some minutes. Their pass lines are in the
+grids files. Two cells have no grid at one corner, and their rows in
+``signoff/pending`` give why: ``sky130_fd_sc_hd__clkbuf_8`` at ``ss_100C_1v60``
+(a point without clean crossings at 5 ps and 0.5 fF) and
+``sky130_fd_sc_hd__a21oi_1`` at ``ff_100C_1v95`` (a step in the slowest state's
+transition that no grid can follow).
 
 .. list-table:: Committed grids
    :header-rows: 1
@@ -187,26 +200,116 @@ cores. Their pass lines are in the grids files.
      - grid (slews by loads)
      - largest load
      - refinement wall time
+   * - sg13g2_inv_4
+     - fast_1p32V_m40C
+     - 25 by 27, 4 passes
+     - 2336.6 fF
+     - 375 s, 1 worker
+   * - sg13g2_inv_4
+     - fast_1p32V_m55C
+     - 25 by 27, 4 passes
+     - 2379.7 fF
+     - 370 s, 1 worker
+   * - sg13g2_inv_4
+     - slow_1p08V_125C
+     - 23 by 26, 4 passes
+     - 966.2 fF
+     - 315 s, 1 worker
+   * - sg13g2_inv_4
+     - typ_1p20V_25C
+     - 24 by 25, 4 passes
+     - 1495.9 fF
+     - 325 s, 1 worker
+   * - sg13g2_nor2_1
+     - fast_1p32V_m40C
+     - 18 by 24, 3 passes
+     - 291.2 fF
+     - 648 s, 1 worker
+   * - sg13g2_nor2_1
+     - fast_1p32V_m55C
+     - 18 by 24, 3 passes
+     - 296.3 fF
+     - 845 s, 1 worker
+   * - sg13g2_nor2_1
+     - slow_1p08V_125C
+     - 19 by 28, 3 passes
+     - 118.0 fF
+     - 784 s, 1 worker
+   * - sg13g2_nor2_1
+     - typ_1p20V_25C
+     - 19 by 25, 3 passes
+     - 184.6 fF
+     - 910 s, 1 worker
+   * - sky130_fd_sc_hd__a21oi_1
+     - ff_n40C_1v95
+     - 19 by 28, 3 passes
+     - 85.3 fF
+     - 1554 s, 1 worker
    * - sky130_fd_sc_hd__a21oi_1
      - ff_n55C_1v95
      - 19 by 28, 3 passes
      - 83.4 fF
      - 920 s, 2 workers
    * - sky130_fd_sc_hd__a21oi_1
+     - ss_100C_1v60
+     - 18 by 31, 3 passes
+     - 48.8 fF
+     - 1597 s, 1 worker
+   * - sky130_fd_sc_hd__a21oi_1
+     - ss_n40C_1v60
+     - 14 by 18, 3 passes
+     - 35.5 fF
+     - 807 s, 1 worker
+   * - sky130_fd_sc_hd__a21oi_1
+     - ss_n55C_1v60
+     - 12 by 17, 2 passes
+     - 33.9 fF
+     - 643 s, 1 worker
+   * - sky130_fd_sc_hd__a21oi_1
      - tt_025C_1v80
      - 19 by 28, 3 passes
      - 70.4 fF
      - 865 s, 2 workers
+   * - sky130_fd_sc_hd__a21oi_1
+     - tt_100C_1v80
+     - 19 by 27, 3 passes
+     - 76.1 fF
+     - 1468 s, 1 worker
+   * - sky130_fd_sc_hd__clkbuf_8
+     - ff_100C_1v95
+     - 13 by 16, 2 passes
+     - 1322.0 fF
+     - 437 s, 1 worker
+   * - sky130_fd_sc_hd__clkbuf_8
+     - ff_n40C_1v95
+     - 13 by 18, 2 passes
+     - 1269.0 fF
+     - 552 s, 1 worker
    * - sky130_fd_sc_hd__clkbuf_8
      - ff_n55C_1v95
      - 14 by 19, 3 passes
      - 1249.3 fF
      - 710 s, 1 worker
    * - sky130_fd_sc_hd__clkbuf_8
+     - ss_n40C_1v60
+     - 11 by 14, 2 passes
+     - 624.3 fF
+     - 360 s, 1 worker
+   * - sky130_fd_sc_hd__clkbuf_8
+     - ss_n55C_1v60
+     - 11 by 14, 2 passes
+     - 599.2 fF
+     - 407 s, 1 worker
+   * - sky130_fd_sc_hd__clkbuf_8
      - tt_025C_1v80
      - 14 by 25, 3 passes
      - 1137.6 fF
      - 745 s, 1 worker
+   * - sky130_fd_sc_hd__clkbuf_8
+     - tt_100C_1v80
+     - 14 by 20, 3 passes
+     - 1222.7 fF
+     - 612 s, 1 worker
    * - sky130_fd_sc_hd__inv_1
      - ff_100C_1v95
      - 19 by 24, 3 passes
@@ -248,45 +351,45 @@ cores. Their pass lines are in the grids files.
      - 153.1 fF
      - 280 s, 1 worker
    * - sky130_fd_sc_hd__nand3_2
+     - ff_100C_1v95
+     - 18 by 26, 3 passes
+     - 326.2 fF
+     - 1314 s, 1 worker
+   * - sky130_fd_sc_hd__nand3_2
+     - ff_n40C_1v95
+     - 18 by 26, 3 passes
+     - 313.1 fF
+     - 1246 s, 1 worker
+   * - sky130_fd_sc_hd__nand3_2
      - ff_n55C_1v95
      - 18 by 28, 3 passes
      - 308.2 fF
      - 900 s, 2 workers
    * - sky130_fd_sc_hd__nand3_2
+     - ss_100C_1v60
+     - 19 by 27, 3 passes
+     - 169.7 fF
+     - 1469 s, 1 worker
+   * - sky130_fd_sc_hd__nand3_2
+     - ss_n40C_1v60
+     - 16 by 21, 3 passes
+     - 153.0 fF
+     - 1020 s, 1 worker
+   * - sky130_fd_sc_hd__nand3_2
+     - ss_n55C_1v60
+     - 13 by 18, 3 passes
+     - 146.7 fF
+     - 753 s, 1 worker
+   * - sky130_fd_sc_hd__nand3_2
      - tt_025C_1v80
      - 18 by 27, 3 passes
      - 280.7 fF
      - 780 s, 2 workers
-   * - sg13g2_inv_4
-     - fast_1p32V_m40C
-     - 25 by 27, 4 passes
-     - 2336.6 fF
-     - 375 s, 1 worker
-   * - sg13g2_inv_4
-     - fast_1p32V_m55C
-     - 25 by 27, 4 passes
-     - 2379.7 fF
-     - 370 s, 1 worker
-   * - sg13g2_inv_4
-     - slow_1p08V_125C
-     - 23 by 26, 4 passes
-     - 966.2 fF
-     - 315 s, 1 worker
-   * - sg13g2_inv_4
-     - typ_1p20V_25C
-     - 24 by 25, 4 passes
-     - 1495.9 fF
-     - 325 s, 1 worker
-   * - sg13g2_nor2_1
-     - fast_1p32V_m55C
-     - 18 by 24, 3 passes
-     - 296.3 fF
-     - 845 s, 1 worker
-   * - sg13g2_nor2_1
-     - typ_1p20V_25C
-     - 19 by 25, 3 passes
-     - 184.6 fF
-     - 910 s, 1 worker
+   * - sky130_fd_sc_hd__nand3_2
+     - tt_100C_1v80
+     - 19 by 27, 3 passes
+     - 247.9 fF
+     - 1520 s, 1 worker
 
 Liberty
 -------
@@ -302,14 +405,21 @@ header, ``nom_process``, ``nom_voltage``, ``nom_temperature``, one
 well pins as ``pg_pin`` groups, and its signal pins with direction and measured
 capacitance. Each output has its ``function`` and one ``timing`` group per input
 with ``related_pin``, ``timing_sense`` (from the function), ``timing_type :
-combinational`` and the four tables. No ``when`` is written. Where a pin has
+combinational``, the four tables, and ``max_capacitance``, the last load of the
+cell's grid. No ``when`` is written. Where a pin has
 several side states, each table point holds the slowest state's delay and the
 slew of that same state, which is what sign-off simulates for an arc with no
 ``when``.
 
 ``python -m crossings assemble --kit K --corner C`` writes the corner's library,
 ``build/liberty/<kit>/<corner>/icy_<kit library>__<corner>.lib``, with a fresh
-header, all templates and then all cells. For each cell built at the corner it
+header, all templates and then all cells. The header's ``default_max_transition``
+is the least of the cells' last input slews, the largest slew that every grid
+holds, so OpenSTA's limit checks keep each cell inside its tables. A cell group
+is a library of its own and carries its own grid's last slew. The assembly
+refuses a group whose ``max_capacitance`` differs from the last load of its own
+template. When ``--cells`` names fewer than the built cells of the corner, the
+library's first line records them. For each cell built at the corner it
 takes the group built here when a store of that cell is in ``build/``, and the
 committed group otherwise. A cell whose store holds failed points is left out
 and is never replaced by its committed group. ``make`` assembles each corner
@@ -317,8 +427,9 @@ once all of its cells are done, and ``python -m crossings liberty`` writes the
 groups of a corner from the store again and assembles it, with no ngspice run.
 
 Every built cell group is committed as ``liberty/<kit>/<corner>/<cell>.lib``
-(``make samples``). Each group carries a line of five hashes, the first four
-taken when the cell was simulated and kept in its store:
+(``make samples``). Each group carries a line of five hashes and a line of
+module hashes. All but the store hash and the measurement and Liberty modules
+are taken when the cell is simulated and kept in its store:
 
 .. list-table:: Cell group hashes
    :header-rows: 1
@@ -342,14 +453,30 @@ taken when the cell was simulated and kept in its store:
        that the start-up file loads
    * - ``store``
      - the stored crossings, ramps and capacitances the group was written from
+   * - ``code``, simulation
+     - each of ``crossings/kit.py``, ``netlist.py``, ``logic.py``,
+       ``characterise.py``, ``ngspice.py`` and ``store.py``, taken when the cell
+       is simulated
+   * - ``code``, writer
+     - each of ``crossings/measure.py`` and ``liberty.py``, taken when the group
+       is written
 
-``tests/test_groups.py`` fails when a committed group's first four hashes differ
-from the current files, when a built cell has no committed group, and when a
-committed group belongs to a cell that is not built. The assembly stops when a
-group built here was not written from the store beside it. The measurement and
-Liberty code is not hashed. CI rebuilds every built group, and sign-off's
-``rebuilt`` check compares each with its committed copy, which finds such a
-change.
+``provenance.py``, ``files.py`` and ``grid.py`` are not hashed, because they
+move no number into a store or a table (``grid.py`` is read for the grid's axes,
+which have their own hash), and a test fails when a hashed module imports any
+other module of the package. ``tests/test_groups.py`` fails when a committed
+group's hashes differ from the current files, when a built cell has no
+committed group, and when a committed group belongs to a cell that is not
+built. The assembly stops when a group built here was not written from the
+store beside it, and when a group's hashes differ from the current files, naming
+the group and each changed input. For a committed group it tells you to run
+``make all`` and then ``make samples``, which simulates every group again
+(roughly 100 CPU minutes) and commits them. Any edit to a hashed module, a
+comment included, makes every committed group stale in this way.
+
+``liberty`` and ``remeasure`` check a store against everything but the
+measurement and Liberty modules. The planted faults patch ``measure.py``, and
+their builds must still read the stores that CI has just made.
 
 Failed, stale, damaged and concurrent runs
 ------------------------------------------
@@ -417,18 +544,51 @@ Sign-off and the pending list
 -----------------------------
 
 ``signoff/<kit>.toml`` includes the locked limits, gives ``lib`` for every
-corner at which a cell is built, a ``[[rebuilt]]`` entry for every built cell
-group, and the planted faults. The
-fault, ``tests/faults/slew_lower_threshold.patch``, makes the re-measurement
+corner, a ``[[rebuilt]]`` entry for each cell group of the CI sample, and the
+planted faults.
+
+CI characterises six cell groups afresh and takes every other group as
+committed, after the assembly has checked its hashes:
+
+.. list-table:: CI sample
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - cells
+   * - sky130
+     - ``tt_025C_1v80``
+     - ``sky130_fd_sc_hd__inv_1``, ``sky130_fd_sc_hd__clkbuf_8``
+   * - sky130
+     - ``ff_n55C_1v95``
+     - ``sky130_fd_sc_hd__nand3_2``, ``sky130_fd_sc_hd__a21oi_1``
+   * - sg13g2
+     - ``typ_1p20V_25C``
+     - ``sg13g2_inv_4``
+   * - sg13g2
+     - ``fast_1p32V_m55C``
+     - ``sg13g2_nor2_1``
+
+The sample is listed once, in ``crossings/tasks.py``, most points first.
+``make cells-sample`` characterises it, two cells at a time under ``make -j2``,
+and then assembles the library of every corner. ``make all`` characterises every
+cell at every corner. A test compares the cells that ``make -n cells-sample``
+characterises with the ``[[rebuilt]]`` entries.
+
+The fault ``tests/faults/slew_lower_threshold.patch`` makes the re-measurement
 read the lower slew threshold as 10% while the header that the writer copies
-stays at 20%. Its build writes Liberty again from the store, so only transition
-tables can move, and the entry names ``arcs:*/slew/*``.
+stays at 20%. Its build writes Liberty again from the stores of the sample cells
+at the corner (``make liberty-from-store ... CELLS=...``) and assembles a
+library of those cells alone, so no committed group is read under the patch and
+only transition tables can move. The entry names ``arcs:*/slew/*``.
 
 A second fault, ``tests/faults/falling_share.patch``, makes ``share`` read a
 falling threshold as it reads a rising one. The kits' 50% delay and 20-80 slew
 thresholds hide it from every sign-off table, so its entry in
 ``signoff/sg13g2.toml`` runs the re-measurement check instead and expects it to
-fail.
+fail. Its command names ``sg13g2_inv_4``, the sample cell at that corner. A test
+reads what ``make -n`` runs for each fault's build and command and fails on any
+cell outside the CI sample, and on a command that names no cell.
 
 ``signoff/pending`` lists every cell, corner and part of the requirements that
 is not built yet. ``python -m crossings pending signoff/pending`` prints it and

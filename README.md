@@ -30,19 +30,21 @@ make check
 | kit | corner | cells written | kit median error against the shipped tables (limit 25%) |
 |---|---|---|---|
 | sky130 | tt_025C_1v80 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 6.32% over 13584 entries |
+| sky130 | tt_100C_1v80 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 6.78% over 13628 entries |
+| sky130 | ss_100C_1v60 | inv_1, nand3_2, a21oi_1 | 17.26% over 13188 entries |
+| sky130 | ss_n40C_1v60 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 17.76% over 7664 entries |
+| sky130 | ff_100C_1v95 | inv_1, nand3_2, clkbuf_8 | 10.02% over 7092 entries |
+| sky130 | ff_n40C_1v95 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 11.18% over 13288 entries |
+| sky130 | ss_n55C_1v60 | inv_1, nand3_2, a21oi_1, clkbuf_8 | no shipped table |
 | sky130 | ff_n55C_1v95 | inv_1, nand3_2, a21oi_1, clkbuf_8 | no shipped table |
-| sky130 | tt_100C_1v80 | inv_1 | 10.52% over 1904 entries |
-| sky130 | ss_100C_1v60 | inv_1 | 16.57% over 1728 entries |
-| sky130 | ss_n40C_1v60 | inv_1 | 14.69% over 1040 entries |
-| sky130 | ff_100C_1v95 | inv_1 | 12.71% over 1632 entries |
-| sky130 | ff_n40C_1v95 | inv_1 | 15.59% over 1836 entries |
-| sky130 | ss_n55C_1v60 | inv_1 | no shipped table |
 | sg13g2 | typ_1p20V_25C | sg13g2_nor2_1, sg13g2_inv_4 | 6.36% over 4748 entries |
+| sg13g2 | slow_1p08V_125C | sg13g2_nor2_1, sg13g2_inv_4 | 6.21% over 5200 entries |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nor2_1, sg13g2_inv_4 | 6.12% over 4696 entries |
 | sg13g2 | fast_1p32V_m55C | sg13g2_nor2_1, sg13g2_inv_4 | no shipped table |
-| sg13g2 | slow_1p08V_125C | sg13g2_inv_4 | 7.88% over 2000 entries |
-| sg13g2 | fast_1p32V_m40C | sg13g2_inv_4 | 7.92% over 1936 entries |
 
-The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit 58e1c72, on the libraries that the run had just built from the committed grids, and the CI run of commit d48f081 gave the same figures. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check. Every other cell and corner of the specification, and every part that is not built yet, is listed in `signoff/pending`.
+The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit @@RUN@@, on the libraries that the run assembled from its six fresh cell groups and the committed groups of the rest. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check.
+
+Two cells are left out at one corner each and stand in `signoff/pending` with their measured figures. `sky130_fd_sc_hd__clkbuf_8` at ss_100C_1v60 has a point without clean crossings: at 5 ps and 0.5 fF its falling output dips 2.1% of VDD while the input falls and comes back before it falls, so share 0.02 is crossed twice. `sky130_fd_sc_hd__a21oi_1` at ff_100C_1v95 has a B1 fall transition table that steps: near 1.49 ns and 6.12 fF two side states have delays within 0.1 ps and fall transitions 8% apart, and the table holds the slowest state's delay with that state's transition. Bilinear interpolation across that 20 ps step misses by about half of it at an interval's midpoint, so the refinement still missed half the between-point bound after five passes. Every other part that is not built yet is listed in `signoff/pending` too.
 
 Device tables are built for every process and temperature of both kits' corners, 8 sets for sky130 and 4 for sg13g2, each swept in one ngspice process on one core.
 
@@ -77,7 +79,11 @@ Five lines are missed, and the total is 46 minutes against the 45 budgeted. The 
 1. Add the cell to the corner's list in the `[built]` table of `kits/<kit>.toml`.
 2. Refine its grid with `make grid/<kit>/<corner>/<cell>`, which writes its entry into `kits/<kit>.grids.toml`.
 3. Characterise it with `make corner/<kit>/<corner>`, then commit its cell group with `make samples`.
-4. Give the corner a `lib` and the cell group a `[[rebuilt]]` entry in `signoff/<kit>.toml`, and remove its row from `signoff/pending`. `tests/test_groups.py` fails until the configuration, the pending list and the committed groups agree with the `[built]` table.
+4. Remove its row from `signoff/pending`. `tests/test_groups.py` fails until the pending list and the committed groups agree with the `[built]` table.
+
+CI characterises only the six cell groups listed in `crossings/tasks.py` and takes every other group as committed. To put a new cell in that sample, add it there and give it a `[[rebuilt]]` entry in `signoff/<kit>.toml`. A test fails when the two differ.
+
+Each committed group records hashes of the decks, simulator settings, kit entries, grid, PDK files and package modules it was made from. When you change any of them, a comment in a hashed module included, the assembly refuses the committed groups and names each change. Then run `make all` (about 14 minutes at seven jobs on eight cores) and `make samples`, and commit every group.
 
 ## When a run fails
 
@@ -85,7 +91,7 @@ A cell whose run fails is left out of its corner's library and marked by `build/
 
 ## Sign-off
 
-The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state while cells and corners are still missing.
+The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run -j 2 signoff/sky130.toml` and `signoff run -j 2 signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list. sky130 stands at SIGNOFF OPEN while two of its cells are left out at one corner each, and sg13g2 reached SIGNOFF PASS in the run named above. A release also waits for the project's own rows in `signoff/pending`.
 
 The specification's files (`signoff/*.limits.toml`) are locked copies and must not be edited.
 
@@ -97,12 +103,15 @@ The specification's files (`signoff/*.limits.toml`) are locked copies and must n
 | `make check` | run the tests |
 | `make cell/sky130/tt_025C_1v80/sky130_fd_sc_hd__nand3_2` | characterise one cell at one corner into `build/store/` and `build/cells/` |
 | `make corner/sky130/tt_025C_1v80` | characterise the cells of one corner and assemble its library |
+| `make -j2 cells-sample` | characterise the six cell groups of the CI sample and assemble every corner's library, with the committed groups of the other cells |
 | `make steps` | halve the stored step on every built grid and check that no crossing moves by more than 0.1 ps or 0.1% |
-| `make remeasure` | compare re-measured delays at 50/50, 20/50, 50/20 and 20/20 and slews 20-80 and 10-90 with direct ngspice `.measure` runs off the grid, at the sample corners |
+| `make steps-sample` | the same on the grids of the CI sample |
+| `make remeasure` | compare re-measured delays at 50/50, 20/50, 50/20 and 20/20 and slews 20-80 and 10-90 with direct ngspice `.measure` runs off the grid, for the stores of the CI sample |
+| `make remeasure-kit KIT=sg13g2 CORNER=typ_1p20V_25C CELLS=sg13g2_inv_4` | the same for the named stored cells, or for every built cell of the corner without `CELLS` |
 | `make signoff` | run sign-off on both kits with two jobs |
 | `make grids` | refine the NLDM grid of every built cell and corner into `kits/*.grids.toml` |
 | `make samples` | copy every cell group just built to `liberty/<kit>/<corner>/<cell>.lib` as the committed groups |
-| `make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80` | write the corner's cell groups and library again from the stored waveforms, with no new ngspice run |
+| `make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80` | write the corner's cell groups and library again from the stored waveforms, with no new ngspice run; `CELLS=a,b` writes those cells and a library of them alone |
 | `python -m crossings summary` | list the points, failed points and wall time a point of every store |
 | `make tables` | sweep the device tables of every process and temperature of both kits and check each set against direct ngspice runs |
 | `make tables-sample` | the same for the four sets that CI runs (typical and -55 °C of each kit) |
