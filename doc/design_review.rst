@@ -604,7 +604,8 @@ sample that this work builds.
      - low
      - The README gives every line of the plan's budget beside the step time
        of a named fresh-clone run, and names each line that is missed with
-       its reason. The slowest tests share ngspice sessions.
+       its reason. The slowest tests share ngspice sessions, and the suite
+       took 200 s in the fresh-clone CI run of commit 93bb4e2.
      - The CI step times printed by ``.ci/run`` on every landing.
    * - C-1
      - The cell transients took their input ramp from ``measure.py``
@@ -655,7 +656,9 @@ sample that this work builds.
      - The sample is started with its most points first
        (``sky130_fd_sc_hd__a21oi_1`` at ``ff_n55C_1v95``). The README gives
        the measured step times beside the plan's lines, and the lines of parts
-       not built yet stay in it marked as such.
+       not built yet stay in it marked as such. In the fresh-clone CI run of
+       commit 93bb4e2 the characterisation took 492 s against its 6-minute
+       line, and the whole run 1363 s.
      - The CI step times printed by ``.ci/run`` on every landing.
    * - C-5
      - ``default_max_transition`` taken as the largest last slew of the

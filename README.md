@@ -42,7 +42,7 @@ make check
 | sg13g2 | fast_1p32V_m40C | sg13g2_nor2_1, sg13g2_inv_4 | 6.12% over 4696 entries |
 | sg13g2 | fast_1p32V_m55C | sg13g2_nor2_1, sg13g2_inv_4 | no shipped table |
 
-The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit @@RUN@@, on the libraries that the run assembled from its six fresh cell groups and the committed groups of the rest. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check.
+The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit 93bb4e2, on the libraries that the run assembled from its six fresh cell groups and the committed groups of the rest. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check.
 
 Two cells are left out at one corner each and stand in `signoff/pending` with their measured figures. `sky130_fd_sc_hd__clkbuf_8` at ss_100C_1v60 has a point without clean crossings: at 5 ps and 0.5 fF its falling output dips 2.1% of VDD while the input falls and comes back before it falls, so share 0.02 is crossed twice. `sky130_fd_sc_hd__a21oi_1` at ff_100C_1v95 has a B1 fall transition table that steps: near 1.49 ns and 6.12 fF two side states have delays within 0.1 ps and fall transitions 8% apart, and the table holds the slowest state's delay with that state's transition. Bilinear interpolation across that 20 ps step misses by about half of it at an interval's midpoint, so the refinement still missed half the between-point bound after five passes. Every other part that is not built yet is listed in `signoff/pending` too.
 
@@ -57,22 +57,25 @@ The figures come from `make -j6 tables` on this repository's machine (8 cores, s
 
 ## CI times
 
-`.ci/run` prints the wall time of each step. The table gives them for the fresh-clone CI run of commit d48f081 (empty HOME, two jobs in every step) beside the budget lines of the plan.
+`.ci/run` prints the wall time of each step. CI characterises the six cell groups of its sample and takes the other 32 as committed. The table gives the step times of the fresh-clone CI run of commit 93bb4e2 (empty HOME, two jobs in every step, on this repository's machine) beside the budget lines of the plan.
 
 | step | wall time | budget line |
 |---|---|---|
-| install | 60 s | 1 min |
-| tests (`make check`, 180 tests) | 317 s | 4 min |
-| device sweeps and table checks, 4 sets | 416 s | 5 min (with the fits) |
-| alpha-power fits and table reports | 12 s | |
-| characterisation, 20 cells and corners | 1241 s | 12 min |
-| step halving on every grid | 348 s | none |
-| re-measurement at the 4 sample corners | 122 s | 2 min |
-| sign-off sky130 | 90 s | 10 min (both kits) |
-| sign-off sg13g2 | 159 s | |
-| total | 2767 s | 44 min planned, 45 budgeted, 60 allowed |
+| install | 45 s | 1 min |
+| tests (`make check`, 201 tests) | 200 s | 4 min |
+| device sweeps and table checks, 4 sets | 322 s | 7.5 min, with the fits |
+| alpha-power fits and table reports | 11 s | |
+| characterisation of the 6 sample groups | 492 s | 6 min |
+| step halving on the 6 sample grids | 97 s | 3 min, with the re-measurement |
+| re-measurement of the 6 sample stores | 67 s | |
+| sign-off sky130 | 68 s | 10 min, both kits |
+| sign-off sg13g2 | 59 s | |
+| solver check | not built yet | 5 min |
+| receiver tables, study and playback | not built yet | 5 min |
+| SDF, mapping and timed paths | not built yet | 2 min |
+| total | 1363 s | 43.5 min planned, 45 budgeted, 60 allowed |
 
-Five lines are missed, and the total is 46 minutes against the 45 budgeted. The tests take 77 s over their line. The tests of failed, damaged and concurrent runs take about 20 s of it, and the suite without them took 248 s in the CI run of commit 58e1c72. The sweeps with their fits take 428 s against 5 minutes (the same step took 340 s, 322 s and 401 s in the three CI runs before). The characterisation takes 20.7 minutes against 12, although the survey runs were cut to about a quarter of the points, the fine step is held only while the input ramp lasts, and the input-capacitance runs share the survey's session (the wall time a point of every cell is printed by `python -m crossings summary` in the same step, from 24 ms for the sky130 inverters to 227 ms for `sky130_fd_sc_hd__clkbuf_8`). The re-measurement takes 2 s over its line. The step-halving check has no line in the plan.
+The total of 22.7 minutes leaves 22.3 minutes of the 45 budgeted for the parts not built yet, which the plan gives 12. One line is missed. The characterisation takes 492 s against 6 minutes, because its two largest groups keep both jobs busy for about four minutes on their own (`sky130_fd_sc_hd__a21oi_1` and `sky130_fd_sc_hd__nand3_2` at ff_n55C_1v95, 245 s and 246 s for 5320 and 3024 points), and the six tasks took 901 s together. `python -m crossings summary` in the same step prints the wall time a point of each group, from 36 ms for `sky130_fd_sc_hd__inv_1` to 245 ms for `sky130_fd_sc_hd__clkbuf_8`.
 
 ## Adding a cell or corner
 
@@ -83,7 +86,7 @@ Five lines are missed, and the total is 46 minutes against the 45 budgeted. The 
 
 CI characterises only the six cell groups listed in `crossings/tasks.py` and takes every other group as committed. To put a new cell in that sample, add it there and give it a `[[rebuilt]]` entry in `signoff/<kit>.toml`. A test fails when the two differ.
 
-Each committed group records hashes of the decks, simulator settings, kit entries, grid, PDK files and package modules it was made from. When you change any of them, a comment in a hashed module included, the assembly refuses the committed groups and names each change. Then run `make all` (about 14 minutes at seven jobs on eight cores) and `make samples`, and commit every group.
+Each committed group records hashes of the decks, simulator settings, kit entries, grid, PDK files and package modules it was made from. When you change any of them, a comment in a hashed module included, the assembly refuses the committed groups and names each change. Then run `make all` and `make samples`, and commit every group. `make -j7 all` took 850 s on this repository's machine (eight cores) for the 38 groups committed here.
 
 ## When a run fails
 
@@ -91,7 +94,7 @@ A cell whose run fails is left out of its corner's library and marked by `build/
 
 ## Sign-off
 
-The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run -j 2 signoff/sky130.toml` and `signoff run -j 2 signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list. sky130 stands at SIGNOFF OPEN while two of its cells are left out at one corner each, and sg13g2 reached SIGNOFF PASS in the run named above. A release also waits for the project's own rows in `signoff/pending`.
+The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run -j 2 signoff/sky130.toml` and `signoff run -j 2 signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list. sky130 stands at SIGNOFF OPEN while two of its cells are left out at one corner each, and sg13g2 reached SIGNOFF PASS in the CI run of commit 93bb4e2. A release also waits for the project's own rows in `signoff/pending`.
 
 The specification's files (`signoff/*.limits.toml`) are locked copies and must not be edited.
 
