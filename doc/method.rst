@@ -190,7 +190,8 @@ grids files. Two cells have no grid at one corner, and their rows in
 ``signoff/pending`` give why: ``sky130_fd_sc_hd__clkbuf_8`` at ``ss_100C_1v60``
 (a point without clean crossings at 5 ps and 0.5 fF) and
 ``sky130_fd_sc_hd__a21oi_1`` at ``ff_100C_1v95`` (a step in the slowest state's
-transition that no grid can follow).
+transition, which ``python -m crossings grid`` still missed after its six passes
+on a 27 by 63 grid).
 
 .. list-table:: Committed grids
    :header-rows: 1
