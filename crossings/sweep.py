@@ -278,11 +278,13 @@ def junction_voltages(internal, sign):
     return source, drain
 
 
-def deck_text(kit, sweep_set, geometries_list, runs, template="device_sweep.sp"):
+def deck_text(kit, sweep_set, geometries_list, runs, template="device_sweep.sp", extra=()):
+    """A device deck of the geometries on their bias sources, with extra lines after them."""
+    devices = "\n".join([device_lines(geometries_list), *extra])
     return ngspice.render(template, kit=kit.name, process=sweep_set.process,
                           temperature=f"{sweep_set.temperature:g}",
                           models=f".lib {kit.models} {kit.sections[sweep_set.process]}",
-                          devices=device_lines(geometries_list), runs="\n".join(runs))
+                          devices=devices, runs="\n".join(runs))
 
 
 def slice_runs(plan, vbs_values, names, prefix):

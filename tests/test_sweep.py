@@ -83,11 +83,7 @@ def sky130_direct(sky130_box, tmp_path_factory):
     for number in range(1, len(chosen) + 1):
         runs += [f"let charge{number} = -integ(i(vrg{number}))",
                  f"print charge{number}[length(charge{number})-1]"]
-    devices = "\n".join([sweep.device_lines(chosen), *ramp_lines(chosen, 1.8)])
-    text = ngspice.render("device_sweep.sp", kit=kit.name, process=sweep_set.process,
-                          temperature=f"{sweep_set.temperature:g}",
-                          models=f".lib {kit.models} {kit.sections[sweep_set.process]}",
-                          devices=devices, runs="\n".join(runs))
+    text = sweep.deck_text(kit, sweep_set, chosen, runs, extra=ramp_lines(chosen, 1.8))
     print(f"running a segment, an operating point and {len(chosen)} gate ramps of {kit.name} "
           f"in one ngspice session")
     log = ngspice.run_deck(kit, folder, "direct", text)
