@@ -630,8 +630,9 @@ sample that this work builds.
      - medium
      - None in the code. The plan asks for a hash of the module files, because
        a fingerprint of their behaviour on a few points could miss a change
-       that moves other points. The cost is one ``make all`` (10 to 15
-       minutes on eight cores) after such an edit, and the assembly's message
+       that moves other points. The cost is one ``make all`` after such an
+       edit (850 s for ``make -j7 all`` of the 38 committed groups on eight
+       cores in this work), and the assembly's message
        names the modules and the two commands to run.
      - ``tests/test_groups.py``
        (``test_changed_measurement_module_refuses_every_group``).

@@ -44,7 +44,7 @@ make check
 
 The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit 93bb4e2, on the libraries that the run assembled from its six fresh cell groups and the committed groups of the rest. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check.
 
-Two cells are left out at one corner each and stand in `signoff/pending` with their measured figures. `sky130_fd_sc_hd__clkbuf_8` at ss_100C_1v60 has a point without clean crossings: at 5 ps and 0.5 fF its falling output dips 2.1% of VDD while the input falls and comes back before it falls, so share 0.02 is crossed twice. `sky130_fd_sc_hd__a21oi_1` at ff_100C_1v95 has a B1 fall transition table that steps: near 1.49 ns and 6.12 fF two side states have delays within 0.1 ps and fall transitions 8% apart, and the table holds the slowest state's delay with that state's transition. Bilinear interpolation across that 20 ps step misses by about half of it at an interval's midpoint, so the refinement still missed half the between-point bound after its six passes (worst 236.26 ps against 255.46 ps from ngspice). Every other part that is not built yet is listed in `signoff/pending` too.
+Two cells are left out at one corner each and stand in `signoff/pending` with their measured figures. `sky130_fd_sc_hd__clkbuf_8` at ss_100C_1v60 has a point without clean crossings: at 5 ps and 0.5 fF its falling output dips 2.1% of VDD while the input falls and comes back before it falls, so share 0.02 is crossed twice. `sky130_fd_sc_hd__a21oi_1` at ff_100C_1v95 has a B1 fall transition table that steps: near 1.49 ns and 6.12 fF two side states have delays within 0.1 ps and fall transitions 8% apart, and the table holds the slowest state's delay with that state's transition. Bilinear interpolation across that 20 ps step misses by about half of it at an interval's midpoint, so the refinement still missed half the between-point bound after its six passes (worst 236.26 ps against 255.46 ps from ngspice). These figures come from `python -m crossings grid` at each of the two corners, and the delays and transitions of the B1 side states from one-off runs of `crossings.characterise.simulate` at 1.40 to 1.50 ns and 6.12 fF on this machine. Every other part that is not built yet is listed in `signoff/pending` too.
 
 Device tables are built for every process and temperature of both kits' corners, 8 sets for sky130 and 4 for sg13g2, each swept in one ngspice process on one core.
 
