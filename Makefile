@@ -23,12 +23,17 @@ TABLES = sky130/tt/25 sky130/tt/100 sky130/ss/100 sky130/ss/-40 sky130/ff/100 sk
          sky130/ss/-55 sky130/ff/-55 sg13g2/tt/25 sg13g2/ss/125 sg13g2/ff/-40 sg13g2/ff/-55
 SAMPLE_TABLES = sky130/tt/25 sky130/ff/-55 sg13g2/tt/25 sg13g2/ff/-55
 REPORTS ?= reports
+SAMPLE_REPORTS ?= build/reports
+
+# Set names (tt_25C, ff_n55C) of a kit's sample sets
+sample_sets_of = $(foreach set,$(patsubst $(1)/%,%,$(filter $(1)/%,$(SAMPLE_TABLES))),$(subst /,_,$(subst -,n,$(set)))C)
 
 .PHONY: all venv check remeasure remeasure-kit signoff samples grids liberty-from-store \
         cells-sample steps-sample $(addprefix corner/,$(CORNERS)) \
         $(addprefix sample-corner/,$(CORNERS)) $(addprefix cell/,$(CELL_TASKS)) \
         $(addprefix remeasure/,$(SAMPLE_CORNERS)) $(addprefix grid/,$(CELL_TASKS)) steps \
-        $(addprefix steps/,$(CELL_TASKS)) tables tables-sample reports $(addprefix tables/,$(TABLES))
+        $(addprefix steps/,$(CELL_TASKS)) tables tables-sample reports reports-sample \
+        $(addprefix tables/,$(TABLES))
 
 all: $(addprefix corner/,$(CORNERS))
 
@@ -60,7 +65,8 @@ $(addprefix sample-corner/,$(CORNERS)): sample-corner/%: $$(call sample_cells_of
 check: | $(PYTHON)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest
 
-# Liberty again from the stored waveforms, with no new ngspice run; CELLS=a,b for some cells
+# Liberty again from the stored waveforms, with no new ngspice run; CELLS=a,b for some cells,
+# whose library goes under build/liberty/<kit>/<corner>/subsets/ and never takes the corner's name
 liberty-from-store: | $(PYTHON)
 	$(RUN) liberty --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(subst $(comma), ,$(CELLS)))
 
@@ -80,7 +86,8 @@ $(addprefix remeasure/,$(SAMPLE_CORNERS)): remeasure/%: | $(PYTHON)
 	$(RUN) remeasure --kit $(call kit_of,$*) --corner $(call corner_of,$*) \
 	    --cells $(call sample_names_of,$*)
 
-# One kit and corner of the re-measurement check; CELLS=a,b for some cells
+# One kit and corner of the re-measurement check; CELLS=a,b for some cells, whose report is
+# named after them
 remeasure-kit: | $(PYTHON)
 	$(RUN) remeasure --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(subst $(comma), ,$(CELLS)))
 
@@ -105,12 +112,18 @@ $(addprefix grid/,$(CELL_TASKS)): grid/%: | $(PYTHON)
 $(addprefix tables/,$(TABLES)): | $(PYTHON)
 	$(RUN) sweep --kit $(word 2,$(subst /, ,$@)) --process $(word 3,$(subst /, ,$@)) --temp $(word 4,$(subst /, ,$@))
 	$(RUN) table-check --kit $(word 2,$(subst /, ,$@)) --process $(word 3,$(subst /, ,$@)) --temp $(word 4,$(subst /, ,$@))
+	$(RUN) charge-check --kit $(word 2,$(subst /, ,$@)) --process $(word 3,$(subst /, ,$@)) --temp $(word 4,$(subst /, ,$@))
 
 tables: $(addprefix tables/,$(TABLES))
 
 tables-sample: $(addprefix tables/,$(SAMPLE_TABLES))
 
-# Table and alpha-power reports of the sets built so far
+# Table and alpha-power reports of every set of each kit, which must all be swept and checked
 reports: | $(PYTHON)
 	$(RUN) report --kit sky130 --out $(REPORTS)
 	$(RUN) report --kit sg13g2 --out $(REPORTS)
+
+# CI: the same reports of the sample sets only, named after them, under build/reports
+reports-sample: | $(PYTHON)
+	$(RUN) report --kit sky130 --sets $(call sample_sets_of,sky130) --out $(SAMPLE_REPORTS)
+	$(RUN) report --kit sg13g2 --sets $(call sample_sets_of,sg13g2) --out $(SAMPLE_REPORTS)

@@ -3,14 +3,16 @@
 import argparse
 import os
 import sys
+import tempfile
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import files, ngspice
 from . import grid as grids_module
 from .kit import ROOT, KitError, load_kit
-from .liberty import (assemble, check_store_current, group_path, grids_file, withdraw,
-                      write_cell_group)
+from .liberty import (assemble, check_store_current, group_path, grids_file, whole_corner,
+                      withdraw, withdraw_changed, write_cell_group)
 from .characterise import characterise_cell
 from .logic import LogicError
 from .measure import MeasureError
@@ -20,7 +22,12 @@ from .remeasure import check as remeasure_check
 from .store import CrossingError, StoreError, failure_path, store_path
 from .store import load as load_store
 from . import alpha, sweep, tablecheck, tables
+from . import chargecheck
 from . import characterise as characterise_module
+
+
+class OutputError(Exception):
+    """A report folder that can't be written."""
 
 
 def command_line(args):
@@ -29,6 +36,9 @@ def command_line(args):
 
 def built_cells(kit, corner, cells):
     if cells:
+        twice = sorted({cell for cell in cells if cells.count(cell) > 1})
+        if twice:
+            raise KitError(f"--cells names {', '.join(twice)} more than once")
         return cells
     if corner not in kit.built:
         raise KitError(f"{kit.path}: no cells are built at {corner}")
@@ -46,16 +56,41 @@ def grids_path(options, kit):
     return Path(options.grids) if options.grids else grids_file(kit)
 
 
+@contextmanager
+def owned_runs(locks, folders, argv):
+    """Hold a command's locks, and stop while a killed run's ngspice still runs in its folders.
+
+    The check comes once the locks are held, so an ngspice found then belongs to no
+    live command and would write into the folders of this one.
+    """
+    with files.run_locks(locks, command_line(argv)):
+        ngspice.refuse_left_running(folders)
+        yield
+
+
+def cell_folders(options, kit, corner, cell):
+    """Every run folder of a cell: characterisation and step check, grid, re-measurement."""
+    runs = Path(options.build) / "runs" / kit.name / corner.name
+    return [runs / cell, runs / f"grid_{cell}", runs / "remeasure" / cell]
+
+
 def cell_locks(options, kit, corner, cells, argv):
     """Locks of the cells' run folders and stores, held for the whole command."""
-    folder = Path(options.build) / "runs" / kit.name / corner.name
-    return files.run_locks([folder / f"{cell}.lock" for cell in cells], command_line(argv))
+    runs = Path(options.build) / "runs" / kit.name / corner.name
+    return owned_runs([runs / f"{cell}.lock" for cell in cells],
+                      [folder for cell in cells
+                       for folder in cell_folders(options, kit, corner, cell)], argv)
 
 
 def set_lock(options, kit, sweep_set, argv):
-    """Lock of a sweep set's runs and tables, held for the whole command."""
-    path = Path(options.build) / "runs" / kit.name / f"{sweep_set.name}.lock"
-    return files.run_locks([path], command_line(argv))
+    """Lock of a sweep set's runs and tables, held for the whole command.
+
+    Every run folder of the set, build/runs/<kit>/<command>_<set>, is checked for
+    ngspice processes that a killed sweep, check or fit left running.
+    """
+    runs = Path(options.build) / "runs" / kit.name
+    return owned_runs([runs / f"{sweep_set.name}.lock"],
+                      sorted(runs.glob(f"*_{sweep_set.name}")), argv)
 
 
 def left_out_status(options, kit, corner_name, left_out):
@@ -96,11 +131,6 @@ def characterise_one(options, kit, corner, cell, grid, argv):
     leaves the cell marked as failed.
     """
     marker = failure_path(options.build, kit.name, corner.name, cell)
-    folder = Path(options.build) / "runs" / kit.name / corner.name / cell
-    running = ngspice.left_running(folder)
-    if running:
-        raise NgspiceError(f"{folder}: ngspice process(es) {running} of an earlier run that "
-                           f"was killed still run there; end them first")
     files.write_text(marker, f"did not finish: pid {os.getpid()}, {command_line(argv)}\n")
     withdraw(kit, corner.name, cell, options.build, keep=[marker])
     try:
@@ -134,6 +164,7 @@ def run_characterise(options, argv):
 
 def run_liberty(options, argv):
     kit, corner, cells = selection(options)
+    written = []
     with cell_locks(options, kit, corner, cells, argv):
         for cell in cells:
             marker = failure_path(options.build, kit.name, corner.name, cell)
@@ -144,27 +175,36 @@ def run_liberty(options, argv):
             path = store_path(options.build, kit.name, corner.name, cell)
             record = load_store(path)
             check_store_current(kit, corner.name, record, path, grids_path(options, kit))
-            publish(kit, corner.name, record, options.build)
+            if publish(kit, corner.name, record, options.build) is not None:
+                written.append(cell)
+        withdraw_changed(kit, corner.name, written, options.build)
 
     # Assemble once the locks are released, under its own
-    return run_assemble(options, argv)
+    return assemble_selection(options, argv, kit, corner, cells)
 
 
 def run_assemble(options, argv):
-    kit, corner, cells = selection(options)
+    return assemble_selection(options, argv, *selection(options))
+
+
+def assemble_selection(options, argv, kit, corner, cells):
+    """The corner's library when cells are every built cell, else a library of them alone."""
     with cell_locks(options, kit, corner, cells, argv):
         path, left_out = assemble(kit, corner.name, cells, options.build,
-                                  grids_path=grids_path(options, kit))
+                                  grids_path=grids_path(options, kit),
+                                  command=command_line(argv))
     print(f"wrote {path} ({len(cells) - len(left_out)} cells, {len(left_out)} left out)")
+    if not whole_corner(kit, corner.name, cells):
+        print(f"{kit.name} {corner.name}: a library of {', '.join(cells)} alone; the corner's "
+              f"library is written only for every cell built there")
     return left_out_status(options, kit, corner.name, left_out)
 
 
 def run_grid(options, argv):
-    kit = load_kit(options.kit)
-    corner = kit.corner(options.corner)
+    kit, corner, cells = selection(options)
     path = grids_path(options, kit)
-    with cell_locks(options, kit, corner, options.cells, argv):
-        for cell in options.cells:
+    with cell_locks(options, kit, corner, cells, argv):
+        for cell in cells:
             print(f"refining {cell} at {corner.name}")
             slews, loads, report = grids_module.refine(kit, corner.name, cell, options.build,
                                                        options.workers)
@@ -243,7 +283,8 @@ def run_remeasure(options, argv):
             path = store_path(options.build, kit.name, corner.name, cell)
             check_store_current(kit, corner.name, load_store(path), path,
                                 grids_path(options, kit))
-        passed, report = remeasure_check(kit, corner.name, cells, options.build)
+        passed, report = remeasure_check(kit, corner.name, cells, options.build,
+                                         command=command_line(argv))
     print(f"{'PASS' if passed else 'FAIL'} re-measurement, report {report}")
     return 0 if passed else 1
 
@@ -274,15 +315,88 @@ def run_table_check(options, argv):
     return 0 if passed else 1
 
 
+def run_charge_check(options, argv):
+    kit = load_kit(options.kit)
+    sweep_set = sweep.find_set(kit, options.process, options.temp)
+    with set_lock(options, kit, sweep_set, argv):
+        passed, path = chargecheck.run_set(kit, sweep_set, options.build, command_line(argv))
+    print(f"{'PASS' if passed else 'FAIL'} charge check of {kit.name} {sweep_set.name}, "
+          f"report {path}")
+    return 0 if passed else 1
+
+
+def writable_folder(path):
+    """Fail unless a folder exists or can be made where a user may write."""
+    path = Path(path)
+    existing = path
+    while not existing.exists() and existing != existing.parent:
+        existing = existing.parent
+    if not existing.is_dir():
+        raise OutputError(f"{path}: can't write reports there, {existing} is not a folder")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise OutputError(f"{path}: can't write reports there, {existing} is not writable")
+
+
+def report_sets(kit, names):
+    """The sets a report takes: every set of the kit, or those named with --sets."""
+    every = sweep.sweep_sets(kit)
+    if not names:
+        return every
+    known = {item.name: item for item in every}
+    for name in names:
+        if name not in known:
+            raise KitError(f"{kit.path}: --sets {name}: the kit has no such set "
+                           f"(sets: {', '.join(known)})")
+        if names.count(name) > 1:
+            raise KitError(f"--sets names {name} twice")
+    return [item for item in every if item.name in names]
+
+
 def run_report(options, argv):
     kit = load_kit(options.kit)
     command = command_line(argv)
-    rows, missing = alpha.fit_kit(kit, options.build)
     out = Path(options.out)
-    alpha.write_report(out / "alpha" / f"{kit.name}.md", kit, rows, missing, command)
-    tablecheck.write_tables_report(out / "tables" / f"{kit.name}.md", kit, options.build,
-                                   command)
-    print(f"wrote {out / 'alpha' / (kit.name + '.md')} and {out / 'tables' / (kit.name + '.md')}")
+    writable_folder(out)
+    chosen = report_sets(kit, options.sets)
+    subset = len(chosen) < len(sweep.sweep_sets(kit))
+    # Name a report of some sets after them, so that it never stands in for the kit's
+    name = "+".join([kit.name, *sorted(item.name for item in chosen)]) if subset else kit.name
+    paths = {kind: out / kind / f"{name}.md" for kind in ("alpha", "tables")}
+    runs = Path(options.build) / "runs" / kit.name
+    locks = [runs / f"{item.name}.lock" for item in chosen]
+    folders = sorted(folder for item in chosen for folder in runs.glob(f"*_{item.name}"))
+    with owned_runs(locks, folders, argv):
+        # Check every set whole before any fit or write
+        table_sets = []
+        for sweep_set in chosen:
+            table_set = sweep.load_set(kit, sweep_set, options.build, checked=True, keep=())
+            tablecheck.accept_check(kit, table_set)
+            table_sets.append(table_set)
+            print(f"{kit.name} {sweep_set.name}: summary, {len(table_set.geometries)} tables "
+                  f"and table check are whole")
+        rows = alpha.fit_kit(kit, options.build, chosen)
+        left_out = [item.name for item in sweep.sweep_sets(kit) if item not in chosen]
+
+        # Make both texts before writing either
+        with tempfile.TemporaryDirectory() as folder:
+            staged = Path(folder) / "alpha.md"
+            alpha.write_report(staged, kit, rows, left_out, command)
+            texts = {"alpha": staged.read_text(),
+                     "tables": tablecheck.tables_report_text(
+                         kit, table_sets, command, subset,
+                         chargecheck.report_lines(kit, table_sets))}
+        for kind in texts:
+            try:
+                paths[kind].parent.mkdir(parents=True, exist_ok=True)
+            except OSError as error:
+                raise OutputError(f"{paths[kind].parent}: can't make the report folder "
+                                  f"({error.strerror})") from None
+        try:
+            files.write_texts({paths[kind]: text for kind, text in texts.items()})
+        except OSError as error:
+            raise OutputError(f"{error.filename}: can't write the report "
+                              f"({error.strerror})") from None
+    print(f"wrote {paths['alpha']} and {paths['tables']}")
     return 0
 
 
@@ -297,33 +411,51 @@ def run_pending(options, argv):
     return 1 if found else 0
 
 
+# Cell commands, their help and the options they take besides cells, build and grids
+CELL_COMMANDS = (
+    ("characterise", "simulate cells at a corner into the store and write their cell groups",
+     ("workers", "pending")),
+    ("liberty", "write cell groups from the store, then the corner's library, or with --cells "
+                "a library of those cells alone", ("pending",)),
+    ("assemble", "assemble a corner's library from its cell groups, or with --cells a library "
+                 "of those cells alone", ("pending",)),
+    ("step-check", "halve the stored step at the corners and middle of each grid", ()),
+    ("grid", "refine NLDM grids of cells", ("workers",)),
+    ("remeasure", "compare re-measured delays with direct measures", ()))
+
+
+def worker_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers: give 1 or more")
+    return count
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="crossings")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name, helptext in (("characterise", "simulate cells at a corner into the store and "
-                                            "write their cell groups"),
-                           ("liberty", "write cell groups from the store and assemble the "
-                                       "corner's library"),
-                           ("assemble", "assemble a corner's library from its cell groups"),
-                           ("step-check", "halve the stored step at the corners and middle "
-                                          "of each grid"),
-                           ("grid", "refine NLDM grids of cells")):
+    # Add the cell commands, each with the options it uses
+    for name, helptext, extras in CELL_COMMANDS:
         command = sub.add_parser(name, help=helptext)
         command.add_argument("--kit", required=True)
         command.add_argument("--corner", required=True)
-        command.add_argument("--cells", nargs="*", default=[])
+        if name == "grid":
+            command.add_argument("--cells", nargs="+", required=True, help="cells to refine")
+        else:
+            command.add_argument("--cells", nargs="+", default=[],
+                                 help="cells (default: every cell built at the corner)")
         command.add_argument("--build", default=str(ROOT / "build"))
-        command.add_argument("--workers", type=int, default=1)
         command.add_argument("--grids", help="grids file (default kits/<kit>.grids.toml)")
-        command.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
-                             help="pending list that may hold the cells left out")
-    command = sub.add_parser("remeasure", help="compare re-measured delays with direct measures")
-    command.add_argument("--kit", required=True)
-    command.add_argument("--corner", required=True)
-    command.add_argument("--cells", nargs="*", default=[])
-    command.add_argument("--build", default=str(ROOT / "build"))
-    command.add_argument("--grids", help="grids file (default kits/<kit>.grids.toml)")
+        if "workers" in extras:
+            command.add_argument("--workers", type=worker_count, default=1,
+                                 help="ngspice processes at once, 1 or more")
+        if "pending" in extras:
+            command.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
+                                 help="pending list that may hold the cells left out")
     for name, helptext in (("sweep", "sweep every device geometry of a kit at one set"),
                            ("table-check", "compare a set's tables with direct ngspice runs")):
         command = sub.add_parser(name, help=helptext)
@@ -332,12 +464,23 @@ def main(argv=None):
         command.add_argument("--temp", required=True, type=float)
         command.add_argument("--build", default=str(ROOT / "build"))
         if name == "table-check":
-            command.add_argument("--points", type=int, default=tablecheck.POINTS)
-            command.add_argument("--segments", type=int, default=tablecheck.SEGMENTS)
+            command.add_argument("--points", type=int, default=tablecheck.POINTS,
+                                 help=f"off-grid points, at least {tablecheck.MIN_POINTS}")
+            command.add_argument("--segments", type=int, default=tablecheck.SEGMENTS,
+                                 help=f"charge segments, at least {tablecheck.MIN_SEGMENTS}")
+    command = sub.add_parser("charge-check", help="compare a set's charge differences with "
+                                                  "ramped ngspice transients")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--process", required=True)
+    command.add_argument("--temp", required=True, type=float)
+    command.add_argument("--build", default=str(ROOT / "build"))
     command = sub.add_parser("report", help="write the table and alpha-power reports of a kit")
     command.add_argument("--kit", required=True)
     command.add_argument("--build", default=str(ROOT / "build"))
     command.add_argument("--out", default=str(ROOT / "reports"))
+    command.add_argument("--sets", nargs="+", metavar="SET",
+                         help="report only these sets (such as tt_25C ff_n55C); each must be "
+                              "swept and checked. By default every set of the kit")
     command = sub.add_parser("summary", help="print the points and wall time of every store")
     command.add_argument("--build", default=str(ROOT / "build"))
     command = sub.add_parser("pending", help="print the pending list and check its rows")
@@ -348,12 +491,14 @@ def main(argv=None):
                 "assemble": run_assemble, "step-check": run_step_check,
                 "summary": run_summary,
                 "remeasure": run_remeasure, "pending": run_pending, "sweep": run_sweep,
-                "table-check": run_table_check, "report": run_report}
+                "table-check": run_table_check, "charge-check": run_charge_check,
+                "report": run_report}
     try:
         return handlers[options.command](options, argv)
     except (KitError, NgspiceError, CrossingError, MeasureError, LogicError, PendingError,
             StoreError, files.LockError, FileNotFoundError, sweep.SweepError,
-            tables.TableError, tablecheck.CheckError, alpha.FitError) as error:
+            tables.TableError, tablecheck.CheckError, alpha.FitError, OutputError,
+            chargecheck.ChargeError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1
     finally:

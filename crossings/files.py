@@ -1,9 +1,14 @@
 # Whole-file writes and run locks
 
 import fcntl
+import hashlib
 import os
+import signal
 from contextlib import contextmanager
 from pathlib import Path
+
+# Longest file name stem that lists a subset's cells; a longer one gives a count and a hash
+LISTED_LENGTH = 160
 
 
 class LockError(Exception):
@@ -33,6 +38,35 @@ def write_whole(path, write, mode="w"):
 
 def write_text(path, text):
     return write_whole(path, lambda handle: handle.write(text))
+
+
+def write_texts(texts):
+    """Write several files so that a reader sees all of them old or all of them new.
+
+    Every file is written and synced beside its target first. The renames then run
+    with the ending signals blocked, so a SIGTERM or Ctrl-C can't fall between them.
+    """
+    staged = []
+    try:
+        for path, text in texts.items():
+            path = Path(path)
+            temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            staged.append((temporary, path))
+            with open(temporary, "w") as handle:
+                handle.write(text)
+                handle.flush()
+                os.fsync(handle.fileno())
+        blocked = {signal.SIGTERM, signal.SIGINT, signal.SIGHUP}
+        earlier = signal.pthread_sigmask(signal.SIG_BLOCK, blocked)
+        try:
+            for temporary, path in staged:
+                os.replace(temporary, path)
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, earlier)
+    finally:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+    return [path for _, path in staged]
 
 
 @contextmanager
@@ -66,3 +100,18 @@ def run_locks(paths, command):
     finally:
         for handle in handles:
             handle.close()
+
+
+def subset_name(base, cells):
+    """File name stem of a result of some cells alone: base+cell+cell, in order of name.
+
+    A corner's own results are named by base alone, so a subset never takes
+    their name, and the same cells in any order give the same name.
+    """
+    if not cells:
+        raise ValueError(f"{base}: a subset needs at least one cell")
+    listed = "+".join([base, *sorted(cells)])
+    if len(listed) <= LISTED_LENGTH:
+        return listed
+    digest = hashlib.sha256(" ".join(sorted(cells)).encode()).hexdigest()[:12]
+    return f"{base}+{len(cells)}_cells_{digest}"

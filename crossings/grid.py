@@ -2,6 +2,7 @@
 
 import fcntl
 import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -239,20 +240,32 @@ def read_entries(path):
     return entries
 
 
+def axis_values(path, cell, corner, entry, key, scale):
+    """One axis of a grid entry in SI units; every value a finite positive number, rising."""
+    values = entry.get(key)
+    if not isinstance(values, list):
+        raise KitError(f"{path}: {cell}.{corner}.{key} is missing or not a list")
+    scaled = []
+    for index, value in enumerate(values):
+        number = value * scale if isinstance(value, (int, float)) \
+            and not isinstance(value, bool) else math.nan
+        if not math.isfinite(number) or number <= 0:
+            raise KitError(f"{path}: {cell}.{corner}.{key}[{index}] is {value!r}, not a finite "
+                           f"positive number")
+        scaled.append(float(number))
+    if len(scaled) < 2:
+        raise KitError(f"{path}: {cell}.{corner}.{key} needs two values")
+    if any(b <= a for a, b in zip(scaled, scaled[1:])):
+        raise KitError(f"{path}: {cell}.{corner}.{key} must rise strictly")
+    return scaled
+
+
 def read_grids(path):
     """Grids of a grids file as {(cell, corner): (slews in s, loads in F)}."""
     grids = {}
     for (cell, corner), entry in read_entries(path).items():
-        try:
-            slews = [float(v) * 1e-9 for v in entry["slews_ns"]]
-            loads = [float(v) * 1e-12 for v in entry["loads_pf"]]
-        except (KeyError, TypeError, ValueError):
-            raise KitError(f"{path}: {cell}.{corner} lacks numeric slews_ns or loads_pf") from None
-        if len(slews) < 2 or len(loads) < 2:
-            raise KitError(f"{path}: {cell}.{corner} needs two values on each axis")
-        if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0) or min(slews + loads) <= 0:
-            raise KitError(f"{path}: {cell}.{corner} axes must be positive and rise strictly")
-        grids[(cell, corner)] = (slews, loads)
+        grids[(cell, corner)] = (axis_values(path, cell, corner, entry, "slews_ns", 1e-9),
+                                 axis_values(path, cell, corner, entry, "loads_pf", 1e-12))
     return grids
 
 

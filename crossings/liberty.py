@@ -1,5 +1,6 @@
 # Liberty writer
 
+import math
 import re
 from pathlib import Path
 
@@ -20,6 +21,23 @@ def library_name(kit, corner_name, suffix=""):
 def liberty_path(build, kit, corner_name, suffix=""):
     name = library_name(kit, corner_name, suffix)
     return Path(build) / "liberty" / kit.name / corner_name / f"{name}.lib"
+
+
+# Folder of the libraries of some cells of a corner, below the corner's own folder, where
+# sign-off's lib patterns (build/liberty/<kit>/<corner>/*.lib) do not reach
+SUBSET_FOLDER = "subsets"
+
+
+def subset_path(build, kit, corner_name, cells):
+    """Library of some cells of a corner alone, named after them."""
+    name = files.subset_name(library_name(kit, corner_name), cells)
+    return Path(build) / "liberty" / kit.name / corner_name / SUBSET_FOLDER / f"{name}.lib"
+
+
+def whole_corner(kit, corner_name, cells):
+    """Whether cells are every cell built at the corner, in any order."""
+    built = kit.built.get(corner_name, [])
+    return bool(built) and sorted(cells) == sorted(built)
 
 
 def values_text(table, indent):
@@ -182,6 +200,7 @@ GROUP_FOLDER = "cells"
 HASH_KEYS = ("decks", "kit", "grid", "pdk", "store")
 HASHES = re.compile(r"/\* hashes: " + " ".join(rf"{key} (\w+)" for key in HASH_KEYS) + r" \*/")
 CODE = re.compile(r"/\* code: ((?:\S+ \w+ )+)\*/")
+BODY = re.compile(r"^/\* body: (\w+) \*/\n", re.M)
 BLOCK = re.compile(r"  /\* begin (template|cell) (\S+) \*/\n(.*?)\n  /\* end \1 \*/", re.S)
 
 
@@ -221,13 +240,15 @@ def write_cell_group(kit, corner_name, record, build, root=ROOT):
              "waveform store (ngspice). */",
              "/* hashes: " + " ".join(f"{key} {hashes[key]}" for key in HASH_KEYS) + " */",
              "/* code: " + " ".join(f"{key} {hashes[key]}" for key in code_keys()) + " */"]
-    lines += header_lines(kit, corner, kit.thresholds, library_name(kit, corner_name),
-                          limit_text(record["slews"][-1] * 1e9))
-    lines += [f"  /* begin template {cell} */", *template_lines(record), "  /* end template */",
-              f"  /* begin cell {cell} */",
-              *cell_text(kit, record, Thresholds.from_header(kit.thresholds), f"grid_{cell}"),
-              "  /* end cell */", "}", ""]
-    return write_text(group_path(build, kit.name, corner_name, cell), lines)
+    body = header_lines(kit, corner, kit.thresholds, library_name(kit, corner_name),
+                        limit_text(record["slews"][-1] * 1e9))
+    body += [f"  /* begin template {cell} */", *template_lines(record), "  /* end template */",
+             f"  /* begin cell {cell} */",
+             *cell_text(kit, record, Thresholds.from_header(kit.thresholds), f"grid_{cell}"),
+             "  /* end cell */", "}", ""]
+    body_text = "\n".join(body)
+    lines.append(f"/* body: {provenance.digest(body_text)} */")
+    return write_text(group_path(build, kit.name, corner_name, cell), lines + body)
 
 
 def read_group(path):
@@ -243,6 +264,7 @@ def read_group(path):
     if not hashes or not code or set(blocks) != {"template", "cell"}:
         raise KitError(f"{path}: not a cell group (hashes, code hashes, template or cell "
                        f"missing)")
+    check_body(path, text)
     words = code.group(1).split()
     modules = dict(zip(words[::2], words[1::2]))
     if sorted(modules) != sorted(code_keys()):
@@ -251,17 +273,87 @@ def read_group(path):
     if blocks["template"][0] != path.stem or blocks["cell"][0] != path.stem:
         raise KitError(f"{path}: holds {blocks['cell'][0]}, not {path.stem}")
     check_limits(path, blocks["template"][1], blocks["cell"][1])
+    check_tables(path, text, blocks["template"][0], blocks["template"][1])
     return ({**dict(zip(HASH_KEYS, hashes.groups())), **modules}, blocks["template"][1],
             blocks["cell"][1])
 
 
+def check_body(path, text):
+    """Fail unless the group's text after its body line has the hash that line records."""
+    found = BODY.findall(text)
+    if len(found) != 1:
+        raise KitError(f"{path}: {len(found)} body hash lines, not one (write the group again "
+                       f"with python -m crossings liberty)")
+    body = text[BODY.search(text).end():]
+    if provenance.digest(body) != found[0]:
+        raise KitError(f"{path}: the group's text does not match its body hash {found[0]} "
+                       f"(now {provenance.digest(body)}); it was changed or damaged after it "
+                       f"was written")
+
+
+# Table groups of a cell, with their template and values text
+TABLE = re.compile(r"^ *(\w+) \(([^)]*)\) \{\n *values \((.*?)\);\n *\}", re.M | re.S)
+VALUES_TEXT = re.compile(r'\s*"[^"]*"(?:\s*,\s*\\?\s*"[^"]*")*\s*')
+NUMBERS = re.compile(r"^ *(area|capacitance|rise_capacitance|fall_capacitance|"
+                     r"max_capacitance) : ([^;]*);", re.M)
+
+
+def check_tables(path, text, cell, template):
+    """Fail unless every table fits its template's axes and holds finite numbers only."""
+    rows, columns = len(index_values(path, template, 1)), len(index_values(path, template, 2))
+
+    # Check each table against the template's axes
+    tables = list(TABLE.finditer(text))
+    if len(tables) != text.count("values ("):
+        raise KitError(f"{path}: {text.count('values (')} values entries, of which "
+                       f"{len(tables)} stand in a table group of their own")
+    for table in tables:
+        line = text.count("\n", 0, table.start()) + 1
+        where = f"{path}:{line}: {table.group(1)}"
+        if table.group(2) != f"grid_{cell}":
+            raise KitError(f"{where} uses template {table.group(2)}, not grid_{cell}")
+        if not VALUES_TEXT.fullmatch(table.group(3)):
+            raise KitError(f"{where} holds text besides its quoted rows")
+        found = re.findall(r'"([^"]*)"', table.group(3))
+        if len(found) != rows:
+            raise KitError(f"{where} has {len(found)} rows, index_1 has {rows} slews")
+        for number, row in enumerate(found, 1):
+            words = row.split(",")
+            if len(words) != columns:
+                raise KitError(f"{where} row {number} has {len(words)} values, index_2 has "
+                               f"{columns} loads")
+            for word in words:
+                if not finite(word):
+                    raise KitError(f"{where} row {number} holds {word.strip()!r}, not a "
+                                   f"finite number")
+
+    # Check the area and capacitances
+    for match in NUMBERS.finditer(text):
+        if not finite(match.group(2)):
+            line = text.count("\n", 0, match.start()) + 1
+            raise KitError(f"{path}:{line}: {match.group(1)} {match.group(2)!r} is not a "
+                           f"finite number")
+
+
+def finite(word):
+    try:
+        return math.isfinite(float(word))
+    except ValueError:
+        return False
+
+
 def index_values(path, template, index):
-    """Values of index_1 or index_2 of a template, as written."""
+    """Values of index_1 or index_2 of a template, as written; finite, positive and rising."""
     match = re.search(rf'index_{index} \("([^"]*)"\);', template)
     try:
-        return [float(word) for word in match.group(1).split(",")]
+        values = [float(word) for word in match.group(1).split(",")]
     except (AttributeError, ValueError):
         raise KitError(f"{path}: template lacks a numeric index_{index}") from None
+    if not all(math.isfinite(v) and v > 0 for v in values) \
+            or any(b <= a for a, b in zip(values, values[1:])):
+        raise KitError(f"{path}: template index_{index} is not a rising list of finite "
+                       f"positive numbers")
+    return values
 
 
 def max_transition(templates):
@@ -306,11 +398,10 @@ def current_hashes(kit, corner_name, cell, grids_path, root=ROOT, writer=True):
     With writer, the hashes of the measurement and Liberty modules are included,
     which a cell group records and a store does not.
     """
-    entry = grid.read_entries(grids_path).get((cell, corner_name))
-    if entry is None:
+    axes = grid.read_grids(grids_path).get((cell, corner_name))
+    if axes is None:
         raise KitError(f"{grids_path}: no grid for {cell} at {corner_name}")
-    slews = [v * 1e-9 for v in entry["slews_ns"]]
-    loads = [v * 1e-12 for v in entry["loads_pf"]]
+    slews, loads = axes
     found = provenance.hashes(kit, kit.corner(corner_name), slews, loads, ch.settings(), root)
     if writer:
         found.update(provenance.module_hashes(provenance.WRITER_MODULES, root))
@@ -396,31 +487,67 @@ def withdraw(kit, corner_name, cell, build, keep=(), log=print):
     paths = [store.store_path(build, kit.name, corner_name, cell),
              store.failure_path(build, kit.name, corner_name, cell),
              group_path(build, kit.name, corner_name, cell)]
-    library = liberty_path(build, kit, corner_name)
-    if holds_cell(library, cell):
-        paths.append(library)
+    paths += [library for library in libraries(build, kit, corner_name)
+              if holds_cell(library, cell)]
     for path in paths:
         if path.is_file() and path not in keep:
             path.unlink()
             log(f"removed {path}, which {cell} replaces")
 
 
-def assemble(kit, corner_name, cells, build, root=ROOT, log=print, grids_path=None):
+def libraries(build, kit, corner_name):
+    """The corner's library and every library of some of its cells, as paths."""
+    subsets = liberty_path(build, kit, corner_name).parent / SUBSET_FOLDER
+    return [liberty_path(build, kit, corner_name), *sorted(subsets.glob("*.lib"))]
+
+
+def withdraw_changed(kit, corner_name, cells, build, log=print):
+    """Remove each library of the corner whose text of one of cells differs from its group.
+
+    A library that holds the old tables of a cell whose group was just written
+    again no longer agrees with the groups, so it goes until the next assembly.
+    """
+    for library in libraries(build, kit, corner_name):
+        if not library.is_file():
+            continue
+        text = library.read_text(errors="replace")
+        for cell in cells:
+            if not holds_cell(library, cell):
+                continue
+            _, template, body = read_group(group_path(build, kit.name, corner_name, cell))
+            if template not in text or body not in text:
+                library.unlink()
+                log(f"removed {library}, whose {cell} differs from the group just written "
+                    f"(assemble the corner again)")
+                break
+
+
+def assemble(kit, corner_name, cells, build, root=ROOT, log=print, grids_path=None,
+             command=None):
     """Write a corner's library from the cell groups built here, else the committed ones.
 
-    A cell characterised here whose store holds failed points, or whose run
-    ended before it could store the cell, is left out, never replaced by its
-    committed group. Every group taken must match the current files. An
-    assembly that stops removes the corner's earlier library.
+    Cells that are every cell built at the corner give the corner's library.
+    Fewer give a library of those cells alone under subset_path, which never
+    takes the corner's name. A cell characterised here whose store holds failed
+    points, or whose run ended before it could store the cell, is left out,
+    never replaced by its committed group. Every group taken must match the
+    current files. An assembly that stops removes the library it was writing.
     """
+    if not cells:
+        raise KitError(f"{kit.name} {corner_name}: no cells to assemble")
+    if whole_corner(kit, corner_name, cells):
+        cells, library = kit.built[corner_name], liberty_path(build, kit, corner_name)
+    else:
+        library = subset_path(build, kit, corner_name, cells)
     try:
-        return assemble_groups(kit, corner_name, cells, build, root, log, grids_path)
+        return assemble_groups(kit, corner_name, cells, build, root, log, grids_path,
+                               library, command)
     except (KitError, store.StoreError):
-        liberty_path(build, kit, corner_name).unlink(missing_ok=True)
+        library.unlink(missing_ok=True)
         raise
 
 
-def assemble_groups(kit, corner_name, cells, build, root, log, grids_path):
+def assemble_groups(kit, corner_name, cells, build, root, log, grids_path, library, command):
     corner = kit.corner(corner_name)
     grids_path = grids_path or grids_file(kit, root)
     templates, bodies, left_out, sources = [], [], [], []
@@ -464,14 +591,16 @@ def assemble_groups(kit, corner_name, cells, build, root, log, grids_path):
         templates.append(template)
         bodies.append(body)
         sources.append(str(path))
-    library = liberty_path(build, kit, corner_name)
     if not bodies:
         raise KitError(f"{kit.name} {corner_name}: no cell could be written")
-    command = f"python -m crossings assemble --kit {kit.name} --corner {corner_name}"
-    if list(cells) != list(kit.built.get(corner_name, [])):
-        command += f" --cells {' '.join(cells)}"
+    whole = library == liberty_path(build, kit, corner_name)
+    if command is None:
+        command = f"python -m crossings assemble --kit {kit.name} --corner {corner_name}"
+        command += "" if whole else f" --cells {' '.join(cells)}"
     lines = [f"/* Generated by: {command} */",
              "/* Cell groups re-measured from the icy-crossings waveform store (ngspice). */"]
+    if not whole:
+        lines.append(f"/* Cells {', '.join(cells)} alone, not the library of {corner_name}. */")
     limit = max_transition(list(zip(sources, templates)))
     lines += header_lines(kit, corner, kit.thresholds, library_name(kit, corner_name),
                           limit_text(limit))

@@ -37,9 +37,22 @@ def render(template_name, **values):
         raise NgspiceError(f"deck {template_name}: no value for {error}") from None
 
 
+def launcher():
+    """Command prefix that kills an ngspice with SIGKILL when the process that started it ends.
+
+    setpriv sets the parent-death signal in the child itself, where preexec_fn would
+    run Python between fork and exec in a threaded process. The kernel sends the
+    signal when the starting thread ends, and each thread waits for its own ngspice.
+    """
+    if shutil.which("setpriv") is None:
+        raise NgspiceError("setpriv (util-linux) is not on PATH; every ngspice is started "
+                           "through it so that it ends with its command, even on SIGKILL")
+    return ["setpriv", "--pdeathsig", "KILL", "--"]
+
+
 @functools.lru_cache(maxsize=None)
 def version():
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    result = subprocess.run([*launcher(), "ngspice", "-v"], capture_output=True, text=True)
     match = re.search(r"ngspice-(\S+)", result.stdout + result.stderr)
     return match.group(1) if match else "unknown"
 
@@ -148,9 +161,9 @@ def restore_signals(earlier):
     CHILDREN.stopping = None
 
 
-def left_running(folder):
-    """Process ids of live ngspice processes whose working folder is inside folder."""
-    folder = str(Path(folder).resolve())
+def left_running(*folders):
+    """Process ids of live ngspice processes whose working folder is inside one of folders."""
+    folders = [str(Path(folder).resolve()) for folder in folders]
     found = []
     for entry in Path("/proc").iterdir():
         if not entry.name.isdigit():
@@ -161,10 +174,26 @@ def left_running(folder):
             state = (entry / "stat").read_text().rsplit(")", 1)[1].split()[0]
         except OSError:
             continue
-        if name == "ngspice" and state != "Z" and (cwd == folder
-                                                   or cwd.startswith(folder + os.sep)):
+        if name == "ngspice" and state != "Z" and any(
+                cwd == folder or cwd.startswith(folder + os.sep) for folder in folders):
             found.append(int(entry.name))
     return sorted(found)
+
+
+def refuse_left_running(folders):
+    """Fail while an ngspice of an earlier, killed run still runs in one of the run folders."""
+    running = left_running(*folders)
+    if running:
+        places = "; ".join(f"{pid} in {working_folder(pid)}" for pid in running)
+        raise NgspiceError(f"ngspice process(es) of an earlier run that was killed still run "
+                           f"in this command's run folders ({places}); end them first")
+
+
+def working_folder(pid):
+    try:
+        return os.readlink(f"/proc/{pid}/cwd")
+    except OSError:
+        return "a folder it has since left"
 
 
 def run_deck(kit, folder, name, text):
@@ -181,7 +210,7 @@ def run_deck(kit, folder, name, text):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if kit.pdk:
         environment["PDK"] = kit.pdk
-    command = ["ngspice"]
+    command = [*launcher(), "ngspice"]
     if kit.ngbehavior:
         command += ["-D", f"ngbehavior={kit.ngbehavior}"]
     command += ["-b", "-o", log.name, "-r", deck.with_suffix(".raw").name, deck.name]

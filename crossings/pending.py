@@ -2,6 +2,7 @@
 
 import fnmatch
 import re
+import unicodedata
 from pathlib import Path
 
 # Checks whose misses never stand on the list
@@ -25,6 +26,10 @@ def read_rows(path):
             from None
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
+        hidden = invisible(line)
+        if hidden:
+            raise PendingError(f"{path}:{number}: row holds the invisible character {hidden}, "
+                               f"which no key may hold; remove it: {line!r}")
         if not line.strip() or line.startswith("#"):
             continue
         match = ROW.match(line)
@@ -35,6 +40,19 @@ def read_rows(path):
             raise PendingError(f"{path}:{number}: key is not NAME:CHECK[:ITEM]: {line!r}")
         rows.append((number, match.group("key"), match.group("reason")))
     return rows
+
+
+def invisible(line):
+    """The first control or format character of a line other than a tab, as 'U+FEFF (NAME)'.
+
+    A byte-order mark or a zero-width space ahead of a key hides it from every rule, so
+    such a row is refused rather than read.
+    """
+    for character in line:
+        if character != "\t" and unicodedata.category(character) in ("Cc", "Cf"):
+            name = unicodedata.name(character, "unnamed")
+            return f"U+{ord(character):04X} ({name})"
+    return None
 
 
 def violations(rows):

@@ -6,6 +6,7 @@ import numpy as np
 
 from . import characterise as ch
 from . import files, ngspice, store
+from .liberty import whole_corner
 from .logic import Arc
 from .measure import MeasureError, Thresholds, allowed, bilinear, delay, slew, worst_miss
 from .ngspice import NgspiceError, number
@@ -149,9 +150,21 @@ def direct_values(kit, corner, cell, build, count, seed, thresholds):
     return compare(stored, direct)
 
 
-def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
+def report_path(build, kit, corner_name, cells):
+    """The corner's report for every cell built there, else a report named after the cells."""
+    base = f"{kit.name}_{corner_name}"
+    name = base if whole_corner(kit, corner_name, cells) else files.subset_name(base, cells)
+    return Path(build) / "reports" / "remeasure" / f"{name}.md"
+
+
+def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print, command=None):
     """Compare store re-measurements with direct .measure runs off the grid."""
     corner = kit.corner(corner_name)
+    report = report_path(build, kit, corner_name, cells)
+    built = kit.built.get(corner_name, [])
+    if command is None:
+        command = (f"python -m crossings remeasure --kit {kit.name} --corner {corner.name} "
+                   f"--cells {' '.join(cells)}")
     thresholds = Thresholds.from_header(kit.thresholds)
     pairs, per_cell = [], []
     for cell in cells:
@@ -163,10 +176,13 @@ def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
     (label, value, reference), ratio = worst_miss(pairs, BOUND_PERCENT, BOUND_PICOSECONDS)
     failed = [(l, v, r) for l, v, r in pairs
               if abs(v - r) > allowed(r, BOUND_PERCENT, BOUND_PICOSECONDS)]
+    scope = (f"every cell built at {corner.name}" if whole_corner(kit, corner_name, cells)
+             else f"{len(cells)} of the {len(built)} cells built at {corner.name}, not the "
+                  f"corner's report")
     lines = [f"# Re-measurement against direct .measure, {kit.name} {corner.name}", "",
-             f"Made by: python -m crossings remeasure --kit {kit.name} --corner {corner.name} "
-             f"--cells {' '.join(cells)} (seed {seed}, {count} random points and one in the "
+             f"Made by: {command} (seed {seed}, {count} random points and one in the "
              f"last interval per arc).", "",
+             f"Cells: {', '.join(cells)}, {scope}.", "",
              f"{len(pairs)} values compared, {len(failed)} beyond {BOUND_PERCENT:g}% or "
              f"{BOUND_PICOSECONDS:g} ps.", "",
              f"Worst: {label}: store {value * 1e12:.3f} ps, direct {reference * 1e12:.3f} ps "
@@ -174,7 +190,6 @@ def check(kit, corner_name, cells, build, count=6, seed=20261219, log=print):
              "| cell | values | worst share of the bound | worst value |", "|---|---|---|---|",
              *per_cell, ""]
     lines += [f"- miss {l}: store {v * 1e12:.3f} ps, direct {r * 1e12:.3f} ps" for l, v, r in failed]
-    report = Path(build) / "reports" / "remeasure" / f"{kit.name}_{corner.name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     files.write_text(report, "\n".join(lines) + "\n")
     for line in lines:

@@ -2,14 +2,18 @@
 
 import hashlib
 import json
+import math
+import os
+import re
 import resource
+import string
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import files, ngspice, tables
+from . import files, ngspice, provenance, tables
 from .kit import KitError
 from .netlist import read_subckt
 
@@ -29,13 +33,19 @@ FAMILIES = {
         "charges": (),
         "capacitances": ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd",
                          "css", "csb", "cbg", "cbd", "cbs", "cbb"),
-        "extrinsic": ("cgsol", "cgdol", "cjs", "cjd"),
+        "extrinsic": ("cgsol", "cgdol", "cjs", "cjd", "lp_cgbov", "mult"),
         "internal": (),
     },
 }
 
 CURRENTS = ("id", "ig", "ib")
 SOURCES = {"id": "vd", "ig": "vg", "ib": "vb"}
+
+# Fields that the [sweep] instance template may name
+INSTANCE_FIELDS = ("instance", "model")
+
+# Records beside a set's tables; a sweep removes them before it writes its first table
+SET_RECORDS = ("sweep.json", "check.json", "charge.json")
 
 
 class SweepError(Exception):
@@ -49,6 +59,7 @@ class Geometry:
     params: str
     cells: tuple
     reference: bool
+    fingers: int = 1
 
     @property
     def name(self):
@@ -91,7 +102,58 @@ def sweep_settings(kit):
     if data["family"] not in FAMILIES:
         raise KitError(f"{kit.path}: [sweep] family {data['family']!r} is not one of "
                        f"{', '.join(FAMILIES)}")
+    check_instance(kit, data["instance"])
+    if "fingers" in data and (not isinstance(data["fingers"], str) or not data["fingers"].strip()):
+        raise KitError(f"{kit.path}: [sweep] fingers is {data['fingers']!r}, not the name of a "
+                       f"device parameter")
     return data
+
+
+def check_instance(kit, template):
+    """Fail unless the instance template names only known fields, {instance} among them."""
+    where = f"{kit.path}: [sweep] instance {template!r}"
+    if not isinstance(template, str):
+        raise KitError(f"{where} is not a string")
+    try:
+        names = [parsed[1] for parsed in string.Formatter().parse(template)
+                 if parsed[1] is not None]
+    except ValueError as error:
+        raise KitError(f"{where} is not a valid template ({error})") from None
+    unknown = [name for name in names if name not in INSTANCE_FIELDS]
+    if unknown:
+        raise KitError(f"{where} names {{{unknown[0]}}}; the fields are "
+                       f"{', '.join('{' + name + '}' for name in INSTANCE_FIELDS)}")
+    if "instance" not in names:
+        raise KitError(f"{where} lacks {{instance}}, so every device would share one path")
+    try:
+        template.format(instance="x1", model="m")
+    except (ValueError, IndexError, KeyError) as error:
+        raise KitError(f"{where} is not a valid template ({error})") from None
+
+
+def model_sections(kit):
+    """The model file of a kit, found as ngspice finds it, and the .lib sections it defines."""
+    folders, _ = provenance.spiceinit_paths(kit.spiceinit, kit.pdk)
+    path = Path(kit.models)
+    if not path.is_absolute():
+        path = next((folder / path for folder in folders if (folder / path).is_file()), path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise KitError(f"{kit.path}: models file {kit.models} can't be read "
+                       f"({error.strerror})") from None
+    found = re.findall(r"^[ \t]*\.lib[ \t]+(\S+)[ \t]*$", text, re.I | re.M)
+    return path, {name.lower() for name in found}
+
+
+def check_sections(kit):
+    """Fail unless the model file defines the section of every process the sweep sets use."""
+    path, defined = model_sections(kit)
+    for process in sorted({item.process for item in sweep_sets(kit)}):
+        section = kit.sections.get(process)
+        if not isinstance(section, str) or section.lower() not in defined:
+            raise KitError(f"{kit.path}: [sections] {process} = {section!r} is not a .lib "
+                           f"section of {path} (it defines {', '.join(sorted(defined))})")
 
 
 def device_types(kit):
@@ -118,9 +180,13 @@ def required_range(kit):
 
 def parse_axis(spec, where):
     """An axis written as [v0, step, v1, step, v2, ...] with whole steps in each segment."""
-    if (not isinstance(spec, list) or len(spec) < 3 or len(spec) % 2 == 0
-            or not all(isinstance(value, (int, float)) for value in spec)):
+    if not isinstance(spec, list) or len(spec) < 3 or len(spec) % 2 == 0:
         raise KitError(f"{where}: an axis is [start, step, stop, step, stop ...] in volts")
+    for number, value in enumerate(spec):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise KitError(f"{where}: entry {number} ({value!r}) is not a finite number "
+                           f"of volts")
     segments = []
     start = float(spec[0])
     for index in range(1, len(spec), 2):
@@ -146,8 +212,12 @@ def sweep_plan(kit):
                            f"but the tables must reach {low:g} to {high:g} V")
         if values.size < 4:
             raise KitError(f"{kit.path}: [sweep] {name} needs at least 4 values")
+        if not np.any(np.abs(values) < 1e-9):
+            raise KitError(f"{kit.path}: [sweep] {name} has no 0 V value; the charges are "
+                           f"integrated from the origin")
         axes.append(values)
         segments.append(parts)
+    check_sections(kit)
     return Plan(settings["family"], settings["instance"], tuple(axes), tuple(segments))
 
 
@@ -220,10 +290,38 @@ def geometries(kit):
         reference = " ".join(entry["reference"].split())
         for (used, params), cells in found.items():
             if used == model:
-                result.append(Geometry(model, entry["type"], params, cells, params == reference))
+                result.append(Geometry(model, entry["type"], params, cells, params == reference,
+                                       finger_count(kit, model, params)))
         if (model, reference) not in found:
-            result.append(Geometry(model, entry["type"], reference, (), True))
+            result.append(Geometry(model, entry["type"], reference, (), True,
+                                   finger_count(kit, model, reference)))
     return result
+
+
+def finger_count(kit, model, params):
+    """Finger count of a device line, from the parameter that [sweep] fingers names.
+
+    PSP reports its gate-bulk overlap capacitance for one finger only, so a kit of
+    that family names the parameter of its device lines that gives the count.
+    """
+    settings = kit.raw.get("sweep", {})
+    key = settings.get("fingers") if isinstance(settings, dict) else None
+    if key is None:
+        return 1
+    found = re.findall(rf"(?:^|\s){re.escape(key)}=(\S+)", params)
+    try:
+        count = float(found[0]) if len(found) == 1 else None
+    except ValueError:
+        count = None
+    if count is None or count < 1 or count != int(count):
+        raise KitError(f"{kit.netlist}: {model} {params!r} gives no whole finger count "
+                       f"{key}=, which {kit.path} [sweep] fingers names")
+    return int(count)
+
+
+def gate_bulk_overlap(caps, geometry):
+    """PSP's gate-bulk overlap capacitance of a whole device: one finger's times fingers and mult."""
+    return caps["lp_cgbov"] * caps["mult"] * geometry.fingers
 
 
 def find_geometry(kit, model, params):
@@ -404,7 +502,8 @@ def curves_of(family_name, geometry, index, vectors, names, along, group):
         overlap = {"gs": caps["cgso"], "gd": caps["cgdo"], "gb": caps["cgbo"]}
         junction = {"bs": caps["capbs"], "bd": caps["capbd"]}
     else:
-        overlap = {"gs": caps["cgsol"], "gd": caps["cgdol"], "gb": zero}
+        overlap = {"gs": caps["cgsol"], "gd": caps["cgdol"],
+                   "gb": gate_bulk_overlap(caps, geometry) + zero}
         junction = {"bs": caps["cjs"], "bd": caps["cjd"]}
     origin = tables.origin_index(along)
 
@@ -540,7 +639,9 @@ def run_sweep(kit, sweep_set, build, log=print, geometries_list=None, plan=None)
     Returns the arrays per geometry in n-type index order, the 1-D sweeps, the line
     data of the integration check and the run's timing.
     """
-    plan = plan or sweep_plan(kit)
+    # Check the kit's [sweep] and model sections even when a part of the plan is given
+    kit_plan = sweep_plan(kit)
+    plan = plan or kit_plan
     for axis in plan.axes:
         tables.origin_index(axis)
     geometries_list = geometries_list or geometries(kit)
@@ -595,6 +696,194 @@ def _children_cpu():
 
 def write_summary(path, summary):
     files.write_text(path, json.dumps(summary, indent=1, sort_keys=True) + "\n")
+
+
+# Set records and table reads
+
+# Modules that turn a sweep's vectors into tables
+TABLE_MODULES = ("sweep", "tables")
+
+
+def deck_digest(kit, sweep_set):
+    """Hash of what a set's tables are made from besides the kit's axes and devices.
+
+    It covers the sweep deck template, the model line of the set's process, the
+    model files that line reaches and the modules that build the tables, so a table
+    from another model section, PDK release or table code is refused.
+    """
+    models, missing = provenance.reached_files(kit.models, kit.spiceinit, kit.pdk)
+    stamps = tuple((str(path), os.stat(path).st_size, os.stat(path).st_mtime_ns)
+                   for path in models)
+    parts = [(ngspice.DECKS / "device_sweep.sp").read_text(),
+             f".lib {kit.models} {kit.sections[sweep_set.process]}",
+             provenance.stamped_hash(stamps, tuple(missing)),
+             json.dumps(provenance.module_hashes(TABLE_MODULES), sort_keys=True)]
+    return ngspice.deck_hash("\n".join(parts))
+
+
+def charge_source(plan):
+    return "reported" if FAMILIES[plan.family]["charges"] else "integrated"
+
+
+def table_meta(kit, sweep_set, plan, geometry, version, deck):
+    return {"format": tables.FORMAT, "kit": kit.name, "process": sweep_set.process,
+            "temperature": f"{sweep_set.temperature:g}", "ngspice": version,
+            "model": geometry.model, "polarity": geometry.polarity,
+            "params": geometry.params, "cells": " ".join(geometry.cells),
+            "reference": str(geometry.reference), "charges": charge_source(plan), "deck": deck}
+
+
+def set_command(kit, sweep_set, command="sweep"):
+    return (f"python -m crossings {command} --kit {kit.name} --process {sweep_set.process} "
+            f"--temp {sweep_set.temperature:g}")
+
+
+def axis_difference(found, wanted):
+    """How one axis differs from another, or None where they agree within 1 nV."""
+    found, wanted = np.asarray(found, dtype=float), np.asarray(wanted, dtype=float)
+    if found.shape == wanted.shape:
+        apart = np.flatnonzero(np.abs(found - wanted) > 1e-9)
+        if apart.size == 0:
+            return None
+        return (f"value {apart[0]} is {found[apart[0]]:.9g} V against "
+                f"{wanted[apart[0]]:.9g} V")
+    if found.size == 0:
+        return f"no values against {wanted.size}"
+    return (f"{found.size} values from {found[0]:g} to {found[-1]:g} V against "
+            f"{wanted.size} from {wanted[0]:g} to {wanted[-1]:g} V")
+
+
+def load_table(kit, sweep_set, build, geometry, plan=None):
+    """A geometry's table, checked against the kit, the set, this ngspice and the plan."""
+    plan = plan or sweep_plan(kit)
+    path = tables.table_path(build, kit.name, sweep_set.name, geometry.name)
+    expected = {"model": geometry.model, "polarity": geometry.polarity,
+                "params": geometry.params, "charges": charge_source(plan),
+                "ngspice": ngspice.version(), "deck": deck_digest(kit, sweep_set)}
+    table = tables.read_table(path, kit.name, sweep_set.process, sweep_set.temperature,
+                              expected)
+    axes = table.axes if geometry.polarity == "n" else tuple(-axis[::-1] for axis in table.axes)
+    for name, found, wanted in zip(tables.AXES, axes, plan.axes):
+        difference = axis_difference(found, wanted)
+        if difference:
+            raise tables.TableError(f"{path}: axis {name} differs from the [sweep] plan of "
+                                    f"{kit.path} ({difference}); sweep the set again "
+                                    f"({set_command(kit, sweep_set)})")
+    return table
+
+
+def read_record(path, what):
+    """A JSON record beside the tables."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise tables.TableError(f"{path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise tables.TableError(f"{path}: damaged {what} ({error})") from None
+    if not isinstance(data, dict):
+        raise tables.TableError(f"{path}: damaged {what}, not a JSON object")
+    return data
+
+
+KINDS = {str: "a string", int: "a whole number", float: "a finite number", bool: "true or false",
+         list: "a list", dict: "an object"}
+
+
+def record_field(data, path, key, kind, where=""):
+    """data[key], failing with the file and key unless it is there and of its kind."""
+    if key not in data:
+        raise tables.TableError(f"{path}: damaged record, lacks {where}{key}")
+    value = data[key]
+    if kind is float:
+        fits = (isinstance(value, (int, float)) and not isinstance(value, bool)
+                and math.isfinite(value))
+    else:
+        fits = isinstance(value, kind) and (kind is bool or not isinstance(value, bool))
+    if not fits:
+        raise tables.TableError(f"{path}: damaged record, {where}{key} is {value!r}, not "
+                                f"{KINDS[kind]}")
+    return value
+
+
+def check_names(path, found, wanted, what):
+    missing = [name for name in wanted if name not in found]
+    extra = [name for name in found if name not in wanted]
+    if missing:
+        raise tables.TableError(f"{path}: {what} lacks the tables {', '.join(missing)} that "
+                                f"the kit's cells need")
+    if extra or len(found) != len(wanted):
+        raise tables.TableError(f"{path}: {what} lists tables the kit does not have or lists "
+                                f"one twice: {', '.join(extra) or ', '.join(found)}")
+
+
+def check_summary(path, summary, kit, sweep_set, plan, geometries_list):
+    """Fail unless a set's summary is whole and made for this kit, set, ngspice and plan."""
+    if summary.get("format") != tables.FORMAT:
+        found = repr(summary["format"]) if "format" in summary else "an earlier format"
+        raise tables.TableError(f"{path}: written for {found}, expected {tables.FORMAT!r}; "
+                                f"sweep the set again ({set_command(kit, sweep_set)})")
+    for key, kind in (("kit", str), ("set", str), ("ngspice", str),
+                      ("family", str), ("command", str), ("vdd", float), ("timing", dict),
+                      ("axes", dict), ("geometries", list)):
+        record_field(summary, path, key, kind)
+    for key in ("points", "slices", "ngspice_wall_s", "ngspice_cpu_s", "python_cpu_s",
+                "total_wall_s"):
+        record_field(summary["timing"], path, key, float, "timing.")
+    wanted = {"kit": kit.name, "set": sweep_set.name, "family": plan.family,
+              "ngspice": ngspice.version()}
+    for key, value in wanted.items():
+        if summary[key] != value:
+            raise tables.TableError(f"{path}: {key} is {summary[key]!r}, not {value!r}")
+    for name, axis in zip(tables.AXES, plan.axes):
+        values = record_field(summary["axes"], path, name, list, "axes.")
+        for number in range(len(values)):
+            record_field(dict(enumerate(values)), path, number, float, f"axes.{name}.")
+        difference = axis_difference(values, axis)
+        if difference:
+            raise tables.TableError(f"{path}: axis {name} differs from the [sweep] plan of "
+                                    f"{kit.path} ({difference}); sweep the set again "
+                                    f"({set_command(kit, sweep_set)})")
+    names = []
+    for number, item in enumerate(summary["geometries"]):
+        where = f"geometries.{number}."
+        if not isinstance(item, dict):
+            raise tables.TableError(f"{path}: damaged record, {where[:-1]} is not an object")
+        names.append(record_field(item, path, "name", str, where))
+        for key, kind in (("model", str), ("params", str), ("cells", list),
+                          ("reference", bool), ("charges", dict)):
+            record_field(item, path, key, kind, where)
+        for charge in tables.CHARGES:
+            part = record_field(item["charges"], path, charge, dict, f"{where}charges.")
+            record_field(part, path, "worst_of_span_pct", float, f"{where}charges.{charge}.")
+    check_names(path, names, [geometry.name for geometry in geometries_list], "the summary")
+
+
+def check_record(path, check, kit, sweep_set, checksums):
+    """Fail unless a table check is whole and was made on these very tables."""
+    for key, kind in (("kit", str), ("set", str), ("seed", int), ("points", int),
+                      ("segments", int), ("current_bound", float), ("current_floor", float),
+                      ("charge_bound", float), ("charge_floor", float), ("pass", bool),
+                      ("geometries", list), ("tables", dict)):
+        record_field(check, path, key, kind)
+    for key, value in (("kit", kit.name), ("set", sweep_set.name)):
+        if check[key] != value:
+            raise tables.TableError(f"{path}: {key} is {check[key]!r}, not {value!r}")
+    names = []
+    for number, item in enumerate(check["geometries"]):
+        where = f"geometries.{number}."
+        if not isinstance(item, dict):
+            raise tables.TableError(f"{path}: damaged record, {where[:-1]} is not an object")
+        names.append(record_field(item, path, "name", str, where))
+        for quantity in (*tables.CURRENTS, *tables.CHARGES):
+            part = record_field(item, path, quantity, dict, where)
+            record_field(part, path, "worst_pct", float, f"{where}{quantity}.")
+            record_field(part, path, "pass", bool, f"{where}{quantity}.")
+    check_names(path, names, list(checksums), "the check")
+    for name, value in checksums.items():
+        if check["tables"].get(name) != value:
+            raise tables.TableError(f"{path}: was made on other tables than these "
+                                    f"({name}.npz has changed since); run the check again "
+                                    f"({set_command(kit, sweep_set, 'table-check')})")
 
 
 def on_current(table, vdd, sign):
@@ -660,6 +949,60 @@ def to_actual(geometry, axes, arrays):
     return axes, {name: np.flip(array) for name, array in arrays.items()}
 
 
+@dataclass
+class TableSet:
+    """A set's summary, its table check and the tables kept in memory, checked together."""
+    sweep_set: SweepSet
+    folder: Path
+    plan: Plan
+    geometries: list
+    summary: dict
+    check: dict | None
+    tables: dict = field(default_factory=dict)
+
+
+def load_set(kit, sweep_set, build, plan=None, geometries_list=None, checked=False, keep=None):
+    """Read and check a whole set: its summary, every table and, when checked, its check.
+
+    keep names the geometries whose tables stay in memory, every one by default;
+    the others are read, checked and dropped.
+    """
+    plan = plan or sweep_plan(kit)
+    geometries_list = geometries_list or geometries(kit)
+    folder = tables.table_folder(build, kit.name, sweep_set.name)
+    summary_path = folder / "sweep.json"
+    if not summary_path.is_file():
+        raise tables.TableError(f"{summary_path}: sweep summary not found; the set was never "
+                                f"swept or its last sweep did not finish "
+                                f"({set_command(kit, sweep_set)})")
+    summary = read_record(summary_path, "sweep summary")
+    check_summary(summary_path, summary, kit, sweep_set, plan, geometries_list)
+
+    kept, checksums = {}, {}
+    for geometry in geometries_list:
+        table = load_table(kit, sweep_set, build, geometry, plan)
+        checksums[geometry.name] = table.checksum
+        if keep is None or geometry.name in keep:
+            kept[geometry.name] = table
+        del table
+
+    check = None
+    if checked:
+        check_path = folder / "check.json"
+        if not check_path.is_file():
+            raise tables.TableError(f"{check_path}: table check not found; check the set "
+                                    f"({set_command(kit, sweep_set, 'table-check')})")
+        check = read_record(check_path, "table check")
+        check_record(check_path, check, kit, sweep_set, checksums)
+    return TableSet(sweep_set, folder, plan, list(geometries_list), summary, check, kept)
+
+
+def clear_set(folder):
+    """Remove a set's records, so that no reader takes a set in the making for a whole one."""
+    for name in SET_RECORDS:
+        (Path(folder) / name).unlink(missing_ok=True)
+
+
 def build_set(kit, sweep_set, build, command, log=print, geometries_list=None, plan=None):
     """Sweep a set, write one table a geometry and a summary of the run."""
     wall = time.time()
@@ -673,14 +1016,18 @@ def build_set(kit, sweep_set, build, command, log=print, geometries_list=None, p
     folder = tables.table_folder(build, kit.name, sweep_set.name)
     origin = tuple(tables.origin_index(axis) for axis in plan.axes)
     reverse = (plan.axes[1] < 0)[None, :, None]
-    deck = ngspice.deck_hash((ngspice.DECKS / "device_sweep.sp").read_text())
-    summary = {"kit": kit.name, "set": sweep_set.name, "process": sweep_set.process,
-               "temperature": sweep_set.temperature, "vdd": vdd, "ngspice": version,
-               "command": command, "family": plan.family, "timing": timing,
-               "axes": {name: [float(axis[0]), float(axis[-1]), int(axis.size)]
+    deck = deck_digest(kit, sweep_set)
+    summary = {"format": tables.FORMAT, "kit": kit.name, "set": sweep_set.name,
+               "process": sweep_set.process, "temperature": sweep_set.temperature, "vdd": vdd,
+               "ngspice": version, "command": command, "family": plan.family,
+               "timing": timing,
+               "axes": {name: [float(value) for value in axis]
                         for name, axis in zip(tables.AXES, plan.axes)},
                "geometries": []}
 
+    # Remove the summary and checks first and write the summary last, so that an
+    # interrupted sweep leaves a set that every reader refuses
+    clear_set(folder)
     for index, geometry in enumerate(geometries_list, 1):
         arrays = {name: data.pop((index, name)) for name in CURRENTS}
         arrays["is"] = -(arrays["id"] + arrays["ig"] + arrays["ib"])
@@ -704,7 +1051,8 @@ def build_set(kit, sweep_set, build, command, log=print, geometries_list=None, p
         else:
             caps = tables.physical(plan.family, {name: data.pop((index, name))
                                                  for name in family["capacitances"]}, reverse)
-            caps.update({name: np.zeros_like(caps["cgg"]) for name in family["extrinsic"]})
+            caps.update({name: np.zeros_like(caps["cgg"])
+                         for name in (*family["extrinsic"], "cgbov")})
             slopes = tables.charge_slopes(plan.family, caps, geometry.sign, "intrinsic")
             del caps
             charges = tables.integrate_table(plan.axes, slopes, origin)
@@ -731,16 +1079,11 @@ def build_set(kit, sweep_set, build, command, log=print, geometries_list=None, p
         junction_curves = {name: curve_to_actual(geometry, *curves[name], name.startswith("t"))
                            for name in tables.CURVES}
 
-        meta = {"format": tables.FORMAT, "kit": kit.name, "process": sweep_set.process,
-                "temperature": f"{sweep_set.temperature:g}", "ngspice": version,
-                "model": geometry.model, "polarity": geometry.polarity,
-                "params": geometry.params, "cells": " ".join(geometry.cells),
-                "reference": str(geometry.reference),
-                "charges": "reported" if family["charges"] else "integrated", "deck": deck}
+        meta = table_meta(kit, sweep_set, plan, geometry, version, deck)
         path = folder / f"{geometry.name}.npz"
         tables.write_table(path, meta, axes, arrays, junction_curves)
         del arrays
-        tables.read_table(path, kit.name, sweep_set.process, sweep_set.temperature)
+        load_table(kit, sweep_set, build, geometry, plan)
         summary["geometries"].append({
             "name": geometry.name, "model": geometry.model, "params": geometry.params,
             "cells": list(geometry.cells), "reference": geometry.reference, "charges": checks})

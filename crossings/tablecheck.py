@@ -17,6 +17,12 @@ CHARGE_FLOOR = 0.01
 SEED = 20261219
 POINTS = 300
 SEGMENTS = 45
+
+# Fewest points and segments a check may take: its first four points lie in last
+# intervals (one for each axis and one for all three), and its segments take the
+# three axes in turn
+MIN_POINTS = 4
+MIN_SEGMENTS = 3
 SEGMENT_STEPS = 200
 ATTEMPTS = 1000
 CURRENTS = ("id", "ig", "ib", "is")
@@ -67,10 +73,16 @@ def passes(error, bound):
 
 
 def check_points(value, bound, floor):
-    """Count, index of the worst, relative errors and mask of the entries above the floor."""
+    """Count, index of the worst, relative errors and mask of the entries above the floor.
+
+    An entry counts where ngspice or the table exceeds the floor, so a table value far
+    above a small ngspice one is caught. Its error is taken relative to the ngspice
+    value, or to the floor where ngspice lies below it.
+    """
     direct, table = value
-    counted = np.abs(direct) > floor
-    errors = np.where(counted, np.abs(table - direct) / np.where(counted, np.abs(direct), 1), 0)
+    counted = np.maximum(np.abs(direct), np.abs(table)) > floor
+    scale = np.maximum(np.abs(direct), floor)
+    errors = np.where(counted, np.abs(table - direct) / scale, 0)
     if not counted.any():
         return 0, None, errors, counted
     worst = int(np.argmax(errors))
@@ -203,6 +215,7 @@ def direct_charge_differences(kit, sweep_set, geometries_list, plan, segments, f
                 differences[geometry.name] = {key: float(totals[key][1] - totals[key][0])
                                               for key in CHARGES}
             else:
+                values["cgbov"] = sweep.gate_bulk_overlap(values, geometry)
                 slopes = tables.charge_slopes(plan.family, values, geometry.sign, "total")
                 differences[geometry.name] = {
                     key: float(tables.cumulative(along, slopes[key][axis], 0)[-1])
@@ -212,16 +225,28 @@ def direct_charge_differences(kit, sweep_set, geometries_list, plan, segments, f
     return result
 
 
+def check_counts(count, segment_count):
+    """Fail unless a check takes at least its minimum points and segments."""
+    for option, value, minimum, reason in (
+            ("--points", count, MIN_POINTS, "its first four points lie in last intervals"),
+            ("--segments", segment_count, MIN_SEGMENTS,
+             "its segments take each of the three axes in turn")):
+        if isinstance(value, bool) or not isinstance(value, int) or value < minimum:
+            raise CheckError(f"{option} {value} is below the table check's minimum of "
+                             f"{minimum}, as {reason}")
+
+
 def check_set(kit, sweep_set, build, geometries_list=None, plan=None, count=POINTS,
               segment_count=SEGMENTS, seed=SEED, log=print):
     """Compare every table of a set with direct runs at off-grid points."""
-    plan = plan or sweep.sweep_plan(kit)
-    geometries_list = geometries_list or sweep.geometries(kit)
+    check_counts(count, segment_count)
+    kit_plan = sweep.sweep_plan(kit)
+    plan = plan or kit_plan
+    table_set = sweep.load_set(kit, sweep_set, build, plan, geometries_list)
+    geometries_list = table_set.geometries
+    loaded = table_set.tables
     vdd = sweep.set_vdd(kit, sweep_set)
     folder = Path(build) / "runs" / kit.name / f"check_{sweep_set.name}"
-    loaded = {geometry.name: tables.read_table(
-        tables.table_path(build, kit.name, sweep_set.name, geometry.name),
-        kit.name, sweep_set.process, sweep_set.temperature) for geometry in geometries_list}
 
     # Draw points and segments on the n-type grid
     rng = np.random.default_rng(seed)
@@ -235,7 +260,9 @@ def check_set(kit, sweep_set, build, geometries_list=None, plan=None, count=POIN
 
     report = {"kit": kit.name, "set": sweep_set.name, "seed": seed, "points": count,
               "segments": segment_count, "current_bound": CURRENT_BOUND,
-              "charge_bound": CHARGE_BOUND, "geometries": []}
+              "current_floor": CURRENT_FLOOR, "charge_bound": CHARGE_BOUND,
+              "charge_floor": CHARGE_FLOOR, "geometries": [],
+              "tables": {name: table.checksum for name, table in loaded.items()}}
     passed = True
     for index, geometry in enumerate(geometries_list, 1):
         table = loaded[geometry.name]
@@ -308,75 +335,104 @@ def write_report(path, report):
     files.write_text(path, json.dumps(report, indent=1, sort_keys=True) + "\n")
 
 
-def write_tables_report(path, kit, build, command):
-    """Sweep times, off-grid accuracy and charge checks of every built set."""
+def accept_check(kit, table_set):
+    """Fail unless a set's check took today's bounds and floors and the minimum counts."""
+    check, path = table_set.check, table_set.folder / "check.json"
+    again = sweep.set_command(kit, table_set.sweep_set, "table-check")
+    for key, value in (("current_bound", CURRENT_BOUND), ("current_floor", CURRENT_FLOOR),
+                       ("charge_bound", CHARGE_BOUND), ("charge_floor", CHARGE_FLOOR)):
+        if check.get(key) != value:
+            raise CheckError(f"{path}: {key} is {check.get(key)!r}, the check now takes "
+                             f"{value}; run it again ({again})")
+    for key, minimum in (("points", MIN_POINTS), ("segments", MIN_SEGMENTS)):
+        if check[key] < minimum:
+            raise CheckError(f"{path}: {key} {check[key]} is below the check's minimum of "
+                             f"{minimum}; run it again ({again})")
+
+
+def count_words(numbers):
+    numbers = [str(number) for number in numbers]
+    return numbers[0] if len(numbers) == 1 else f"{', '.join(numbers[:-1])} and {numbers[-1]}"
+
+
+def tables_report_text(kit, table_sets, command, subset=False, extra=()):
+    """Sweep times, off-grid accuracy and charge checks of the given complete sets.
+
+    extra holds lines of further sections, which end the report.
+    """
+    every = sweep.sweep_sets(kit)
     lines = [f"# Device tables, {kit.name}", "",
-             f"Generated by `{command}` from the summaries that `python -m crossings sweep` "
-             "and `python -m crossings table-check` leave beside the tables. Do not edit.", "",
-             "## Sweeps", "",
-             "| set | T (C) | geometries | points a geometry | ngspice wall (s) | ngspice CPU (s) "
-             "| whole task, wall (s) | table check |", "|---|---|---|---|---|---|---|---|"]
-    built, checks, missing = [], {}, []
-    for sweep_set in sweep.sweep_sets(kit):
-        folder = tables.table_folder(build, kit.name, sweep_set.name)
-        summary_path, check_path = folder / "sweep.json", folder / "check.json"
-        if not summary_path.is_file():
-            missing.append(sweep_set.name)
-            continue
-        summary = json.loads(summary_path.read_text())
-        check = json.loads(check_path.read_text()) if check_path.is_file() else None
-        built.append(summary)
-        checks[sweep_set.name] = check
-        state = "not run" if check is None else ("pass" if check["pass"] else "FAIL")
+             f"Generated by `{command}` from the records that `python -m crossings sweep`, "
+             "`python -m crossings table-check` and `python -m crossings charge-check` leave "
+             "beside the tables. Do not edit.", ""]
+    if subset:
+        names = count_words([table_set.sweep_set.name for table_set in table_sets])
+        lines += [f"This report covers {len(table_sets)} of the kit's {len(every)} sets "
+                  f"({names}), chosen with `--sets`. The full report takes every set.", ""]
+    lines += ["## Sweeps", "",
+              "| set | T (C) | geometries | points a geometry | ngspice wall (s) | ngspice CPU (s) "
+              "| whole task, wall (s) | check points | check segments | table check |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for table_set in table_sets:
+        summary, check = table_set.summary, table_set.check
         timing = summary["timing"]
-        lines.append(f"| {sweep_set.name} | {sweep_set.temperature:g} | "
+        lines.append(f"| {table_set.sweep_set.name} | {table_set.sweep_set.temperature:g} | "
                      f"{len(summary['geometries'])} | {timing['points']} | "
                      f"{timing['ngspice_wall_s']:.0f} | {timing['ngspice_cpu_s']:.0f} | "
-                     f"{timing['total_wall_s']:.0f} | {state} |")
+                     f"{timing['total_wall_s']:.0f} | {check['points']} | {check['segments']} | "
+                     f"{'pass' if check['pass'] else 'FAIL'} |")
     lines.append("")
-    if missing:
-        lines += [f"Sets not built when this report was made: {', '.join(missing)}.", ""]
-    if built:
-        first = built[0]
-        axes = ", ".join(f"{name} {first['axes'][name][0]:g} to {first['axes'][name][1]:g} V "
-                         f"in {first['axes'][name][2]} values" for name in tables.AXES)
-        lines += [f"Axes in n-type terms (negated for p-type devices): {axes}. "
-                  f"ngspice {first['ngspice']}. Each set runs in one ngspice process with "
-                  "one thread.", ""]
+    plan = table_sets[0].plan
+    axes = ", ".join(f"{name} {axis[0]:g} to {axis[-1]:g} V in {axis.size} values"
+                     for name, axis in zip(tables.AXES, plan.axes))
+    versions = count_words(sorted({table_set.summary["ngspice"] for table_set in table_sets}))
+    lines += [f"Axes in n-type terms (negated for p-type devices): {axes}. ngspice {versions}. "
+              "Each set runs in one ngspice process with one thread.", ""]
 
+    # Quote the counts that each check took
+    counts = sorted({(table_set.check["points"], table_set.check["segments"],
+                      table_set.check["seed"]) for table_set in table_sets})
+    if len(counts) == 1:
+        points, segments, seed = counts[0]
+        drawn = (f"at {points} points between grid lines in all three axes (four of them in "
+                 f"last intervals) and along {segments} segments with off-grid ends, drawn with "
+                 f"the seed {seed}")
+    else:
+        seeds = count_words(sorted({seed for _, _, seed in counts}))
+        drawn = ("at points between grid lines in all three axes (four of them in last "
+                 "intervals) and along segments with off-grid ends, as many as the table above "
+                 f"gives for each set, drawn with the seed {seeds}")
     lines += ["## Accuracy off the grid", "",
-              f"Each table is compared with direct ngspice runs at {POINTS} points between "
-              "grid lines in all three axes (four of them in last intervals) and along "
-              f"{SEGMENTS} segments with off-grid ends, drawn with the seed {SEED} where the "
-              f"drain junction is at most {tables.JUNCTION_REACH} V forward, the reach of the "
-              "tables. A current counts where it exceeds "
+              f"Each table is compared with direct ngspice runs {drawn}, where the drain "
+              f"junction is at most {tables.JUNCTION_REACH} V forward, the reach of the "
+              "tables. A current counts where the ngspice or the table value exceeds "
               f"{100 * CURRENT_FLOOR:g}% of the device's on-current and must lie within "
-              f"{100 * CURRENT_BOUND:g}%. A charge difference counts where it exceeds "
+              f"{100 * CURRENT_BOUND:g}% of the ngspice value, or of that floor where ngspice "
+              "lies below it. A charge difference counts where either exceeds "
               f"{100 * CHARGE_FLOOR:g}% of the gate charge swing from 0 to VDD and must lie "
-              f"within {100 * CHARGE_BOUND:g}%.", "",
+              f"within {100 * CHARGE_BOUND:g}% in the same way. A quantity whose ngspice and "
+              "table values both stay below the floor at every point, as the gate current "
+              "does, is held to that floor alone.", "",
               "| set | geometry | cells | worst current (%) | at (Vgs, Vds, Vbs) | "
               "worst charge difference (%) | result |", "|---|---|---|---|---|---|---|"]
-    for summary in built:
-        check = checks[summary["set"]]
-        for geometry in summary["geometries"]:
+    for table_set in table_sets:
+        entries = {item["name"]: item for item in table_set.check["geometries"]}
+        for geometry in table_set.summary["geometries"]:
+            entry = entries[geometry["name"]]
             cells = ", ".join(geometry["cells"]) or "reference"
             label = f"{geometry['model']} {geometry['params']}"
-            entry = next((item for item in (check or {}).get("geometries", [])
-                          if item["name"] == geometry["name"]), None)
-            if entry is None:
-                lines.append(f"| {summary['set']} | {label} | {cells} | not run | | not run | |")
-                continue
             current = max(CURRENTS, key=lambda q: entry[q]["worst_pct"])
             charge = max(CHARGES, key=lambda q: entry[q]["worst_pct"])
             where = entry[current].get("at_v", "")
             result = "pass" if all(entry[q]["pass"] for q in CURRENTS + CHARGES) else "FAIL"
-            lines.append(f"| {summary['set']} | {label} | {cells} | "
+            lines.append(f"| {table_set.sweep_set.name} | {label} | {cells} | "
                          f"{entry[current]['worst_pct']:.3f} ({current}) | {where} | "
                          f"{entry[charge]['worst_pct']:.3f} ({charge}) | {result} |")
     lines.append("")
 
+    # Describe the charges of the kit's own model family
     lines += ["## Charges", ""]
-    if built and built[0]["family"] == "bsim4":
+    if plan.family == "bsim4":
         lines += ["BSIM4 in ngspice reports its intrinsic charges qg, qd, qs and qb, and its "
                   "overlap and junction parts only as capacitances (cgso, cgdo, cgbo, capbd, "
                   "capbs). The tables hold the reported charges plus those parts, integrated "
@@ -390,17 +446,18 @@ def write_tables_report(path, kit, build, command):
         lines += ["PSP through OSDI reports capacitances only. The intrinsic charges are "
                   "integrated from the origin along grid lines (Vbs, then Vds, then Vgs), and "
                   "the overlap and junction charges come from 1-D sweeps at the terminal "
-                  "voltages. The table below gives how far a second path (Vgs, then Vds, then "
-                  "Vbs) disagrees at the far corner.", ""]
+                  "voltages. PSP gives its gate-bulk overlap capacitance (lp_cgbov) for one "
+                  "finger, so it is taken times the device's fingers and mult. The table "
+                  "below gives how far a second path (Vgs, then Vds, then Vbs) disagrees at "
+                  "the far corner.", ""]
     lines += ["| set | geometry | largest disagreement, share of the charge's span (%) |",
               "|---|---|---|"]
-    for summary in built:
-        for geometry in summary["geometries"]:
-            worst = max(geometry["charges"].items(), key=lambda item: item[1]["worst_of_span_pct"])
-            share = worst[1]["worst_of_span_pct"]
+    for table_set in table_sets:
+        for geometry in table_set.summary["geometries"]:
+            worst = max(CHARGES, key=lambda q: geometry["charges"][q]["worst_of_span_pct"])
+            share = geometry["charges"][worst]["worst_of_span_pct"]
             shown = f"{share:.3f}" if share >= 0.001 else "under 0.001"
-            lines.append(f"| {summary['set']} | {geometry['model']} {geometry['params']} | "
-                         f"{shown} ({worst[0]}) |")
-    lines.append("")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    files.write_text(path, "\n".join(lines))
+            lines.append(f"| {table_set.sweep_set.name} | {geometry['model']} "
+                         f"{geometry['params']} | {shown} ({worst}) |")
+    lines += ["", *extra]
+    return "\n".join(lines)

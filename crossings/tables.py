@@ -10,7 +10,7 @@ from scipy.interpolate import NdBSpline, make_interp_spline
 
 from . import files
 
-FORMAT = "icy-crossings device table 4"
+FORMAT = "icy-crossings device table 5"
 DEGREE = 3
 AXES = ("vgs", "vds", "vbs")
 QUANTITIES = ("id", "ig", "ib", "is", "qg", "qd", "qs", "qb")
@@ -163,7 +163,7 @@ def charge_slopes(family, caps, sign, part="total"):
                      "qd": (-c["cdg"], c["cdd"], -c["cdb"]),
                      "qs": (-c["csg"], -c["csd"], -c["csb"]),
                      "qb": (-c["cbg"], -c["cbd"], c["cbb"])}
-        overlap = {"gs": c["cgsol"], "gd": c["cgdol"], "gb": zero}
+        overlap = {"gs": c["cgsol"], "gd": c["cgdol"], "gb": c["cgbov"]}
         junction = {"bs": c["cjs"], "bd": c["cjd"]}
     else:
         raise TableError(f"no capacitance convention for model family {family!r}")
@@ -247,16 +247,17 @@ def write_table(path, meta, axes, arrays, curves):
         axis, values = curves[name]
         payload[f"axis_{name}"] = np.asarray(axis, dtype=float)
         payload[name] = np.asarray(values, dtype=float)
-    payload["meta_checksum"] = np.array(checksum(payload))
     for key in META:
         payload[f"meta_{key}"] = np.array(str(meta[key]))
+    payload["meta_checksum"] = np.array(checksum(payload))
     files.write_whole(path, lambda handle: np.savez(handle, **payload), "wb")
 
 
 def checksum(payload):
+    """Hash of every array and metadata entry of a table but the checksum itself."""
     digest = hashlib.sha256()
     for key in sorted(payload):
-        if not key.startswith("meta_"):
+        if key != "meta_checksum":
             digest.update(key.encode())
             digest.update(np.ascontiguousarray(payload[key]).tobytes())
     return digest.hexdigest()
@@ -269,6 +270,7 @@ class Table:
     axes: tuple
     arrays: dict
     curve_axes: dict
+    checksum: str = ""
 
     def __post_init__(self):
         self._interpolants = {}
@@ -366,8 +368,12 @@ class Table:
         return self.evaluate(name, vgs, vds, vbs)[0]
 
 
-def read_table(path, kit=None, process=None, temperature=None):
-    """Read a table and check that it is whole and built for this kit and set."""
+def read_table(path, kit=None, process=None, temperature=None, expected=None):
+    """Read a table and check that it is whole and built for this kit and set.
+
+    expected maps further metadata keys (model, polarity, params, ngspice, deck
+    and so on) to the values the reader needs.
+    """
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: table file not found (run python -m crossings sweep)")
@@ -377,21 +383,26 @@ def read_table(path, kit=None, process=None, temperature=None):
     except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
         raise TableError(f"{path}: damaged table file ({type(error).__name__}: {error})") from None
 
-    expected = [*(f"axis_{name}" for name in (*AXES, *CURVES)), *QUANTITIES, *VOLTAGES, *CURVES,
+    required = [*(f"axis_{name}" for name in (*AXES, *CURVES)), *QUANTITIES, *VOLTAGES, *CURVES,
                 "meta_checksum", *(f"meta_{key}" for key in META)]
-    missing = [key for key in expected if key not in contents]
+    missing = [key for key in required if key not in contents]
     if missing:
         raise TableError(f"{path}: damaged table file, lacks {', '.join(missing)}")
-    if str(contents["meta_checksum"]) != checksum(contents):
-        raise TableError(f"{path}: damaged table file, checksum does not match its arrays")
     meta = {key: str(contents[f"meta_{key}"]) for key in META}
     if meta["format"] != FORMAT:
-        raise TableError(f"{path}: format {meta['format']!r}, expected {FORMAT!r}")
+        raise TableError(f"{path}: format {meta['format']!r}, expected {FORMAT!r} (sweep the "
+                         f"set again)")
+    if str(contents["meta_checksum"]) != checksum(contents):
+        raise TableError(f"{path}: damaged table file, checksum does not match its arrays "
+                         f"and metadata")
     wanted = {"kit": kit, "process": process,
-              "temperature": None if temperature is None else f"{float(temperature):g}"}
+              "temperature": None if temperature is None else f"{float(temperature):g}",
+              **(expected or {})}
     for key, value in wanted.items():
-        if value is not None and meta[key] != value:
-            raise TableError(f"{path}: built for {key} {meta[key]}, not {value}")
+        if key not in meta:
+            raise TableError(f"{path}: tables hold no metadata {key!r}")
+        if value is not None and meta[key] != str(value):
+            raise TableError(f"{path}: built for {key} {meta[key]!r}, not {str(value)!r}")
 
     # Check every array against its axes
     axes = tuple(contents[f"axis_{name}"] for name in AXES)
@@ -409,4 +420,4 @@ def read_table(path, kit=None, process=None, temperature=None):
         if not np.all(np.isfinite(array)):
             raise TableError(f"{path}: {name} holds values that are not finite")
         arrays[name] = array
-    return Table(path, meta, axes, arrays, curve_axes)
+    return Table(path, meta, axes, arrays, curve_axes, str(contents["meta_checksum"]))

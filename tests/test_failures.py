@@ -188,10 +188,10 @@ def test_stale_grid_and_deck_are_named(small_build, tmp_path):
     same = small_grids(tmp_path, [v * 1e9 for v in slews], [v * 1e12 for v in loads])
     liberty.check_store_current(kit, corner, record, path, same)
 
-    # Remove one slew from the grids file
-    fewer = small_grids(tmp_path, [slews[0] * 1e9], [v * 1e12 for v in loads])
+    # Halve the last slew of the grids file
+    other = small_grids(tmp_path, [slews[0] * 1e9, slews[1] * 0.5e9], [v * 1e12 for v in loads])
     with pytest.raises(store.StoreError, match=re.escape(str(path)) + ".*grid axes"):
-        liberty.check_store_current(kit, corner, record, path, fewer)
+        liberty.check_store_current(kit, corner, record, path, other)
 
     # Change the temperature line of the transient deck
     root = tmp_path / "root"
@@ -237,9 +237,9 @@ def test_stale_grid_through_the_command(small_build, tmp_path, capsys):
     build = tmp_path / "build"
     shutil.copytree(small_build, build)
     corner, cell, slews, loads = SMALL[KIT]
-    fewer = small_grids(tmp_path, [slews[0] * 1e9], [v * 1e12 for v in loads])
+    other = small_grids(tmp_path, [slews[0] * 1e9, slews[1] * 0.5e9], [v * 1e12 for v in loads])
     code = main(["liberty", "--kit", KIT, "--corner", corner, "--cells", cell,
-                 "--build", str(build), "--grids", str(fewer)])
+                 "--build", str(build), "--grids", str(other)])
     error = capsys.readouterr().err
     assert code == 1 and "grid axes" in error
     assert str(store.store_path(build, KIT, corner, cell)) in error
@@ -278,9 +278,9 @@ def test_changed_included_model_changes_the_pdk_hash(tmp_path):
 def test_stale_grid_stops_the_remeasurement(small_build, tmp_path, capsys):
     print("python -m crossings remeasure exits 1 on a store made on another grid")
     corner, cell, slews, loads = SMALL[KIT]
-    fewer = small_grids(tmp_path, [slews[0] * 1e9], [v * 1e12 for v in loads])
+    other = small_grids(tmp_path, [slews[0] * 1e9, slews[1] * 0.5e9], [v * 1e12 for v in loads])
     code = main(["remeasure", "--kit", KIT, "--corner", corner, "--cells", cell,
-                 "--build", str(small_build), "--grids", str(fewer)])
+                 "--build", str(small_build), "--grids", str(other)])
     assert code == 1 and "grid axes" in capsys.readouterr().err
 
 

@@ -29,8 +29,9 @@ def build_liberty(project, build, kit, corner, cell):
     subprocess.run([sys.executable, "-m", "crossings", "liberty", "--kit", kit, "--corner",
                     corner, "--cells", cell, "--build", str(build), "--grids", str(grids)],
                    cwd=project, env={**os.environ, "PYTHONPATH": str(project)}, check=True)
-    files = list((build / "liberty" / kit / corner).glob("*.lib"))
-    assert len(files) == 1
+    files = list((build / "liberty" / kit / corner / "subsets").glob("*.lib"))
+    assert len(files) == 1 and f"+{cell}.lib" in files[0].name
+    assert not list((build / "liberty" / kit / corner).glob("*.lib"))
     return parse_liberty(files[0].read_text())
 
 

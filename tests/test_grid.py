@@ -1,5 +1,7 @@
 # Grid refinement decisions and slowest side states
 
+import re
+
 import numpy as np
 import pytest
 
@@ -119,3 +121,48 @@ def test_slowest_side_state_kink_is_refined_in_both_orders():
         found, _, _ = misses(sims, list(order), SLEWS, LOADS)
         labels = {f[0] for f in found}
         assert labels == {"B>Y:fall:slowest"}, labels
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "0", "-0.2", "true", '"0.5"'])
+def test_value_that_is_not_a_finite_positive_number_fails(tmp_path, value):
+    print(f"slews_ns = [0.005, {value}, 1.5] is refused with the file and entry named")
+    path = tmp_path / "grids.toml"
+    path.write_text(f"[cell.corner]\nslews_ns = [0.005, {value}, 1.5]\n"
+                    "loads_pf = [0.0005, 0.01]\n")
+    with pytest.raises(KitError, match=re.escape(f"{path}: cell.corner.slews_ns[1]")):
+        read_grids(path)
+    path.write_text("[cell.corner]\nslews_ns = [0.005, 1.5]\n"
+                    f"loads_pf = [{value}, 0.01]\n")
+    with pytest.raises(KitError, match=re.escape(f"{path}: cell.corner.loads_pf[0]")):
+        read_grids(path)
+
+
+def test_values_just_past_zero(tmp_path):
+    print("1e-300 ns is a slew; 5e-324 ns, which is zero in seconds, is refused")
+    path = tmp_path / "grids.toml"
+    path.write_text("[cell.corner]\nslews_ns = [1e-300, 1.5]\nloads_pf = [0.0005, 0.01]\n")
+    assert read_grids(path)[("cell", "corner")][0][0] > 0
+    path.write_text("[cell.corner]\nslews_ns = [5e-324, 1.5]\nloads_pf = [0.0005, 0.01]\n")
+    with pytest.raises(KitError, match=re.escape(f"{path}: cell.corner.slews_ns[0]")):
+        read_grids(path)
+
+
+def test_nan_grid_starts_no_run(tmp_path, capsys, monkeypatch):
+    print("python -m crossings characterise on a grid holding nan exits 1 before any ngspice run")
+    from crossings import ngspice
+    from crossings.__main__ import main
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("ngspice was started")
+
+    monkeypatch.setattr(ngspice, "run_deck", no_run)
+    cell, corner = "sky130_fd_sc_hd__inv_1", "tt_025C_1v80"
+    path = tmp_path / "grids.toml"
+    path.write_text(f"[{cell}.{corner}]\nslews_ns = [0.005, nan, 1.5]\n"
+                    "loads_pf = [0.0005, 0.01]\n")
+    build = tmp_path / "build"
+    code = main(["characterise", "--kit", "sky130", "--corner", corner, "--cells", cell,
+                 "--build", str(build), "--grids", str(path)])
+    error = capsys.readouterr().err
+    assert code == 1 and f"{path}: {cell}.{corner}.slews_ns[1]" in error
+    assert not (build / "runs").exists()

@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crossings import store, tasks
+from crossings import provenance, store, tasks
 from crossings.kit import KitError, load_kit
 from crossings.liberty import (assemble, code_keys, group_path, liberty_path, max_transition,
-                               read_group, stale_groups)
+                               read_group, stale_groups, subset_path)
 from crossings.pending import covers, read_rows
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,7 +89,14 @@ def group_text(cell, hashes=True, max_capacitance="0.0125"):
         lines.append("/* hashes: decks 0123 kit 4567 grid 89ab pdk cdef store 0246 */")
         lines.append("/* code: " + " ".join(f"{key} {n:04x}" for n, key in enumerate(code_keys()))
                      + " */")
-    lines += ["library (test) {", f"  /* begin template {cell} */",
+    body = group_body(cell, max_capacitance)
+    if hashes:
+        lines.append(f"/* body: {provenance.digest(body)} */")
+    return "\n".join(lines) + "\n" + body
+
+
+def group_body(cell, max_capacitance):
+    lines = ["library (test) {", f"  /* begin template {cell} */",
               f"  lu_table_template (grid_{cell}) {{", '    index_1 ("0.005, 1.5");',
               '    index_2 ("0.0005, 0.0125");', "  }", "  /* end template */",
               f"  /* begin cell {cell} */", f"  cell ({cell}) {{", "    pin (Y) {",
@@ -224,8 +231,15 @@ def test_assembly_refuses_a_stale_committed_group(tmp_path):
     earlier = liberty_path(build, kit, CORNER)
     earlier.parent.mkdir(parents=True)
     earlier.write_text(group_text(INV))
+
+    # A library of one cell stops and leaves the corner's library alone
     with pytest.raises(KitError, match=f"{INV}.lib: .*deck templates"):
         assemble(kit, CORNER, [INV], build, root)
+    assert earlier.exists() and not subset_path(build, kit, CORNER, [INV]).exists()
+
+    # The corner's own assembly stops and removes its earlier library
+    with pytest.raises(KitError, match=r"\.lib: .*deck templates"):
+        assemble(kit, CORNER, kit.built[CORNER], build, root)
     assert not earlier.exists()
 
 
@@ -240,13 +254,18 @@ def sample_from_make(target):
 
 
 def make_commands(command):
-    """The crossings command lines that a make command runs, as make -n prints them."""
-    words = shlex.split(command)
-    assert words[0] == "make", command
-    result = subprocess.run(["make", "-n", "--no-print-directory", *words[1:]], cwd=ROOT,
-                            capture_output=True, text=True, check=True)
-    return [line for line in result.stdout.replace("\\\n", " ").splitlines()
-            if "-m crossings" in line]
+    """The crossings command lines that a command's make steps run, as make -n prints them."""
+    steps = [shlex.split(step) for step in command.split("&&")]
+    assert steps[0][0] == "make", command
+    lines = []
+    for words in steps:
+        if words[0] != "make":
+            continue
+        result = subprocess.run(["make", "-n", "--no-print-directory", *words[1:]], cwd=ROOT,
+                                capture_output=True, text=True, check=True)
+        lines += [line for line in result.stdout.replace("\\\n", " ").splitlines()
+                  if "-m crossings" in line]
+    return lines
 
 
 def command_cells(words):

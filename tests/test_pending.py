@@ -1,5 +1,6 @@
 # Pending list rules
 
+import re
 from pathlib import Path
 
 import pytest
@@ -46,3 +47,23 @@ def test_garbled_and_missing_lists_fail(tmp_path):
         rows_of(tmp_path, "crossings  no check here\n")
     with pytest.raises(PendingError):
         read_rows(tmp_path / "absent")
+
+
+def test_byte_order_mark_ahead_of_a_row_fails(tmp_path):
+    print("an own row behind a byte-order mark, and one behind a zero-width space, fail")
+    for mark, name in (("\ufeff", "U+FEFF"), ("\u200b", "U+200B")):
+        path = tmp_path / "pending"
+        path.write_text("# rows\n" + mark + "crossings:solver:b  not built\n", encoding="utf-8")
+        with pytest.raises(PendingError, match=re.escape(f"{path}:2: ") + ".*" + re.escape(name)):
+            read_rows(path)
+
+
+def test_byte_order_mark_through_the_command(tmp_path, capsys):
+    print("python -m crossings pending on a list whose first row starts with a byte-order mark")
+    from crossings.__main__ import main
+
+    path = tmp_path / "pending"
+    path.write_bytes(b"\xef\xbb\xbfcrossings:solver:b  not built\n")
+    assert main(["pending", str(path)]) == 1
+    error = capsys.readouterr().err
+    assert f"{path}:1" in error and "U+FEFF" in error

@@ -119,17 +119,21 @@ def test_psp_and_bsim4_conventions_agree():
     ones = np.ones(1)
     psp = {name: 0 * ones for name in ("cgg", "cgd", "cgb", "cdg", "cdd", "cdb", "csg", "csd",
                                       "csb", "cbg", "cbd", "cbb", "cgsol", "cgdol", "cjs",
-                                      "cjd")}
-    psp.update(cgg=3 * ones, cgd=1 * ones, cgb=0.5 * ones)
+                                      "cjd", "cgbov")}
+    psp.update(cgg=3 * ones, cgd=1 * ones, cgb=0.5 * ones, cgbov=0.2 * ones)
     bsim = {name: 0 * ones for name in ("cgg", "cgd", "cgb", "cdg", "cdd", "cdb", "csg", "csd",
                                        "csb", "cbg", "cbd", "cbb", "cgso", "cgdo", "cgbo",
                                        "capbd", "capbs")}
-    bsim.update(cgg=3 * ones, cgd=-1 * ones, cgb=-0.5 * ones)
+    bsim.update(cgg=3 * ones, cgd=-1 * ones, cgb=-0.5 * ones, cgbo=0.2 * ones)
     for sign in (1, -1):
+        for name in ("qg", "qb"):
+            first = tables.charge_slopes("psp", psp, sign)[name]
+            second = tables.charge_slopes("bsim4", bsim, sign)[name]
+            assert np.allclose(first, second)
+
+        # Gate charge: the intrinsic slopes plus the gate-bulk overlap along Vgs
         first = tables.charge_slopes("psp", psp, sign)["qg"]
-        second = tables.charge_slopes("bsim4", bsim, sign)["qg"]
-        assert np.allclose(first, second)
-        assert np.allclose(np.ravel(first), (3 * sign, -1 * sign, -0.5 * sign))
+        assert np.allclose(np.ravel(first), (3.2 * sign, -1 * sign, -0.7 * sign))
 
 
 # Files
@@ -195,6 +199,27 @@ def rewrite(path, change):
     change(contents)
     contents["meta_checksum"] = np.array(tables.checksum(contents))
     np.savez(path, **contents)
+
+
+@pytest.mark.parametrize("key, value", [("ngspice", "44"), ("deck", "0000"), ("polarity", "x"),
+                                        ("model", "sky130_fd_pr__pfet_01v8")])
+def test_checksum_covers_the_metadata(tmp_path, key, value):
+    path = write_synthetic(tmp_path / "meta.npz")
+    with np.load(path) as handle:
+        contents = {name: handle[name] for name in handle.files}
+    contents[f"meta_{key}"] = np.array(value)
+    np.savez(path, **contents)
+    print(f"reading a table re-saved with {key} = {value!r} and its old checksum")
+    with pytest.raises(TableError, match="meta.npz: damaged table file, checksum"):
+        tables.read_table(path)
+
+
+@pytest.mark.parametrize("key, found, wanted", [("polarity", "n", "p"), ("deck", "0", "1")])
+def test_table_for_another_geometry_or_deck_fails(tmp_path, key, found, wanted):
+    path = write_synthetic(tmp_path / "other.npz", **{key: found})
+    tables.read_table(path, expected={key: found})
+    with pytest.raises(TableError, match=f"other.npz: built for {key} '{found}', not '{wanted}'"):
+        tables.read_table(path, expected={key: wanted})
 
 
 def test_table_whose_shape_differs_from_its_axes_fails(tmp_path):

@@ -2,6 +2,8 @@
 
 Made by: python -m crossings remeasure --kit sky130 --corner tt_025C_1v80 --cells sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__inv_1 (seed 20261219, 6 random points and one in the last interval per arc).
 
+Cells: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__inv_1, 2 of the 4 cells built at tt_025C_1v80, not the corner's report.
+
 168 values compared, 0 beyond 5% or 2 ps.
 
 Worst: sky130_fd_sc_hd__clkbuf_8 A>X:fall:- 761.44 ps 4.900 fF delay 20/20: store -5.270 ps, direct -4.805 ps (0.23 of the bound).
