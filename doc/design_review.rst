@@ -672,3 +672,161 @@ sample that this work builds.
        orders.
      - ``tests/test_groups.py``
        (``test_max_transition_is_the_least_last_slew_in_both_orders``).
+
+Review of the device tables under damage and partial runs
+---------------------------------------------------------
+
+Before the device tables and reports were made to refuse interrupted, damaged
+and partial sets, and before the charge ramps and the new alpha-power fits were
+built, the plan for them was given with the requirements to one more reading.
+That reading read the code and ran small Python checks of the table check's
+counting and of the fit on a synthetic table. It ran no ngspice, no test and no
+sign-off. Rows T-1 to T-11 are its findings. Row T-12 is what the charge ramps
+found in the tables themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T-1
+     - The slew fault patches ``measure.py`` and builds with
+       ``make liberty-from-store ... CELLS=...``. If ``liberty --cells``
+       assembled the whole corner, the committed groups of the other cells,
+       which record the hash of ``measure.py``, would be refused, the build
+       would fail and sign-off would count no catch.
+     - high
+     - ``liberty --cells`` and ``assemble --cells`` with fewer than every
+       built cell write a library of those cells alone under
+       ``build/liberty/<kit>/<corner>/subsets/``, which sign-off's patterns do
+       not reach and whose header names the cells. Each fault's build copies
+       its subset library over the corner's library, so sign-off reads the
+       library of the faulted cells alone.
+     - ``tests/test_commands.py``
+       (``test_signoff_reads_no_subset_and_each_fault_copies_its_own``) and
+       the planted faults of both sign-off runs in CI.
+   * - T-2
+     - A point counted only where ngspice exceeded the floor, so a table that
+       gives 50 uA of body current where ngspice gives 0.1 uA passed with a
+       5 uA floor.
+     - high
+     - A point counts where ngspice or the table exceeds the floor, and its
+       error is taken against the ngspice value or the floor, whichever is
+       larger. The charge ramps count the same way. A quantity below the floor
+       on both sides at every point is held to the floor alone, which the
+       tables report says.
+     - ``tests/test_tablecheck.py``
+       (``test_table_far_above_a_small_direct_value_is_counted``) and
+       ``tests/test_chargecheck.py`` (``test_floor_edge``).
+   * - T-3
+     - A ramp of an n-type device at Vgs = -0.4 V with Vds from 2.4 V to
+       -2.3 V is not off: at Vds = -2.3 V, Vgd = 1.9 V and the drain junction
+       is 2.3 V forward.
+     - high
+     - While the drain moves, the gate stays 0.4 V below the lower of source
+       and drain, and no junction goes past 0.3 V forward. The tour is checked
+       against the table box and the drain junction reach before any run.
+     - ``tests/test_chargecheck.py`` (``test_tour_outside_the_axes_fails``).
+   * - T-4
+     - Two ramp durations remove a DC part only if the whole window scales
+       with the duration and both runs integrate alike. A fixed settle time,
+       unequal time steps or a DC part far larger than the charge leave errors.
+     - medium
+     - Each duration runs its own transient, with the ramps retimed and the
+       step capped at the link time over a fixed count. The trapezoidal
+       method makes the summed currents telescope to the charge difference.
+       Doubling the steps must move a counted difference by no more than
+       0.2%, and the DC part removed must not exceed the difference. A lag of
+       about 0.04% through the series resistances at 2 ns is not removed.
+     - ``tests/test_chargecheck.py``
+       (``test_two_speeds_remove_a_dc_part``,
+       ``test_step_halving_and_dc_part_are_held``).
+   * - T-5
+     - Ramps with Vds = 0 or the device off never test the on-state with the
+       drain apart from the source, where the partition of qd and qs matters.
+     - medium
+     - None: DC channel current flows there, which a ramp can't take apart
+       from the charge. The tables report says that the ramps leave out that
+       region and junctions past 0.3 V forward, which only the table check
+       holds.
+     - The text of ``reports/tables/<kit>.md``.
+   * - T-6
+     - A charge record made on earlier tables, or left from a run that was
+       stopped, would be read as current.
+     - medium
+     - ``charge-check`` runs after ``table-check``, removes the old
+       ``charge.json`` first and records each table's checksum. A sweep
+       removes ``charge.json`` with the other records, and ``report`` refuses
+       a set whose ``charge.json`` is missing, damaged, made with other
+       settings or on other tables.
+     - ``tests/test_chargecheck.py`` (``test_damaged_charge_records_fail``)
+       and ``tests/test_tableset.py``
+       (``test_report_refuses_a_set_without_its_charge_check``).
+   * - T-7
+     - The deck hash of a table covered the template alone, so a table from
+       another model section, PDK release or table code was accepted.
+     - medium
+     - The deck hash covers the template, the set's ``.lib`` line, the model
+       files it reaches and the ``sweep`` and ``tables`` modules.
+     - ``tests/test_tableset.py``
+       (``test_table_of_another_model_section_is_refused``).
+   * - T-8
+     - A report of the sample sets would overwrite the committed report of
+       the whole kit.
+     - medium
+     - A report of some sets is named after them
+       (``sky130+ff_n55C+tt_25C.md``), and ``make reports-sample`` writes
+       under ``build/reports``.
+     - ``tests/test_tableset.py`` (``test_report_of_sample_sets``).
+   * - T-9
+     - A fit region set by the fitted threshold moves with the fit: on a
+       synthetic table it settled 47 mV above the true threshold and dropped
+       a row of gate voltages, which lowered its RMS from 3.01% to 2.55%. A
+       selection that kept changing for 10 rounds stopped the whole report.
+     - medium
+     - The region is set by a threshold extracted from the table in the
+       linear region, apart from the fit, and the report gives both. A fit
+       needs at least 4 gate voltages and 10 points. There are no rounds.
+     - ``tests/test_tablecheck.py``
+       (``test_threshold_by_linear_extrapolation_by_hand``,
+       ``test_fit_with_too_few_gate_voltages_fails``,
+       ``test_fit_takes_strong_inversion_only``).
+   * - T-10
+     - The on-current comparison ran through the same device lines as the
+       sweep, and at |Vds| = VDD it says nothing of the saturation voltage,
+       so a wrong Pv or m passes.
+     - medium
+     - The report also compares the fit with ngspice at |Vgs| = VDD and
+       |Vds| = 0.1 V. A test holds the report's ngspice currents against an
+       ``.op`` of the devices written by hand on their own sources, and the
+       fit's currents against the formula by hand. The fitted Vth is not
+       compared with a threshold of ngspice.
+     - ``tests/test_sweep.py``
+       (``test_reported_currents_against_a_deck_written_by_hand``,
+       ``test_fitted_current_by_hand``).
+   * - T-11
+     - The alpha and tables reports of a kit were written by two renames, so
+       a SIGTERM or a full disk between them left one new and one old.
+     - low
+     - Both files are written and synced beside their targets first, and the
+       two renames run with SIGTERM, SIGINT and SIGHUP blocked.
+     - ``tests/test_tableset.py``
+       (``test_reports_are_written_both_or_neither``).
+   * - T-12
+     - The first charge-check runs of the sg13g2 sample sets missed on every
+       pmos table: gate charge differences 10.6% to 12.4% and body charge
+       differences 3.6% to 4.1% off the ramps. PSP gives its gate-bulk
+       overlap ``lp_cgbov`` (2.30 aF a finger for sg13_lv_pmos) apart from
+       ``cgsol`` and ``cgdol``, and the tables had left it out.
+     - high
+     - The tables take ``lp_cgbov`` times the finger count (``[sweep]
+       fingers``, the ``ng`` of the device lines) and ``mult`` as the
+       gate-bulk overlap, in the sweep and in the table check alike. Every
+       sg13g2 set then passed its ramps, with the worst difference 0.09%.
+     - ``tests/test_tableset.py``
+       (``test_gate_bulk_overlap_of_a_four_finger_device_by_hand``) and
+       ``charge-check`` on every set in ``make tables``.

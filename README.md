@@ -9,6 +9,7 @@ You need these tools on the machine:
 | tool | used for |
 |---|---|
 | ngspice (45 or later) | every simulation |
+| `setpriv` (util-linux) | starting each ngspice so that it ends with its command |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty files, through sign-off |
 | the PDKs under `$PDK_ROOT` (`sky130A`, `ihp-sg13g2`) | device models, cell netlists, Liberty headers and LEF |
 | `signoff` | the project's sign-off (see below) |
@@ -46,14 +47,14 @@ The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come fro
 
 Two cells are left out at one corner each and stand in `signoff/pending` with their measured figures. `sky130_fd_sc_hd__clkbuf_8` at ss_100C_1v60 has a point without clean crossings: at 5 ps and 0.5 fF its falling output dips 2.1% of VDD while the input falls and comes back before it falls, so share 0.02 is crossed twice. `sky130_fd_sc_hd__a21oi_1` at ff_100C_1v95 has a B1 fall transition table that steps: near 1.49 ns and 6.12 fF two side states have delays within 0.1 ps and fall transitions 8% apart, and the table holds the slowest state's delay with that state's transition. Bilinear interpolation across that 20 ps step misses by about half of it at an interval's midpoint, so the refinement still missed half the between-point bound after its six passes (worst 236.26 ps against 255.46 ps from ngspice). These figures come from `python -m crossings grid` at each of the two corners, and the delays and transitions of the B1 side states from one-off runs of `crossings.characterise.simulate` at 1.40 to 1.50 ns and 6.12 fF on this machine. Every other part that is not built yet is listed in `signoff/pending` too.
 
-Device tables are built for every process and temperature of both kits' corners, 8 sets for sky130 and 4 for sg13g2, each swept in one ngspice process on one core.
+Device tables are built for every process and temperature of both kits' corners, 8 sets for sky130 and 4 for sg13g2, each swept in one ngspice process on one core. Each set is checked against direct ngspice runs off the grid, and its drain, source, body and gate charge differences against ngspice ramps on paths where no DC channel current flows.
 
-| kit | sets | geometries | time a set | worst current off the grid (limit 1%) | worst charge difference (limit 2%) |
-|---|---|---|---|---|---|
-| sky130 | 8 | 5 | 148 to 164 s | 0.77% | 0.79% |
-| sg13g2 | 4 | 6 | 101 to 112 s | 0.29% | 0.05% |
+| kit | sets | geometries | time a set | worst current off the grid (limit 1%) | worst charge difference off the grid (limit 2%) | worst charge difference against the ramps (limit 2%) |
+|---|---|---|---|---|---|---|
+| sky130 | 8 | 5 | 140 to 156 s | 0.77% | 0.79% | 0.44% |
+| sg13g2 | 4 | 6 | 114 to 119 s | 0.29% | 0.05% | 0.09% |
 
-The figures come from `make -j6 tables` on this repository's machine (8 cores, six sets at a time), and the per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time.
+The figures come from `make -j6 tables` of this work on this repository's machine (8 cores, six sets at a time). The per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. The sg13g2 fits meet their aim (an RMS of at most 5% and an on-current within 5% of ngspice) at every set. 20 of the 24 sky130 fits miss it, each named in the report's first lines: their on-currents lie 5.2% to 9.6% above ngspice and three of them have an RMS of 5.1% to 6.0%. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time.
 
 ## CI times
 
@@ -90,7 +91,7 @@ Each committed group records hashes of the decks, simulator settings, kit entrie
 
 ## When a run fails
 
-A cell whose run fails is left out of its corner's library and marked by `build/store/<kit>/<corner>/<cell>.failed`, which holds the reason. The command exits with 1 unless `signoff/pending` lists the cell. `python -m crossings liberty` refuses a store that was simulated from other decks, settings, kit entries, grid, PDK files or ngspice version, and names each change. You then characterise the cell again. A damaged store stops every command with its path. A second command on a cell that another run holds stops at once and names that run. Ctrl-C or SIGTERM ends every ngspice process that the command started. The section "Failed, stale, damaged and concurrent runs" of `doc/method.rst` gives the rules.
+A cell whose run fails is left out of its corner's library and marked by `build/store/<kit>/<corner>/<cell>.failed`, which holds the reason. The command exits with 1 unless `signoff/pending` lists the cell. `python -m crossings liberty` refuses a store that was simulated from other decks, settings, kit entries, grid, PDK files or ngspice version, and names each change. You then characterise the cell again. A damaged store stops every command with its path. A second command on a cell that another run holds stops at once and names that run. Ctrl-C or SIGTERM ends every ngspice process that the command started, and a SIGKILL of the command ends them too, because each is started with a parent-death signal. A command stops while an ngspice of an earlier run still runs in one of its run folders, and names its process id. The section "Failed, stale, damaged and concurrent runs" of `doc/method.rst` gives the rules.
 
 ## Sign-off
 
@@ -110,15 +111,16 @@ The specification's files (`signoff/*.limits.toml`) are locked copies and must n
 | `make steps` | halve the stored step on every built grid and check that no crossing moves by more than 0.1 ps or 0.1% |
 | `make steps-sample` | the same on the grids of the CI sample |
 | `make remeasure` | compare re-measured delays at 50/50, 20/50, 50/20 and 20/20 and slews 20-80 and 10-90 with direct ngspice `.measure` runs off the grid, for the stores of the CI sample |
-| `make remeasure-kit KIT=sg13g2 CORNER=typ_1p20V_25C CELLS=sg13g2_inv_4` | the same for the named stored cells, or for every built cell of the corner without `CELLS` |
+| `make remeasure-kit KIT=sg13g2 CORNER=typ_1p20V_25C CELLS=sg13g2_inv_4` | the same for the named stored cells, or for every built cell of the corner without `CELLS`; the report of some cells is named after them, such as `build/reports/remeasure/sg13g2_typ_1p20V_25C+sg13g2_inv_4.md` |
 | `make signoff` | run sign-off on both kits with two jobs |
 | `make grids` | refine the NLDM grid of every built cell and corner into `kits/*.grids.toml` |
 | `make samples` | copy every cell group just built to `liberty/<kit>/<corner>/<cell>.lib` as the committed groups |
-| `make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80` | write the corner's cell groups and library again from the stored waveforms, with no new ngspice run; `CELLS=a,b` writes those cells and a library of them alone |
+| `make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80` | write the corner's cell groups and library again from the stored waveforms, with no new ngspice run; `CELLS=a,b` writes those cells and a library of them alone under `build/liberty/<kit>/<corner>/subsets/`, which sign-off does not read |
 | `python -m crossings summary` | list the points, failed points and wall time a point of every store |
-| `make tables` | sweep the device tables of every process and temperature of both kits and check each set against direct ngspice runs |
+| `make tables` | sweep the device tables of every process and temperature of both kits, check each set against direct ngspice runs and check its drain, source and body charges against ngspice ramps |
 | `make tables-sample` | the same for the four sets that CI runs (typical and -55 °C of each kit) |
-| `make reports` | fit the alpha-power law and write `reports/alpha/<kit>.md` and `reports/tables/<kit>.md` from the sets built |
+| `make reports` | fit the alpha-power law and write `reports/alpha/<kit>.md` and `reports/tables/<kit>.md`, which needs every set of both kits swept and checked |
+| `make reports-sample` | the same for the four sample sets, under `build/reports/` and names that list the sets |
 | `python -m crossings sweep --kit sky130 --process ff --temp -55` | sweep one set into `build/tables/sky130/ff_n55C/` |
 | `python -m crossings table-check --kit sky130 --process ff --temp -55` | compare one set with direct ngspice runs off the grid |
 
