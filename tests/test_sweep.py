@@ -236,7 +236,7 @@ def test_fitted_current_by_hand(sky130_box):
 
 def test_reported_currents_against_a_deck_written_by_hand(tmp_path):
     """The report's ngspice currents against an .op of the devices on their own sources."""
-    kit = load_kit("sky130")
+    kit = load_kit("sg13g2")
     sweep_set = sweep.find_set(kit, "tt", 25)
     vdd = sweep.set_vdd(kit, sweep_set)
     references = [geometry for geometry in sweep.geometries(kit) if geometry.reference][:2]
