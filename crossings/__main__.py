@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-import tempfile
 import time
 from contextlib import contextmanager
 from pathlib import Path
@@ -367,24 +366,24 @@ def run_report(options, argv):
     folders = sorted(folder for item in chosen for folder in runs.glob(f"*_{item.name}"))
     with owned_runs(locks, folders, argv):
         # Check every set whole before any fit or write
+        # Keep only the reference tables, which the fits read
+        references = [geometry.name for geometry in sweep.geometries(kit) if geometry.reference]
         table_sets = []
         for sweep_set in chosen:
-            table_set = sweep.load_set(kit, sweep_set, options.build, checked=True, keep=())
+            table_set = sweep.load_set(kit, sweep_set, options.build, checked=True,
+                                       keep=references)
             tablecheck.accept_check(kit, table_set)
             table_sets.append(table_set)
             print(f"{kit.name} {sweep_set.name}: summary, {len(table_set.geometries)} tables "
                   f"and table check are whole")
-        rows = alpha.fit_kit(kit, options.build, chosen)
+        rows = alpha.fit_kit(kit, table_sets, options.build)
         left_out = [item.name for item in sweep.sweep_sets(kit) if item not in chosen]
 
         # Make both texts before writing either
-        with tempfile.TemporaryDirectory() as folder:
-            staged = Path(folder) / "alpha.md"
-            alpha.write_report(staged, kit, rows, left_out, command)
-            texts = {"alpha": staged.read_text(),
-                     "tables": tablecheck.tables_report_text(
-                         kit, table_sets, command, subset,
-                         chargecheck.report_lines(kit, table_sets))}
+        texts = {"alpha": alpha.report_text(kit, rows, left_out, command),
+                 "tables": tablecheck.tables_report_text(
+                     kit, table_sets, command, subset,
+                     chargecheck.report_lines(kit, table_sets))}
         for kind in texts:
             try:
                 paths[kind].parent.mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,6 @@
 
 import json
 import math
-import resource
 import time
 import zipfile
 from pathlib import Path
@@ -198,10 +197,10 @@ def ramp_charges(kit, sweep_set, geometries_list, links, folder, plan=None, extr
 
     # Run every ramp in one session, which loads the models once
     wall = time.time()
-    children = children_cpu()
+    children = sweep.children_cpu()
     ngspice.run_deck(kit, folder, "charge", text)
     timing = {"ngspice_wall_s": round(time.time() - wall, 2),
-              "ngspice_cpu_s": round(children_cpu() - children, 2)}
+              "ngspice_cpu_s": round(sweep.children_cpu() - children, 2)}
 
     # Read the windows of each run
     integrals = {}
@@ -231,11 +230,6 @@ def ramp_charges(kit, sweep_set, geometries_list, links, folder, plan=None, extr
                     "transient": remove_dc(fine), "coarse": remove_dc(coarse),
                     "integrals": fine}
     return result, timing
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Comparison
@@ -531,21 +525,8 @@ def run_set(kit, sweep_set, build, command, log=print):
 # Records and report
 
 def field(data, path, key, kind, where=""):
-    """data[key], failing with the file and key unless it is there and of its kind."""
-    if not isinstance(data, dict) or key not in data:
-        raise ChargeError(f"{path}: damaged charge record, lacks {where}{key}")
-    value = data[key]
-    if kind is float:
-        fits = (isinstance(value, (int, float)) and not isinstance(value, bool)
-                and math.isfinite(value))
-    elif kind is int:
-        fits = isinstance(value, int) and not isinstance(value, bool)
-    else:
-        fits = isinstance(value, kind)
-    if not fits:
-        raise ChargeError(f"{path}: damaged charge record, {where}{key} is {value!r}, not "
-                          f"{kind.__name__}")
-    return value
+    """data[key] of a charge record, failing with the file and key unless it fits kind."""
+    return sweep.record_field(data, path, key, kind, where, ChargeError, "charge record")
 
 
 def read_report(path, kit, sweep_set, checksums):

@@ -320,7 +320,7 @@ def finger_count(kit, model, params):
 
 
 def gate_bulk_overlap(caps, geometry):
-    """PSP's gate-bulk overlap capacitance of a whole device: one finger's times fingers and mult."""
+    """PSP's gate-bulk overlap of a whole device: one finger's times fingers and mult."""
     return caps["lp_cgbov"] * caps["mult"] * geometry.fingers
 
 
@@ -672,10 +672,10 @@ def run_sweep(kit, sweep_set, build, log=print, geometries_list=None, plan=None)
     log(f"sweeping {len(geometries_list)} geometries of {kit.name} at {sweep_set.name}: "
         f"{points} points each, {len(files)} slices")
     wall = time.time()
-    children = _children_cpu()
+    children = children_cpu()
     ngspice.run_deck(kit, folder, "sweep", text)
     ngspice_wall = time.time() - wall
-    ngspice_cpu = _children_cpu() - children
+    ngspice_cpu = children_cpu() - children
     log(f"  ngspice took {ngspice_wall:.1f} s wall, {ngspice_cpu:.1f} s CPU")
 
     data = assemble(plan, geometries_list, files, folder, stored, log)
@@ -689,7 +689,7 @@ def run_sweep(kit, sweep_set, build, log=print, geometries_list=None, plan=None)
     return plan, geometries_list, data, (curve_names, curve_files, curve_data), line_data, timing
 
 
-def _children_cpu():
+def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
@@ -789,10 +789,10 @@ KINDS = {str: "a string", int: "a whole number", float: "a finite number", bool:
          list: "a list", dict: "an object"}
 
 
-def record_field(data, path, key, kind, where=""):
+def record_field(data, path, key, kind, where="", error=tables.TableError, what="record"):
     """data[key], failing with the file and key unless it is there and of its kind."""
-    if key not in data:
-        raise tables.TableError(f"{path}: damaged record, lacks {where}{key}")
+    if not isinstance(data, dict) or key not in data:
+        raise error(f"{path}: damaged {what}, lacks {where}{key}")
     value = data[key]
     if kind is float:
         fits = (isinstance(value, (int, float)) and not isinstance(value, bool)
@@ -800,9 +800,19 @@ def record_field(data, path, key, kind, where=""):
     else:
         fits = isinstance(value, kind) and (kind is bool or not isinstance(value, bool))
     if not fits:
-        raise tables.TableError(f"{path}: damaged record, {where}{key} is {value!r}, not "
-                                f"{KINDS[kind]}")
+        raise error(f"{path}: damaged {what}, {where}{key} is {value!r}, not {KINDS[kind]}")
     return value
+
+
+def named_entries(path, items):
+    """(where, entry, name) of each geometry entry of a record, each an object with a name."""
+    found = []
+    for number, item in enumerate(items):
+        where = f"geometries.{number}."
+        if not isinstance(item, dict):
+            raise tables.TableError(f"{path}: damaged record, {where[:-1]} is not an object")
+        found.append((where, item, record_field(item, path, "name", str, where)))
+    return found
 
 
 def check_names(path, found, wanted, what):
@@ -843,19 +853,16 @@ def check_summary(path, summary, kit, sweep_set, plan, geometries_list):
             raise tables.TableError(f"{path}: axis {name} differs from the [sweep] plan of "
                                     f"{kit.path} ({difference}); sweep the set again "
                                     f"({set_command(kit, sweep_set)})")
-    names = []
-    for number, item in enumerate(summary["geometries"]):
-        where = f"geometries.{number}."
-        if not isinstance(item, dict):
-            raise tables.TableError(f"{path}: damaged record, {where[:-1]} is not an object")
-        names.append(record_field(item, path, "name", str, where))
+    entries = named_entries(path, summary["geometries"])
+    for where, item, _ in entries:
         for key, kind in (("model", str), ("params", str), ("cells", list),
                           ("reference", bool), ("charges", dict)):
             record_field(item, path, key, kind, where)
         for charge in tables.CHARGES:
             part = record_field(item["charges"], path, charge, dict, f"{where}charges.")
             record_field(part, path, "worst_of_span_pct", float, f"{where}charges.{charge}.")
-    check_names(path, names, [geometry.name for geometry in geometries_list], "the summary")
+    check_names(path, [name for _, _, name in entries],
+                [geometry.name for geometry in geometries_list], "the summary")
 
 
 def check_record(path, check, kit, sweep_set, checksums):
@@ -868,17 +875,13 @@ def check_record(path, check, kit, sweep_set, checksums):
     for key, value in (("kit", kit.name), ("set", sweep_set.name)):
         if check[key] != value:
             raise tables.TableError(f"{path}: {key} is {check[key]!r}, not {value!r}")
-    names = []
-    for number, item in enumerate(check["geometries"]):
-        where = f"geometries.{number}."
-        if not isinstance(item, dict):
-            raise tables.TableError(f"{path}: damaged record, {where[:-1]} is not an object")
-        names.append(record_field(item, path, "name", str, where))
+    entries = named_entries(path, check["geometries"])
+    for where, item, _ in entries:
         for quantity in (*tables.CURRENTS, *tables.CHARGES):
             part = record_field(item, path, quantity, dict, where)
             record_field(part, path, "worst_pct", float, f"{where}{quantity}.")
             record_field(part, path, "pass", bool, f"{where}{quantity}.")
-    check_names(path, names, list(checksums), "the check")
+    check_names(path, [name for _, _, name in entries], list(checksums), "the check")
     for name, value in checksums.items():
         if check["tables"].get(name) != value:
             raise tables.TableError(f"{path}: was made on other tables than these "

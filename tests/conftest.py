@@ -1,6 +1,7 @@
 # Shared test set-up
 
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -41,3 +42,12 @@ def small_grids_file(path, kit_name):
     corner, cell, slews, loads = SMALL[kit_name]
     grid.write_grid(path, cell, corner, slews, loads, "small test grid", [])
     return path
+
+
+def wait_for(condition, label, polls):
+    """Poll a condition every 50 ms, at most polls times."""
+    for _ in range(polls):
+        if condition():
+            return
+        time.sleep(0.05)
+    raise AssertionError(f"{label} did not happen within {polls} polls")

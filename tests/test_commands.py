@@ -7,7 +7,6 @@ import shutil
 import signal
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -18,7 +17,7 @@ from crossings import files, liberty, ngspice, remeasure, store, sweep
 from crossings.__main__ import main, set_lock
 from crossings.kit import load_kit
 from crossings.ngspice import NgspiceError
-from conftest import SMALL, small_grids_file
+from conftest import SMALL, small_grids_file, wait_for
 
 ROOT = Path(__file__).resolve().parent.parent
 POLLS = 400
@@ -51,14 +50,6 @@ from crossings import ngspice
 kit = SimpleNamespace(spiceinit=None, ngbehavior=None, pdk=None)
 ngspice.run_deck(kit, sys.argv[1], "spin", sys.argv[2])
 """
-
-
-def poll(condition, label):
-    for _ in range(POLLS):
-        if condition():
-            return
-        time.sleep(0.05)
-    raise AssertionError(f"{label} did not happen within {POLLS} polls")
 
 
 def end_left(folder):
@@ -278,12 +269,12 @@ def test_ngspice_ends_with_a_killed_command(tmp_path):
     child = subprocess.Popen([sys.executable, "-c", CHILD, str(folder), SPIN_DECK],
                              cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)))
     try:
-        poll(lambda: len(ngspice.left_running(folder)) == 1, "the ngspice start")
+        wait_for(lambda: len(ngspice.left_running(folder)) == 1, "the ngspice start", POLLS)
         pid = ngspice.left_running(folder)[0]
         print(f"  ngspice {pid} runs; killing its command {child.pid}")
         child.send_signal(signal.SIGKILL)
         child.wait()
-        poll(lambda: ngspice.left_running(folder) == [], "the end of the ngspice")
+        wait_for(lambda: ngspice.left_running(folder) == [], "the end of the ngspice", POLLS)
     finally:
         child.kill()
         child.wait()
@@ -307,7 +298,8 @@ def stand_in(tmp_path, folder):
     program = tmp_path / "ngspice"
     shutil.copy(shutil.which("sleep"), program)
     process = subprocess.Popen([str(program), "600"], cwd=folder)
-    poll(lambda: ngspice.left_running(folder) == [process.pid], "the stand-in's start")
+    wait_for(lambda: ngspice.left_running(folder) == [process.pid], "the stand-in's start",
+             POLLS)
     return process
 
 

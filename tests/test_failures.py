@@ -7,7 +7,6 @@ import shutil
 import signal
 import subprocess
 import sys
-import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -19,7 +18,7 @@ from crossings import files, grid, liberty, ngspice, provenance, store
 from crossings.__main__ import main
 from crossings.kit import KitError, load_kit
 from crossings.pending import PendingError, read_rows, unlisted, violations
-from conftest import SMALL
+from conftest import SMALL, wait_for
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT, CORNER, CELL = "sg13g2", "typ_1p20V_25C", "sg13g2_inv_4"
@@ -55,14 +54,6 @@ def run_command(tmp_path, *words):
     output = open(tmp_path / "command.out", "w")
     return subprocess.Popen([sys.executable, "-u", "-m", "crossings", *words], cwd=ROOT,
                             env=environment, stdout=output, stderr=subprocess.STDOUT)
-
-
-def wait_for(condition, label):
-    for _ in range(POLLS):
-        if condition():
-            return
-        time.sleep(0.05)
-    raise AssertionError(f"{label} did not happen within {POLLS} polls")
 
 
 # Case 4: damaged stores
@@ -431,7 +422,7 @@ def test_signal_ends_every_ngspice(tmp_path, number):
     command = run_command(tmp_path, "characterise", "--kit", KIT, "--corner", CORNER,
                           "--cells", CELL, "--build", str(build), "--workers", "2")
     try:
-        wait_for(lambda: ngspice.left_running(build), "an ngspice start")
+        wait_for(lambda: ngspice.left_running(build), "an ngspice start", POLLS)
         for pid in ngspice.left_running(build):
             blocked = re.search(r"^SigBlk:\s*(\w+)", Path(f"/proc/{pid}/status").read_text(),
                                 re.M)
@@ -455,7 +446,7 @@ def test_killed_command_leaves_its_marker(tmp_path):
     command = run_command(tmp_path, "characterise", "--kit", KIT, "--corner", CORNER,
                           "--cells", CELL, "--build", str(build))
     try:
-        wait_for(lambda: ngspice.left_running(build), "an ngspice start")
+        wait_for(lambda: ngspice.left_running(build), "an ngspice start", POLLS)
         command.send_signal(signal.SIGKILL)
         command.wait(timeout=60)
     finally:
@@ -475,7 +466,8 @@ def test_run_refuses_an_ngspice_left_in_its_folder(tmp_path, capsys):
     shutil.copy(shutil.which("sleep"), stand_in)
     left = subprocess.Popen([str(stand_in), "600"], cwd=folder)
     try:
-        wait_for(lambda: ngspice.left_running(build) == [left.pid], "the stand-in's start")
+        wait_for(lambda: ngspice.left_running(build) == [left.pid], "the stand-in's start",
+                 POLLS)
         code = main(["characterise", "--kit", KIT, "--corner", CORNER, "--cells", CELL,
                      "--build", str(build)])
         error = capsys.readouterr().err
@@ -505,7 +497,7 @@ def test_second_run_of_a_cell_stops(tmp_path, capsys):
                         "--cells", CELL, "--build", str(build))
     try:
         wait_for(lambda: lock.is_file() and f"pid {first.pid}" in lock.read_text(),
-                 "the first run's lock")
+                 "the first run's lock", POLLS)
         code = main(["characterise", "--kit", KIT, "--corner", CORNER, "--cells", CELL,
                      "--build", str(build)])
         error = capsys.readouterr().err

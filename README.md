@@ -51,10 +51,10 @@ Device tables are built for every process and temperature of both kits' corners,
 
 | kit | sets | geometries | time a set | worst current off the grid (limit 1%) | worst charge difference off the grid (limit 2%) | worst charge difference against the ramps (limit 2%) |
 |---|---|---|---|---|---|---|
-| sky130 | 8 | 5 | 140 to 156 s | 0.77% | 0.79% | 0.44% |
-| sg13g2 | 4 | 6 | 114 to 119 s | 0.29% | 0.05% | 0.09% |
+| sky130 | 8 | 5 | 125 to 188 s | 0.77% | 0.79% | 0.44% |
+| sg13g2 | 4 | 6 | 97 to 120 s | 0.29% | 0.05% | 0.09% |
 
-The figures come from `make -j6 tables` of this work on this repository's machine (8 cores, six sets at a time). The per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. The sg13g2 fits meet their aim (an RMS of at most 5% and an on-current within 5% of ngspice) at every set. 20 of the 24 sky130 fits miss it, each named in the report's first lines: their on-currents lie 5.2% to 9.6% above ngspice and three of them have an RMS of 5.1% to 6.0%. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time.
+The figures come from the last `make -j6 tables` of this work on this repository's machine (8 cores, six sets at a time, with part of the test suite running beside it, which lengthens the times). The per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. The sg13g2 fits meet their aim (an RMS of at most 5% and an on-current within 5% of ngspice) at every set. 20 of the 24 sky130 fits miss it, each named in the report's first lines: their on-currents lie 5.2% to 9.6% above ngspice and three of them have an RMS of 5.1% to 6.0%. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time.
 
 ## CI times
 
@@ -76,7 +76,7 @@ The figures come from `make -j6 tables` of this work on this repository's machin
 | SDF, mapping and timed paths | not built yet | 2 min |
 | total | 1466 s | 43.5 min planned, 45 budgeted, 60 allowed |
 
-The total of 24.4 minutes leaves 20.6 minutes of the 45 budgeted for the parts not built yet, which the plan gives 12. Two lines are missed. The tests take 274 s against 4 minutes: the suite has grown from 201 to 324 tests with the checks of damaged, partial and foreign inputs of this work, and the same suite took 204 s in one run on this machine with nothing else running. After that CI run, the test that holds the report's ngspice currents against a deck written by hand was moved from sky130 to sg13g2, whose models load faster (10.6 s to 0.4 s in that local run). The characterisation takes 465 s against 6 minutes, because its two largest groups keep both jobs busy for about four and a half minutes on their own (`sky130_fd_sc_hd__a21oi_1` and `sky130_fd_sc_hd__nand3_2` at ff_n55C_1v95, 278 s and 267 s for 5320 and 3024 points). `python -m crossings summary` in the same step prints the wall time a point of each group, from 33 ms for `sky130_fd_sc_hd__inv_1` to 178 ms for `sky130_fd_sc_hd__clkbuf_8`. The fits and reports took 40 s, up from 11 s, because each report now runs ngspice operating points of the reference devices and reads every table of its sets twice, once to check the set whole and once for the fits.
+The total of 24.4 minutes leaves 20.6 minutes of the 45 budgeted for the parts not built yet, which the plan gives 12. Two lines are missed. The tests take 274 s against 4 minutes: the suite has grown from 201 to 324 tests with the checks of damaged, partial and foreign inputs of this work, and the same suite took 204 s in one run on this machine with nothing else running. After that CI run, the test that holds the report's ngspice currents against a deck written by hand was moved from sky130 to sg13g2, whose models load faster (10.6 s to 0.4 s in that local run). The characterisation takes 465 s against 6 minutes, because its two largest groups keep both jobs busy for about four and a half minutes on their own (`sky130_fd_sc_hd__a21oi_1` and `sky130_fd_sc_hd__nand3_2` at ff_n55C_1v95, 278 s and 267 s for 5320 and 3024 points). `python -m crossings summary` in the same step prints the wall time a point of each group, from 33 ms for `sky130_fd_sc_hd__inv_1` to 178 ms for `sky130_fd_sc_hd__clkbuf_8`. The fits and reports took 40 s, up from 11 s, because each report now runs ngspice operating points of the reference devices. In that run it also read every table of its sets twice, once to check the set whole and once for the fits. It now reads them once and keeps the reference tables for the fits.
 
 ## Adding a cell or corner
 
