@@ -740,8 +740,9 @@ found in the tables themselves.
        step capped at the link time over a fixed count. The trapezoidal
        method makes the summed currents telescope to the charge difference.
        Doubling the steps must move a counted difference by no more than
-       0.2%, and the DC part removed must not exceed the difference. A lag of
-       about 0.04% through the series resistances at 2 ns is not removed.
+       0.2%, and the DC part removed must not exceed the difference. A lag
+       through the series resistances, estimated at about 0.04% at 2 ns and
+       not measured, is not removed.
      - ``tests/test_chargecheck.py``
        (``test_two_speeds_remove_a_dc_part``,
        ``test_step_halving_and_dc_part_are_held``).
@@ -826,7 +827,8 @@ found in the tables themselves.
      - The tables take ``lp_cgbov`` times the finger count (``[sweep]
        fingers``, the ``ng`` of the device lines) and ``mult`` as the
        gate-bulk overlap, in the sweep and in the table check alike. Every
-       sg13g2 set then passed its ramps, with the worst difference 0.09%.
+       sg13g2 set then passed its ramps in ``make -j6 tables``, with the worst
+       difference 0.09%.
      - ``tests/test_tableset.py``
        (``test_gate_bulk_overlap_of_a_four_finger_device_by_hand``) and
        ``charge-check`` on every set in ``make tables``.

@@ -721,10 +721,12 @@ device). The tables therefore hold:
   (0, 0, 0) along Vbs, then Vds, then Vgs, plus the overlap (``cgsol``,
   ``cgdol``, and the gate-bulk ``lp_cgbov``) and junction (``cjs``, ``cjd``)
   charges at the terminal voltages. PSP gives ``lp_cgbov`` for one finger
-  (2.30 aF for sg13_lv_pmos, next to nothing for sg13_lv_nmos), so it is taken
+  (2.30 aF for sg13_lv_pmos and next to nothing for sg13_lv_nmos in an ngspice
+  ``show`` of both at mos_tt), so it is taken
   times the device's finger count, which ``[sweep] fingers`` names as the ``ng``
   of the device lines, and times its ``mult``. The charge ramps below found this
-  part missing from tables swept without it: on the two sg13g2 sample sets the
+  part missing from tables swept without it: in charge-check runs of the two
+  sg13g2 sample sets the
   pmos gate charge differences of those tables were 10.6% to 12.4% off the
   ramps, and their body charge differences 3.6% to 4.1%.
 
@@ -817,7 +819,8 @@ A difference counts where the table's or the transient's exceeds 1% of the gate
 charge swing from 0 to VDD, and it must agree with the table within 2%. Ramping
 with 100 instead of 200 steps a link must move it by no more than 0.2%, and the
 DC part removed must not exceed it. Junctions go to 0.3 V forward, not the
-tables' 0.6 V: at 0.6 V a sky130 junction passes up to 0.17 mA (ff, -55 °C),
+tables' 0.6 V: at 0.6 V a sky130 junction passes up to 0.17 mA (ff, -55 °C, in
+ngspice runs made while the check was built),
 which no difference of two ramps can take apart from the charge. You find the
 result in ``build/tables/<kit>/<set>/charge.json``, with every difference past
 its bound, its figures and its cause. Where one constant capacitance between two

@@ -58,25 +58,25 @@ The figures come from the last `make -j6 tables` of this work on this repository
 
 ## CI times
 
-`.ci/run` prints the wall time of each step. CI characterises the six cell groups of its sample and takes the other 32 as committed. The table gives the step times of the fresh-clone CI run of commit a65d09f (empty HOME, two jobs in every step, on this repository's machine) beside the budget lines of the plan.
+`.ci/run` prints the wall time of each step. CI characterises the six cell groups of its sample and takes the other 32 as committed. The table gives the step times of the fresh-clone CI run of commit f873345 (empty HOME, two jobs in every step, on this repository's machine) beside the budget lines of the plan.
 
 | step | wall time | budget line |
 |---|---|---|
-| install | 57 s | 1 min |
-| tests (`make check`, 324 tests) | 274 s | 4 min |
-| device sweeps, table checks and charge ramps, 4 sets | 351 s | 7.5 min, with the fits |
-| alpha-power fits and table reports | 40 s | |
-| characterisation of the 6 sample groups | 465 s | 6 min |
-| step halving on the 6 sample grids | 93 s | 3 min, with the re-measurement |
-| re-measurement of the 6 sample stores | 68 s | |
-| sign-off sky130 | 58 s | 10 min, both kits |
-| sign-off sg13g2 | 57 s | |
+| install | 60 s | 1 min |
+| tests (`make check`, 324 tests) | 258 s | 4 min |
+| device sweeps, table checks and charge ramps, 4 sets | 345 s | 7.5 min, with the fits |
+| alpha-power fits and table reports | 23 s | |
+| characterisation of the 6 sample groups | 418 s | 6 min |
+| step halving on the 6 sample grids | 91 s | 3 min, with the re-measurement |
+| re-measurement of the 6 sample stores | 81 s | |
+| sign-off sky130 | 69 s | 10 min, both kits |
+| sign-off sg13g2 | 68 s | |
 | solver check | not built yet | 5 min |
 | receiver tables, study and playback | not built yet | 5 min |
 | SDF, mapping and timed paths | not built yet | 2 min |
-| total | 1466 s | 43.5 min planned, 45 budgeted, 60 allowed |
+| total | 1415 s | 43.5 min planned, 45 budgeted, 60 allowed |
 
-The total of 24.4 minutes leaves 20.6 minutes of the 45 budgeted for the parts not built yet, which the plan gives 12. Two lines are missed. The tests take 274 s against 4 minutes: the suite has grown from 201 to 324 tests with the checks of damaged, partial and foreign inputs of this work, and the same suite took 204 s in one run on this machine with nothing else running. After that CI run, the test that holds the report's ngspice currents against a deck written by hand was moved from sky130 to sg13g2, whose models load faster (10.6 s to 0.4 s in that local run). The characterisation takes 465 s against 6 minutes, because its two largest groups keep both jobs busy for about four and a half minutes on their own (`sky130_fd_sc_hd__a21oi_1` and `sky130_fd_sc_hd__nand3_2` at ff_n55C_1v95, 278 s and 267 s for 5320 and 3024 points). `python -m crossings summary` in the same step prints the wall time a point of each group, from 33 ms for `sky130_fd_sc_hd__inv_1` to 178 ms for `sky130_fd_sc_hd__clkbuf_8`. The fits and reports took 40 s, up from 11 s, because each report now runs ngspice operating points of the reference devices. In that run it also read every table of its sets twice, once to check the set whole and once for the fits. It now reads them once and keeps the reference tables for the fits.
+The total of 23.6 minutes leaves 21.4 minutes of the 45 budgeted for the parts not built yet, which the plan gives 12. Two lines are missed. The tests take 258 s against 4 minutes. The suite has grown from 201 to 324 tests with the checks of damaged, partial and foreign inputs of this work, and its time moves from run to run on this machine: 274 s in the CI run of commit a65d09f, 213 s in that of commit 71cce74 and 204 s in one local run with nothing else running. The characterisation takes 418 s against 6 minutes, because its two largest groups keep both jobs busy for over three minutes on their own (`sky130_fd_sc_hd__a21oi_1` and `sky130_fd_sc_hd__nand3_2` at ff_n55C_1v95, 191 s and 189 s for 5320 and 3024 points). `python -m crossings summary` in the same step prints the wall time a point of each group, from 25 ms for `sky130_fd_sc_hd__inv_1` to 245 ms for `sky130_fd_sc_hd__clkbuf_8`. The fits and reports take 23 s. Each report runs ngspice operating points of the reference devices and reads every table of its sets once, keeping the reference tables for the fits.
 
 ## Adding a cell or corner
 
@@ -95,7 +95,7 @@ A cell whose run fails is left out of its corner's library and marked by `build/
 
 ## Sign-off
 
-The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run -j 2 signoff/sky130.toml` and `signoff run -j 2 signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list. sky130 stands at SIGNOFF OPEN while two of its cells are left out at one corner each, and sg13g2 reached SIGNOFF PASS in the CI runs of commits 93bb4e2 and a65d09f. A release also waits for the project's own rows in `signoff/pending`.
+The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run -j 2 signoff/sky130.toml` and `signoff run -j 2 signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list. sky130 stands at SIGNOFF OPEN while two of its cells are left out at one corner each, and sg13g2 reached SIGNOFF PASS in the CI runs of commits 93bb4e2, a65d09f and f873345. A release also waits for the project's own rows in `signoff/pending`.
 
 The specification's files (`signoff/*.limits.toml`) are locked copies and must not be edited.
 
