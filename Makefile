@@ -16,6 +16,7 @@ cell_of = $(word 3,$(subst /, ,$(1)))
 cells_of = $(addprefix cell/,$(filter $(1)/%,$(CELL_TASKS)))
 sample_cells_of = $(addprefix cell/,$(filter $(1)/%,$(SAMPLE_CELLS)))
 sample_names_of = $(patsubst $(1)/%,%,$(filter $(1)/%,$(SAMPLE_CELLS)))
+sample_corner_names_of = $(patsubst $(1)/%,%,$(filter $(1)/%,$(SAMPLE_CORNERS)))
 comma := ,
 
 # Device sweep sets (kit/process/temperature) of every corner, and the CI sample
@@ -33,9 +34,10 @@ sample_sets_of = $(foreach set,$(patsubst $(1)/%,%,$(filter $(1)/%,$(SAMPLE_TABL
         $(addprefix sample-corner/,$(CORNERS)) $(addprefix cell/,$(CELL_TASKS)) \
         $(addprefix remeasure/,$(SAMPLE_CORNERS)) $(addprefix grid/,$(CELL_TASKS)) steps \
         $(addprefix steps/,$(CELL_TASKS)) tables tables-sample reports reports-sample \
-        $(addprefix tables/,$(TABLES))
+        $(addprefix tables/,$(TABLES)) check-tables solver-sample solver-reports \
+        $(addprefix solver/,$(CORNERS))
 
-all: $(addprefix corner/,$(CORNERS))
+all: $(addprefix corner/,$(CORNERS)) solver-reports
 
 # Create the venv once; an existing one is kept as it is
 $(PYTHON):
@@ -62,8 +64,29 @@ cells-sample: $(addprefix cell/,$(SAMPLE_CELLS)) $(addprefix sample-corner/,$(CO
 $(addprefix sample-corner/,$(CORNERS)): sample-corner/%: $$(call sample_cells_of,$$*)
 	$(RUN) assemble --kit $(call kit_of,$*) --corner $(call corner_of,$*)
 
+# Tests; those under tests/tables need the sample sets swept and checked first
 check: | $(PYTHON)
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest --ignore=tests/tables
+
+check-tables: | $(PYTHON)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest tests/tables
+
+# Table solver against ngspice at one corner, every cell of the specification; the
+# corner's table set is swept and checked first unless its charge check is there
+set_of = $(shell python3 -m crossings.tasks set-of $(1))
+$(addprefix solver/,$(CORNERS)): solver/%: | $(PYTHON)
+	test -f build/tables/$(call kit_of,$*)/$(word 2,$(call set_of,$*))/charge.json || \
+	    $(MAKE) tables/$(word 1,$(call set_of,$*))
+	$(RUN) solver-check --kit $(call kit_of,$*) --corner $(call corner_of,$*)
+
+# Solver reports of every corner into reports/, or of the sample corners into build/reports
+solver-reports: $(addprefix solver/,$(CORNERS))
+	$(RUN) solver-report --kit sky130 --out $(REPORTS)
+	$(RUN) solver-report --kit sg13g2 --out $(REPORTS)
+
+solver-sample: $(addprefix solver/,$(SAMPLE_CORNERS))
+	$(RUN) solver-report --kit sky130 --corners $(call sample_corner_names_of,sky130) --out $(SAMPLE_REPORTS)
+	$(RUN) solver-report --kit sg13g2 --corners $(call sample_corner_names_of,sg13g2) --out $(SAMPLE_REPORTS)
 
 # Liberty again from the stored waveforms, with no new ngspice run; CELLS=a,b for some cells,
 # whose library goes under build/liberty/<kit>/<corner>/subsets/ and never takes the corner's name

@@ -16,12 +16,12 @@ from .characterise import characterise_cell
 from .logic import LogicError
 from .measure import MeasureError
 from .ngspice import NgspiceError, end_on_signals, restore_signals
-from .pending import PendingError, read_rows, unlisted, violations
+from .pending import PendingError, covers, read_rows, unlisted, violations
 from .remeasure import check as remeasure_check
 from .store import CrossingError, StoreError, failure_path, store_path
 from .store import load as load_store
 from . import alpha, sweep, tablecheck, tables
-from . import chargecheck
+from . import chargecheck, solver, solvercheck
 from . import characterise as characterise_module
 
 
@@ -70,7 +70,8 @@ def owned_runs(locks, folders, argv):
 def cell_folders(options, kit, corner, cell):
     """Every run folder of a cell: characterisation and step check, grid, re-measurement."""
     runs = Path(options.build) / "runs" / kit.name / corner.name
-    return [runs / cell, runs / f"grid_{cell}", runs / "remeasure" / cell]
+    return [runs / cell, runs / f"grid_{cell}", runs / "remeasure" / cell,
+            runs / f"solver_{cell}"]
 
 
 def cell_locks(options, kit, corner, cells, argv):
@@ -149,6 +150,8 @@ def characterise_one(options, kit, corner, cell, grid, argv):
 
 
 def run_characterise(options, argv):
+    if options.engine == "solver":
+        return run_characterise_solver(options, argv)
     kit, corner, cells = selection(options)
     path = grids_path(options, kit)
     grids = grids_module.read_grids(path)
@@ -159,6 +162,94 @@ def run_characterise(options, argv):
                     if not characterise_one(options, kit, corner, cell, grid, argv)]
     print(f"characterised {len(cells)} cells at {corner.name} in {time.time() - started:.0f} s")
     return left_out_status(options, kit, corner.name, left_out)
+
+
+def solver_status(kit, corner_name, cells, pending_path):
+    """0 when every cell left out of the solver's results stands on the pending list, else 1."""
+    rows = read_rows(pending_path)
+    status = 0
+    for cell in cells:
+        item = f"{cell}/{corner_name}/present"
+        listed = any(covers(key, "crossings", "solver", item) for _, key, _ in rows)
+        state = "stands on" if listed else "not on"
+        print(f"{cell} {corner_name}: left out of the solver's results, {state} {pending_path}")
+        status |= not listed
+    return status
+
+
+def run_characterise_solver(options, argv):
+    """Fill the solver's own store and cell groups from the device tables.
+
+    Only cells that passed the corner's current solver check are simulated. A
+    cell that missed it is left out, and so is one whose grid holds a failed point.
+    """
+    kit, corner, cells = selection(options)
+    path = grids_path(options, kit)
+    grids = grids_module.read_grids(path)
+    plan = [(cell, grids_module.grid_of(grids, path, cell, corner.name)) for cell in cells]
+    own = solver.build_folder(options.build)
+    sweep_set = sweep.find_set(kit, corner.process, corner.temperature)
+    verdicts = solvercheck.verdicts(kit, corner.name, cells, options.build)
+    locks = [own / "runs" / kit.name / corner.name / f"{cell}.lock" for cell in cells]
+    missed, failed = [], []
+    with set_lock(options, kit, sweep_set, argv), owned_runs(locks, [], argv):
+        models, table_set = solver.corner_models(kit, corner, options.build, cells)
+        for cell, grid in plan:
+            marker = failure_path(own, kit.name, corner.name, cell)
+            withdraw(kit, corner.name, cell, own)
+            entry = verdicts[cell]
+            if not entry["pass"]:
+                reason = (entry["failures"][:1] or
+                          [f"worst error {entry['worst']['share_of_bound']:.2f} of the bound"])[0]
+                files.write_text(marker, f"left out: the solver check missed: {reason}\n")
+                missed.append(cell)
+                continue
+            try:
+                _, stored = solver.characterise_cell(kit, corner, cell, grid, options.build,
+                                                     models, table_set)
+            except (solver.SolverError, LogicError, CrossingError, StoreError) as error:
+                files.write_text(marker, f"{type(error).__name__}: {error}\n")
+                print(f"{cell} {corner.name}: solver characterisation failed: {error}")
+                failed.append(cell)
+                continue
+            if publish(kit, corner.name, stored, own) is None:
+                files.write_text(marker, f"{len(stored['meta']['failures'])} failed points, "
+                                         f"first: {stored['meta']['failures'][0]}\n")
+                failed.append(cell)
+    status = solver_status(kit, corner.name, missed, options.pending)
+    return status | left_out_status(options, kit, corner.name, failed)
+
+
+def run_solver_check(options, argv):
+    kit = load_kit(options.kit)
+    corner = kit.corner(options.corner)
+    cells = options.cells or list(kit.cells)
+    built_cells(kit, corner.name, cells)
+    sweep_set = sweep.find_set(kit, corner.process, corner.temperature)
+    runs = Path(options.build) / "runs" / kit.name / corner.name
+    locks = [runs / f"solver_{cell}.lock" for cell in cells]
+    folders = [runs / f"solver_{cell}" for cell in cells]
+    with set_lock(options, kit, sweep_set, argv), owned_runs(locks, folders, argv):
+        record, path = solvercheck.run_check(kit, corner.name, cells, options.build,
+                                             command_line(argv))
+    problems = solvercheck.pending_problems(record, read_rows(options.pending))
+    for line in problems:
+        print(f"crossings: {line}")
+    missed = [entry["cell"] for entry in record["cells"] if not entry["pass"]]
+    print(f"{'FAIL' if problems else 'PASS'} solver check of {kit.name} {corner.name}: "
+          f"{len(record['cells']) - len(missed)} cells within the bound, {len(missed)} left out"
+          f"{' and listed' if missed and not problems else ''}; record {path}")
+    return 1 if problems else 0
+
+
+def run_solver_report(options, argv):
+    kit = load_kit(options.kit)
+    corners = options.corners or list(kit.corners)
+    for corner in corners:
+        kit.corner(corner)
+    writable_folder(options.out)
+    solvercheck.write_report(kit, corners, options.build, options.out)
+    return 0
 
 
 def run_liberty(options, argv):
@@ -174,6 +265,7 @@ def run_liberty(options, argv):
             path = store_path(options.build, kit.name, corner.name, cell)
             record = load_store(path)
             check_store_current(kit, corner.name, record, path, grids_path(options, kit))
+            check_engine(options.build, kit, record, path)
             if publish(kit, corner.name, record, options.build) is not None:
                 written.append(cell)
         withdraw_changed(kit, corner.name, written, options.build)
@@ -182,16 +274,30 @@ def run_liberty(options, argv):
     return assemble_selection(options, argv, kit, corner, cells)
 
 
+def check_engine(build, kit, record, path):
+    """Fail unless a store's engine is the build folder's, and a solver store is current."""
+    engine = record["meta"]["engine"]
+    wanted = "solver" if solver.is_own_folder(build) else "ngspice"
+    if engine != wanted:
+        raise StoreError(f"{path}: a store of {engine} in a build folder of {wanted}")
+    if engine == "solver":
+        solver.check_store(kit, record, path, Path(build).parent)
+
+
 def run_assemble(options, argv):
     return assemble_selection(options, argv, *selection(options))
 
 
 def assemble_selection(options, argv, kit, corner, cells):
     """The corner's library when cells are every built cell, else a library of them alone."""
+    # Take no committed group into the solver's folder, and only current solver stores
+    own = solver.is_own_folder(options.build)
     with cell_locks(options, kit, corner, cells, argv):
-        path, left_out = assemble(kit, corner.name, cells, options.build,
-                                  grids_path=grids_path(options, kit),
-                                  command=command_line(argv))
+        path, left_out = assemble(
+            kit, corner.name, cells, options.build, grids_path=grids_path(options, kit),
+            command=command_line(argv), committed=not own,
+            store_check=(lambda record, stored: check_engine(options.build, kit, record, stored))
+            if own else None)
     print(f"wrote {path} ({len(cells) - len(left_out)} cells, {len(left_out)} left out)")
     if not whole_corner(kit, corner.name, cells):
         print(f"{kit.name} {corner.name}: a library of {', '.join(cells)} alone; the corner's "
@@ -455,6 +561,10 @@ def main(argv=None):
         if "pending" in extras:
             command.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
                                  help="pending list that may hold the cells left out")
+        if name == "characterise":
+            command.add_argument("--engine", choices=("ngspice", "solver"), default="ngspice",
+                                 help="ngspice, or the table solver, whose stores, groups "
+                                      "and libraries go under <build>/solver")
     for name, helptext in (("sweep", "sweep every device geometry of a kit at one set"),
                            ("table-check", "compare a set's tables with direct ngspice runs")):
         command = sub.add_parser(name, help=helptext)
@@ -480,6 +590,22 @@ def main(argv=None):
     command.add_argument("--sets", nargs="+", metavar="SET",
                          help="report only these sets (such as tt_25C ff_n55C); each must be "
                               "swept and checked. By default every set of the kit")
+    command = sub.add_parser("solver-check", help="run the table solver and ngspice on points "
+                                                  "between grid lines and compare them")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--cells", nargs="+", default=[],
+                         help="cells (default: every cell of the specification)")
+    command.add_argument("--build", default=str(ROOT / "build"))
+    command.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
+                         help="pending list that must hold each cell and corner that misses")
+    command = sub.add_parser("solver-report", help="write a kit's solver report from the "
+                                                   "records of its corners")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corners", nargs="+", metavar="CORNER",
+                         help="corners to report (default: every corner of the kit)")
+    command.add_argument("--build", default=str(ROOT / "build"))
+    command.add_argument("--out", default=str(ROOT / "reports"))
     command = sub.add_parser("summary", help="print the points and wall time of every store")
     command.add_argument("--build", default=str(ROOT / "build"))
     command = sub.add_parser("pending", help="print the pending list and check its rows")
@@ -491,13 +617,15 @@ def main(argv=None):
                 "summary": run_summary,
                 "remeasure": run_remeasure, "pending": run_pending, "sweep": run_sweep,
                 "table-check": run_table_check, "charge-check": run_charge_check,
-                "report": run_report}
+                "report": run_report, "solver-check": run_solver_check,
+                "solver-report": run_solver_report}
     try:
         return handlers[options.command](options, argv)
     except (KitError, NgspiceError, CrossingError, MeasureError, LogicError, PendingError,
             StoreError, files.LockError, FileNotFoundError, sweep.SweepError,
             tables.TableError, tablecheck.CheckError, alpha.FitError, OutputError,
-            chargecheck.ChargeError) as error:
+            chargecheck.ChargeError, solver.SolverError,
+            solvercheck.SolverCheckError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1
     finally:

@@ -442,6 +442,39 @@ def settings():
                        IDLE_LOAD, CAPACITANCE_SLEW, store.SHARES.tolist(), ngspice.version()])
 
 
+def store_record(kit, corner, setup, grid, points, results, durations, capacitance, meta):
+    """A cell's store from the crossings (or failure texts) of its grid points.
+
+    points run arc by arc, slew by slew and load by load. capacitance maps
+    (pin, edge) to farads, and meta adds the engine's own entries.
+    """
+    slews, loads = grid
+    shape = (len(setup.arcs), len(slews), len(loads))
+    crossing = np.full(shape + (len(store.SHARES),), np.nan)
+    ramps = np.empty(shape)
+    failures = []
+    for cursor, (point, found, duration) in enumerate(zip(points, results, durations)):
+        a, i, j = np.unravel_index(cursor, shape)
+        ramps[a, i, j] = duration
+        if isinstance(found, str):
+            failures.append(f"{point.arc.key} slew {point.slew * 1e12:.1f} ps load "
+                            f"{point.load * 1e15:.2f} fF: {found}")
+        else:
+            crossing[a, i, j] = found
+    return {"slews": np.array(slews), "loads": np.array(loads), "shares": store.SHARES,
+            "crossings": crossing, "ramp_start": np.full(shape, RAMP_START),
+            "ramp_duration": ramps, "cap_pins": np.array(setup.inputs),
+            "cap_rise": np.array([capacitance[(p, "rise")] for p in setup.inputs]),
+            "cap_fall": np.array([capacitance[(p, "fall")] for p in setup.inputs]),
+            **arcs_record(setup),
+            "meta": {"kit": kit.name, "corner": corner.name, "cell": setup.name,
+                     "vdd": corner.vdd, "temperature": corner.temperature,
+                     "process": corner.process, "extrapolated": corner.extrapolated,
+                     "functions": setup.functions, "inputs": setup.inputs,
+                     "outputs": setup.outputs, "failures": failures,
+                     "thresholds": kit.thresholds, **meta}}
+
+
 def characterise_cell(kit, corner, cell, grid, build, workers=1, log=print):
     """Simulate every grid point of every arc of one cell, in sessions of that cell alone."""
     folder = Path(build) / "runs" / kit.name / corner.name / cell
@@ -464,34 +497,13 @@ def characterise_cell(kit, corner, cell, grid, build, workers=1, log=print):
     per_point = (time.time() - transient_start) / len(points)
     capacitance = read_capacitance(folder / "survey0", capacitance_jobs, corner.vdd)
 
-    # Assemble the store
-    shape = (len(setup.arcs), len(slews), len(loads))
-    crossing = np.full(shape + (len(store.SHARES),), np.nan)
-    ramps = np.empty(shape)
-    failures = []
-    for cursor, (point, found, duration) in enumerate(zip(points, results, durations)):
-        a, i, j = np.unravel_index(cursor, shape)
-        ramps[a, i, j] = duration
-        if isinstance(found, str):
-            failures.append(f"{point.arc.key} slew {point.slew * 1e12:.1f} ps load "
-                            f"{point.load * 1e15:.2f} fF: {found}")
-        else:
-            crossing[a, i, j] = found
-    record = {"slews": np.array(slews), "loads": np.array(loads), "shares": store.SHARES,
-              "crossings": crossing, "ramp_start": np.full(shape, RAMP_START),
-              "ramp_duration": ramps, "cap_pins": np.array(setup.inputs),
-              "cap_rise": np.array([capacitance[(cell, p, "rise")] for p in setup.inputs]),
-              "cap_fall": np.array([capacitance[(cell, p, "fall")] for p in setup.inputs]),
-              **arcs_record(setup),
-              "meta": {"kit": kit.name, "corner": corner.name, "cell": cell,
-                       "vdd": corner.vdd, "temperature": corner.temperature,
-                       "process": corner.process, "extrapolated": corner.extrapolated,
-                       "engine": "ngspice", "ngspice": ngspice.version(),
-                       "deck_hashes": digests, "functions": setup.functions,
-                       "inputs": setup.inputs, "outputs": setup.outputs, "failures": failures,
-                       "thresholds": kit.thresholds,
-                       "wall_seconds_per_point": per_point,
-                       "hashes": made_from}}
+    record = store_record(kit, corner, setup, grid, points, results, durations,
+                          {(p, edge): capacitance[(cell, p, edge)] for p in setup.inputs
+                           for edge in ("rise", "fall")},
+                          {"engine": "ngspice", "ngspice": ngspice.version(),
+                           "deck_hashes": digests, "wall_seconds_per_point": per_point,
+                           "hashes": made_from})
+    failures = record["meta"]["failures"]
     path = store.store_path(build, kit.name, corner.name, cell)
     store.save(path, record)
     state = f"{len(failures)} failed points" if failures else "all points stored"

@@ -118,6 +118,12 @@ def largest_load(sims, arcs, log):
     return high
 
 
+def starting_grid(sims, arcs, log):
+    """Geometric slews over the slew range, and loads up to the largest load."""
+    return (geometric(*SLEW_RANGE, GRID_POINTS),
+            geometric(FIRST_LOAD, largest_load(sims, arcs, log), GRID_POINTS))
+
+
 def midpoints(axis):
     return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
 
@@ -183,8 +189,7 @@ def refine(kit, corner_name, cell, build, workers=8, log=print):
     sims = Simulations(kit, corner, setups, folder, workers, log)
     names = quantity_names(sims.thresholds)
 
-    slews = geometric(*SLEW_RANGE, GRID_POINTS)
-    loads = geometric(FIRST_LOAD, largest_load(sims, arcs, log), GRID_POINTS)
+    slews, loads = starting_grid(sims, arcs, log)
     report = []
     for round_index in range(MAX_ROUNDS):
         sims.run([(arc, s, c) for arc in arcs for s in with_midpoints(slews)

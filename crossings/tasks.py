@@ -57,10 +57,25 @@ def sample_corners():
     return [f"{kit}/{corner}" for kit in KITS for corner in sample_corners_of(kit)]
 
 
+def set_of(task):
+    """The table sweep task (kit/process/temperature) and set name of a kit/corner."""
+    kit, corner = task.split("/")
+    with open(ROOT / "signoff" / f"{kit}.limits.toml", "rb") as handle:
+        corners = {entry["name"]: entry for entry in tomllib.load(handle).get("corner", [])}
+    if corner not in corners:
+        sys.exit(f"signoff/{kit}.limits.toml: no corner {corner}")
+    process, temperature = corners[corner]["process"], float(corners[corner]["temp"])
+    name = f"{process}_{'n' if temperature < 0 else ''}{abs(temperature):g}C"
+    return f"{kit}/{process}/{temperature:g} {name}"
+
+
 if __name__ == "__main__":
     what = sys.argv[1] if len(sys.argv) > 1 else ""
+    if what == "set-of" and len(sys.argv) == 3:
+        print(set_of(sys.argv[2]))
+        sys.exit(0)
     lists = {"corners": corners, "cells": cells, "sample-cells": sample_cells,
              "sample-corners": sample_corners}
     if what not in lists:
-        sys.exit(f"usage: python3 -m crossings.tasks {'|'.join(lists)}")
+        sys.exit(f"usage: python3 -m crossings.tasks {'|'.join(lists)}, or set-of KIT/CORNER")
     print(" ".join(lists[what]()))
