@@ -110,10 +110,15 @@ which that part stands on the pending list.
        (``test_just_past_each_edge_fails``) holds a voltage just past each
        edge, which must fail, and ``tests/test_sweep.py``
        (``test_reversed_bias_with_unequal_junctions``) holds a reversed-bias
-       point of the ``sg13g2_inv_4`` pmos against ``.op`` and ``.ac``. The
-       solver run at the fastest-slew, lightest-load point of each ff corner
-       is not built yet and stands on the pending list as
-       ``crossings:solver:*/present``.
+       point of the ``sg13g2_inv_4`` pmos against ``.op`` and ``.ac``. Every
+       ``solver-check`` runs the fastest-slew, lightest-load grid point of
+       every arc, and a run whose node leaves a table fails
+       (``tests/test_solver.py``,
+       ``test_node_leaving_the_table_fails_with_its_point``). In the ``make -j6
+       solver-reports`` run behind ``reports/solver/<kit>.md`` that point
+       passed at every ff corner (sky130 ff_100C_1v95, ff_n40C_1v95 and
+       ff_n55C_1v95, sg13g2 fast_1p32V_m40C and fast_1p32V_m55C), and CI runs it
+       at ff_n55C_1v95 and fast_1p32V_m55C.
    * - DR-6
      - A step limit of a fiftieth of the input ramp gives 50 ps steps at
        1.5 ns slew, about two steps across a 118.5 ps output edge, and
@@ -176,9 +181,13 @@ which that part stands on the pending list.
      - The speed target was removed from the plan. Each run of a batch has
        a separate time axis, and the speed ratio is measured and recorded with
        each solver check (the plan, section Table solver).
-     - Not built yet. The solver is listed on the pending list as
-       ``crossings:solver:*/present``. When it is built, its report must give
-       the measured speed ratio against ngspice on the same points.
+     - ``reports/solver/<kit>.md`` gives ngspice's wall time over the
+       solver's on the same points for every cell and corner, from the ``make
+       -j6 solver-reports`` run of this work (0.18 for ``sg13g2_inv_4`` at slow_1p08V_125C to 3.17 for
+       ``sky130_fd_sc_hd__inv_1`` at tt_100C_1v80, median 1.12 over the 40 cells
+       and corners, six checks at a time with the test suite beside them on
+       eight cores). CI writes the same
+       figures for its sample corners under ``build/reports/solver/``.
    * - DR-10
      - When the input ramp was derived from the slew thresholds, the planted
        10% fault also moved all delays (about -95 ps at 796 ps slew). The
@@ -832,3 +841,117 @@ found in the tables themselves.
      - ``tests/test_tableset.py``
        (``test_gate_bulk_overlap_of_a_four_finger_device_by_hand``) and
        ``charge-check`` on every set in ``make tables``.
+
+Review of the table solver
+--------------------------
+
+Once the table solver, its check and its store were built, the plan for them
+(the section Table solver of ``doc/method.rst``) was given with the requirements
+and the code to one more reading. That reading compared the solver with ngspice
+at a few points of sky130 ff_n55C_1v95, tt_025C_1v80, ss_n55C_1v60 and
+ss_100C_1v60, fed doctored check records to the report, assembled one library in
+a scratch solver folder, and read the rest. It found every value it measured
+within 0.1 of the bound, ``DeviceModel`` equal to the tables' own interpolation
+within 1e-14 at 4000 random points of real tables of both kits, batched runs equal
+to the same runs alone within 2e-10 ps, and the solver's truth tables equal to
+ngspice's. Rows S-1 to S-8 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S-1
+     - A cell that missed the check was not left out of the solver's results:
+       ``characterise --engine solver`` never read the check, wrote the store
+       and group of a missed cell, and a listed pending row then let CI pass
+       with nothing left out. Its exit rule (a row for failed grid points) and
+       the check's (no row for a passing cell) could also ask for opposite lists.
+     - high
+     - ``characterise --engine solver`` needs the corner's current check record
+       and simulates only cells that passed it. A missed cell gets a marker with
+       its miss and needs its ``crossings:solver`` row. Failed grid points leave
+       a cell out under its ``liberty`` row, as for ngspice, so each row kind has
+       one verdict behind it.
+     - ``tests/test_solver.py``
+       (``test_solver_characterisation_needs_a_check_record``) and
+       ``tests/tables/test_solver_cells.py``
+       (``test_solver_store_reads_like_the_ngspice_one``, which plants a miss
+       in a real record and finds the cell left out and its marker written).
+   * - S-2
+     - The store's ``solver`` hash was never compared, so a solver store of
+       other limits (50 ramp steps) or of re-swept tables passed ``liberty``
+       and ``assemble``.
+     - medium
+     - ``liberty`` and ``assemble`` in the solver's folder compare the store's
+       solver hash with the solver module, its limits and the checksums of the
+       tables in the folder above, and refuse a store that differs.
+     - ``tests/tables/test_solver_cells.py``
+       (``test_solver_store_reads_like_the_ngspice_one`` alters the hash and
+       finds ``liberty`` exit 1).
+   * - S-3
+     - ``solver-report`` took doctored records: a cell missing, a cell twice,
+       a bound of 50%, old limits, another seed, ``pass`` false with no failure,
+       and a worst share of the bound of 0.90 beside values that give 0.28.
+     - medium
+     - A record is read only whole: every cell of the specification once each,
+       today's seed, counts, bound and limits, a worst share of the bound that its
+       values give, and a verdict that its failures and worst give. Commands that
+       act on it also compare its solver hash.
+     - ``tests/test_solver.py`` (``test_damaged_or_stale_record_fails``, one case
+       a field, and ``test_garbled_record_fails``).
+   * - S-4
+     - ``sky130_fd_sc_hd__clkbuf_8`` at ss_100C_1v60, A falling, 5 ps and 0.5 fF:
+       the solver's output crosses share 0.02 back at 27.80 ps and ngspice's at
+       28.17 ps. The check failed the solver's cell for a point where both
+       engines agree, so the cell could never pass there.
+     - medium
+     - A point where both engines find the same back-crossing of a share, within
+       the bound in time, agrees, gives no values and is listed in the report.
+       Any other failure of either engine fails the cell.
+     - ``tests/test_solver.py``
+       (``test_failures_agree_only_when_alike_within_the_bound``) and the
+       ss_100C_1v60 record of ``make -j6 solver-reports``.
+   * - S-5
+     - ``solver/<kit>/<corner>`` did not depend on its table set, so ``make
+       all`` on a fresh build failed at every corner's check.
+     - medium
+     - The rule sweeps and checks the corner's set first when its
+       ``charge.json`` is missing.
+     - The rule in ``Makefile``. No test runs ``make all`` from an empty build.
+   * - S-6
+     - ``assemble --build build/solver`` with no solver stores wrote a library of
+       committed ngspice groups under the solver's folder, with the ngspice
+       library's name.
+     - medium
+     - An assembly in the solver's folder never takes a committed group and
+       names the cell that has no solver store, and a library of both engines
+       is refused. The solver path writes a failure marker as ngspice's does.
+     - ``tests/test_solver.py``
+       (``test_solver_build_never_takes_committed_groups`` and
+       ``test_library_never_mixes_engines``).
+   * - S-7
+     - The check compared shares 0.2, 0.5 and 0.8 only, while the store keeps
+       0.02 to 0.98 for playback. At ``sky130_fd_sc_hd__nand3_2``, ff_n55C_1v95,
+       A falling, 5 ps and 300 fF, the solver's share 0.98 came 59.4 ps (1.9%)
+       late, with the move limit at VDD/200.
+     - low
+     - Every stored share is compared as a delay from the input's own threshold,
+       against the same bound.
+     - Every ``solver-check`` run. In ``make -j6 solver-reports`` the worst
+       value of any cell and corner used 0.59 of the bound (share 0.02 of
+       ``sky130_fd_sc_hd__nand3_2`` at ff_n40C_1v95).
+   * - S-8
+     - An error in one cell's check lost the record of the whole corner, and the
+       plan said "steps of one run" for a count of batch step attempts, "one
+       session" for the survey and stored sessions, and "one core" where only
+       ``OMP_NUM_THREADS=1`` makes it so.
+     - low
+     - A cell whose check stops gets an entry that names its error. The texts
+       were corrected, and the record and report give ``OMP_NUM_THREADS``.
+     - ``tests/test_solver.py``
+       (``test_record_with_a_cell_that_did_not_run_is_read``).

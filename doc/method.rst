@@ -860,6 +860,203 @@ on-current point. The test suite keeps this miss as a listed one: the test
 fails CI once the fit meets the aim and the mark must go.
 ``report`` writes ``reports/alpha/<kit>.md`` and ``reports/tables/<kit>.md``.
 
+Table solver
+------------
+
+The table solver is the project's second engine for the waveform store. It
+simulates a cell from the device tables of its corner's process and
+temperature, with no ngspice run, and ``python -m crossings solver-check`` holds
+it to ngspice on points that no table and no grid saw.
+
+Circuit
+~~~~~~~
+
+The solver reads the cell's ``.subckt`` from the kit's netlist with the same
+reader as the ngspice decks. Supply and well pins are held at the corner's
+levels from ``[supplies]``, each input is a voltage source, each output carries
+its load capacitor, and every other node is an unknown. Each device line takes
+the table of its geometry (model and instance parameters exactly as the line
+writes them). The tables must come from a whole set whose table check and charge
+check passed on these very tables (``sweep.json``, ``check.json`` and
+``charge.json``). A missing table, one built for another kit, process,
+temperature, geometry, deck or ngspice version, and a set whose check failed
+each stop the command with the file's path.
+
+A device's terminal currents (into drain, gate, source and bulk) and terminal
+charges are evaluated at its (Vgs, Vds, Vbs) with their slopes, and added into
+the node equations. The evaluation gives exactly what the tables' own
+interpolation gives (a not-a-knot cubic spline in each axis, and the junction
+curves for the junction currents), from one gather of the spline coefficients
+for every device of one geometry and every run at once. A point outside a
+table's axes, or with its drain junction forward-biased past the table's 0.6 V
+reach, is marked and fails its run with the device, the voltage and the time. It
+is never clamped.
+
+Method
+~~~~~~
+
+Each step solves Kirchhoff's current law at the unknown nodes with backward
+Euler,
+
+.. code-block:: text
+
+   I(v[n+1]) + (Q(v[n+1]) - Q(v[n])) / h + C_load (v[n+1] - v[n]) / h = 0,
+
+by Newton iteration with the Jacobian from the tables' slopes. A Newton update
+moves no node by more than VDD/8, and Newton has converged when its last update
+moves no node by more than 10 uV. The currents and charges kept are those of the
+last evaluation. The charges of successive steps are differences of evaluated
+charges, so the 10 uV a step may leave does not build up over a run.
+
+The operating point before the ramp comes from the tables too. Backward-Euler
+steps with the inputs held, from mid-supply and 1 ps long, each four times longer
+than the last over 30 steps, carry the nodes close to their DC levels, and then
+Newton solves DC itself. Plain Newton from mid-supply cycles between two levels
+on a node that only leakage holds: at ff_n55C_1v95 the node between the nfets of
+``sky130_fd_sc_hd__a21oi_1`` with A1 high and A2 and B1 low keeps a residual of
+3.6 pA to 3.9 pA between 1.70 V and 1.95 V, and Newton's updates from those two
+levels (+0.45 V and -1.92 V, each cut to VDD/8) send it back and forth for as
+many iterations as it is given. The capacitance of the steps keeps it from
+cycling, and it settles at 1.496 V.
+
+Every limit is a count:
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - value
+   * - steps across the input ramp, at least
+     - 800
+   * - largest node move in one step
+     - VDD/200
+   * - growth of the step from one step to the next
+     - at most 2 times
+   * - Newton iterations in one step
+     - 25
+   * - cuts of one step before the run fails
+     - 12
+   * - step attempts of one batch, cut ones included
+     - 20000
+   * - steps towards the operating point, and Newton iterations after them
+     - 30 and 100
+
+A step that fails Newton is cut to a quarter, and one that moves a node too far
+is cut in proportion. The next step starts from a linear prediction along the
+last step. A run ends once its output has passed share 0.98 after the ramp has
+ended, and then half the time from the ramp's start again, which is the stop
+rule of the stored ngspice runs. A run that does not finish within its steps,
+whose step is cut past its count, or whose node leaves a table fails with the
+time and the reason, and the point is stored as a failure, exactly as a failed
+ngspice point.
+
+Backward Euler is of first order, so its error follows the step. The step counts
+were chosen on the worst points of the first checks. With 50 steps across the
+ramp and VDD/400 a step, the 20/20 delays of the slow-slew, heavy-load points
+were 3.1 ps to 3.5 ps short of ngspice (``sg13g2_inv_4`` at typ_1p20V_25C,
+751.8 ps and 438 fF: 16.55 ps against 19.84 ps), and they moved to ngspice's
+value as the steps were shortened. Those figures come from runs of
+``solver-check`` and of the solver alone on those points on this machine. With
+the counts above, the worst value of any cell and corner in the ``make -j6
+solver-reports`` run behind ``reports/solver/<kit>.md`` used 0.59 of the bound
+(share 0.02 of ``sky130_fd_sc_hd__nand3_2`` at ff_n40C_1v95).
+
+Batches
+~~~~~~~
+
+Every point of every arc of a cell is one run of one batch, and the batch is
+advanced as NumPy arrays, one step index for all. Each run has its own time axis
+and its own step. A run that has ended drops out of the batch, and the batch ends
+with its last run. A test advances a fast and a slow run together and alone and
+finds the same waveforms.
+
+Check against ngspice
+~~~~~~~~~~~~~~~~~~~~~
+
+``python -m crossings solver-check --kit K --corner C`` runs every arc of every
+cell of the specification at 13 points: 11 drawn at random in the logarithm of
+slew and load across the cell's grid (seed 20261221), one in the last interval of
+both axes, and the fastest-slew, lightest-load grid point, where the overshoot
+past the rails is largest. Cells whose grid is not refined at the corner take
+the starting grid of the refinement. The ngspice side is an ordinary
+characterisation of the same points, in the survey and stored sessions of that
+cell alone. Delays are compared at the kit's thresholds, at 20%/20% and at both
+mixed pairs, slews at the kit's slew thresholds, and the crossing of every stored
+share (0.02 to 0.98) as a delay from the input's own threshold, so the tail of the
+edge that playback will read is held too. The bound is the unseen-point bound of
+the specification: every value within 5% of ngspice or 2 ps, whichever is larger.
+
+A point that fails in either engine fails the cell, with one exception. Where
+both engines find the output crossing the same share back against its
+transition, at times within the bound of each other, the point has no crossings in
+either engine and the solver agrees with ngspice. It gives no values and is listed
+in the report. ``sky130_fd_sc_hd__clkbuf_8`` at ss_100C_1v60 has such a point at
+5 ps and 0.5 fF (share 0.02 back at 27.80 ps in the solver and 28.17 ps in
+ngspice), which is also why its ngspice store is left out there. A function that
+differs from ngspice's fails the cell, and a cell whose check stops on an error
+gets an entry that names the error, so the other cells keep their figures.
+
+The record of each corner goes to ``build/solver/check/<kit>/<corner>.json``
+(a record of some cells is named after them). It carries the seed, the counts, the
+bound, the solver's limits and a solver hash over the solver module, its limits and
+the checksums of the set's tables. ``python -m crossings solver-report --kit K``
+writes ``reports/solver/<kit>.md`` from the records of every corner (``--corners``
+names some of them, and the report is then named after them). A record is taken
+only whole: every cell of the specification once each, today's seed, counts, bound
+and limits, and a verdict and worst share of the bound that follow from its own
+figures. A cell or corner that misses must stand on the pending list as
+``crossings:solver:<cell>/<corner>/present`` with its error. The check exits 1
+when a miss is not listed, and also when a row lists a cell and corner that now
+meets the bound.
+
+The wall times of both engines are measured on the same points, each in one
+process. ngspice's cover its survey and stored sessions, each of which loads the
+models, and the solver's exclude the loading of its tables, which the report gives
+once per corner with the ``OMP_NUM_THREADS`` the check ran with (``make`` sets it
+to 1, so NumPy runs on one core). The ratio is ngspice's time over the solver's.
+``make solver/<kit>/<corner>`` sweeps and checks the corner's table set first when
+its ``charge.json`` is missing.
+
+Store
+~~~~~
+
+``python -m crossings characterise --engine solver --kit K --corner C`` fills
+the store of each cell on its grid in the same layout as ngspice, marked with the
+engine ``solver``, and writes its cell groups. It needs the corner's current check
+record (or one of exactly the cells named), and only a cell that passed it is
+simulated. A cell that missed is left out with a marker that gives the miss, and
+the command exits 1 unless its ``crossings:solver`` row is listed. A cell whose
+grid holds a failed point is left out as an ngspice cell is, under its ``liberty``
+row. The solver's build folder is ``<build>/solver``: stores go under
+``build/solver/store/``, groups under ``build/solver/cells/`` and libraries under
+``build/solver/liberty/``. The committed library paths are never written, and an
+assembly in the solver's folder never takes a committed group, because those are
+ngspice's. The function of each output comes from the solver's own operating point
+at every input vector, and the input capacitance from the charge that the input's
+source delivers over the same 50 ps ramps as the ngspice runs. A cell group and a
+library name the engine of their stores, and a library of both engines is refused.
+The store records the hashes of an ngspice store, which ``liberty`` checks as it
+does for ngspice, and the solver hash, which ``liberty`` and ``assemble`` in the
+solver's folder compare with the tables in the folder above it.
+
+Tests
+~~~~~
+
+``tests/test_solver.py`` runs on synthetic tables and needs no sweep. A linear
+conductance discharging a capacitor must give V0 (1 + hG/C)^-n after n steps of
+h, a constant current must give V0 - I t / C, a charge table Q = C V must give the
+same waveform as a capacitor of that C, and a run of the solver's own step rule
+must follow the backward-Euler product of its steps. A node driven off a table
+and a step whose Newton count runs out each fail with their time.
+``tests/tables/test_solver_cells.py`` needs the sample sets swept and checked,
+so CI runs it after the sweeps with ``make check-tables``. It holds
+``sky130_fd_sc_hd__inv_1`` at tt_025C_1v80 at 137 ps and 7.3 fF against a
+``.measure`` deck written in the test, for both edges and at 50/50, 20/50, 50/20,
+20/20, 20-80 and 10-90. It names a missing table and a table of another corner.
+It runs ``solver-check`` on that cell, fills the solver's store of a 2 by 2 grid,
+holds its input capacitance against the committed ngspice group, and finds a
+solver store with another solver hash refused by ``liberty``.
+
 Parts not built yet
 -------------------
 

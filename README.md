@@ -1,6 +1,6 @@
 # icy-crossings
 
-icy-crossings characterises standard cells of sky130 and IHP SG13G2 from their transistor netlists with ngspice. It keeps each output waveform as a set of crossing times, so that a delay can be measured again at any pair of trip points instead of being extrapolated. The Liberty tables it writes are re-measured from those stored waveforms at each kit's own thresholds.
+icy-crossings characterises standard cells of sky130 and IHP SG13G2 from their transistor netlists with ngspice. It keeps each output waveform as a set of crossing times, so that a delay can be measured again at any pair of trip points instead of being extrapolated. The Liberty tables it writes are re-measured from those stored waveforms at each kit's own thresholds. A table solver of its own simulates the same cells from swept device tables, fills the same store, and is held to ngspice on points that no table saw.
 
 ## Set-up
 
@@ -24,7 +24,7 @@ make
 make check
 ```
 
-`make` creates the venv `.venv` with the package and its test extra when it is missing, characterises every built cell at every corner where it is built, one cell a task, and assembles one Liberty file per kit and corner under `build/liberty/`. Use `make -j2` (or more) to run cells in parallel, each with one ngspice process. `make check` runs the tests.
+`make` creates the venv `.venv` with the package and its test extra when it is missing, characterises every built cell at every corner where it is built, one cell a task, and assembles one Liberty file per kit and corner under `build/liberty/`. It then checks the table solver against ngspice at every corner and writes `reports/solver/<kit>.md`, which needs the device tables of every set (`make tables`). Use `make -j2` (or more) to run cells in parallel, each with one ngspice process. `make check` runs the tests that need no device tables. `make check-tables` runs those under `tests/tables/`, which need the four sample sets swept and checked (`make tables-sample`), and CI runs them after its sweeps.
 
 ## What is built
 
@@ -55,6 +55,8 @@ Device tables are built for every process and temperature of both kits' corners,
 | sg13g2 | 4 | 6 | 97 to 120 s | 0.29% | 0.05% | 0.09% |
 
 The figures come from the last `make -j6 tables` of this work on this repository's machine (8 cores, six sets at a time, with part of the test suite running beside it, which lengthens the times). The per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. The sg13g2 fits meet their aim (an RMS of at most 5% and an on-current within 5% of ngspice) at every set. 20 of the 24 sky130 fits miss it, each named in the report's first lines: their on-currents lie 5.2% to 9.6% above ngspice and three of them have an RMS of 5.1% to 6.0%. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time.
+
+The table solver simulates every cell of the specification from the device tables of its corner's process and temperature, with backward Euler and Newton iteration, and fills the same waveform store as ngspice. `python -m crossings solver-check` holds it to ngspice at 13 points an arc between grid lines, comparing delays at 50% and 20%, slews and the crossing of every stored share against the bound of 5% or 2 ps. In the `make -j6 solver-reports` run of this work every cell passed at every corner, 40 cells and corners in all. The worst value used 0.59 of the bound (share 0.02 of `sky130_fd_sc_hd__nand3_2` at ff_n40C_1v95), and ngspice's wall time over the solver's on the same points ran from 0.18 (`sg13g2_inv_4` at slow_1p08V_125C) to 3.17 (`sky130_fd_sc_hd__inv_1` at tt_100C_1v80), median 1.12, with six checks at a time and the test suite beside them on this machine's eight cores. `reports/solver/<kit>.md` gives every cell and corner, and the section "Table solver" of `doc/method.rst` gives the method.
 
 ## CI times
 
@@ -87,7 +89,7 @@ The total of 23.6 minutes leaves 21.4 minutes of the 45 budgeted for the parts n
 
 CI characterises only the six cell groups listed in `crossings/tasks.py` and takes every other group as committed. To put a new cell in that sample, add it there and give it a `[[rebuilt]]` entry in `signoff/<kit>.toml`. A test fails when the two differ.
 
-Each committed group records hashes of the decks, simulator settings, kit entries, grid, PDK files and package modules it was made from. When you change any of them, a comment in a hashed module included, the assembly refuses the committed groups and names each change. Then run `make all` and `make samples`, and commit every group. `make -j7 all` took 850 s on this repository's machine (eight cores) for the 38 groups committed here.
+Each committed group records hashes of the decks, simulator settings, kit entries, grid, PDK files and package modules it was made from. When you change any of them, a comment in a hashed module included, the assembly refuses the committed groups and names each change. Then run `make all` and `make samples`, and commit every group. `make all` also runs the solver check at every corner. On this repository's machine (eight cores) the corner targets of `make -j7` took 902 s for the 38 groups committed here, and `make -j6 solver-reports` took 430 s with the test suite running beside it.
 
 ## When a run fails
 
@@ -123,5 +125,10 @@ The specification's files (`signoff/*.limits.toml`) are locked copies and must n
 | `make reports-sample` | the same for the four sample sets, under `build/reports/` and names that list the sets |
 | `python -m crossings sweep --kit sky130 --process ff --temp -55` | sweep one set into `build/tables/sky130/ff_n55C/` |
 | `python -m crossings table-check --kit sky130 --process ff --temp -55` | compare one set with direct ngspice runs off the grid |
+| `make check-tables` | run the tests that need the sample sets swept and checked |
+| `make solver/sky130/tt_025C_1v80` | run every cell of the specification at one corner in the table solver and in ngspice on points between grid lines, and write the corner's record under `build/solver/check/` |
+| `make -j2 solver-sample` | the same at the four sample corners, then the reports of those corners under `build/reports/solver/` |
+| `make solver-reports` | the same at every corner, then `reports/solver/<kit>.md` |
+| `python -m crossings characterise --engine solver --kit sky130 --corner tt_025C_1v80` | after the corner's solver check, fill the store of every built cell that passed it with the table solver on its grid, under `build/solver/store/`, and write its cell groups under `build/solver/cells/`; `python -m crossings liberty --build build/solver ...` reads that store as it reads the ngspice one |
 
 The method, the store layout and the rules for each part are described in `doc/method.rst`. The findings of the design review and what covers each are in `doc/design_review.rst`.
