@@ -193,17 +193,22 @@ def run_characterise_solver(options, argv):
     locks = [own / "runs" / kit.name / corner.name / f"{cell}.lock" for cell in cells]
     missed, failed = [], []
     with set_lock(options, kit, sweep_set, argv), owned_runs(locks, [], argv):
-        models, table_set = solver.corner_models(kit, corner, options.build, cells)
-        for cell, grid in plan:
-            marker = failure_path(own, kit.name, corner.name, cell)
+        # Leave out the cells that missed the check before any table is loaded
+        for cell, _ in plan:
             withdraw(kit, corner.name, cell, own)
             entry = verdicts[cell]
             if not entry["pass"]:
                 reason = (entry["failures"][:1] or
                           [f"worst error {entry['worst']['share_of_bound']:.2f} of the bound"])[0]
-                files.write_text(marker, f"left out: the solver check missed: {reason}\n")
+                files.write_text(failure_path(own, kit.name, corner.name, cell),
+                                 f"left out: the solver check missed: {reason}\n")
                 missed.append(cell)
-                continue
+        plan = [(cell, grid) for cell, grid in plan if cell not in missed]
+        if plan:
+            models, table_set = solver.corner_models(kit, corner, options.build,
+                                                     [cell for cell, _ in plan])
+        for cell, grid in plan:
+            marker = failure_path(own, kit.name, corner.name, cell)
             try:
                 _, stored = solver.characterise_cell(kit, corner, cell, grid, options.build,
                                                      models, table_set)

@@ -127,8 +127,8 @@ def ramp(setup, pin, start, duration, low, high, segments=1):
 
 # Truth tables
 
-def truth_tables(kit, corner, setups, folder):
-    """Run every input vector of every cell in DC and derive functions and arcs."""
+def truth_runs(corner, setups):
+    """Operating points of every input vector of every cell, each output echoed as truth."""
     runs = []
     for setup in setups:
         for vector in logic.vectors(setup.inputs):
@@ -141,25 +141,46 @@ def truth_tables(kit, corner, setups, folder):
             runs.append("destroy all")
         for pin in setup.inputs:
             runs.append(hold(setup, pin, 0))
-    text = ngspice.render("truth_table.sp", runs="\n".join(runs),
+    return runs
+
+
+def fill_truth(setup, voltage_of, vdd):
+    """Functions and arcs of a cell from each output's DC voltage at every input vector.
+
+    voltage_of(vector, pin) gives the voltage.
+    """
+    for pin in setup.outputs:
+        table = {}
+        for vector in logic.vectors(setup.inputs):
+            try:
+                table[vector] = logic.logic_level(voltage_of(vector, pin), vdd)
+            except logic.LogicError as error:
+                raise logic.LogicError(f"{setup.name} {pin} at {vector}: {error}") from None
+        setup.tables[pin] = table
+        setup.functions[pin] = logic.function_string(setup.inputs, table)
+        setup.arcs.extend(logic.arcs_of(setup.inputs, pin, table))
+
+
+def echoed_truth(setup, text, where):
+    """voltage_of for fill_truth from the truth lines of an ngspice log."""
+    values = ngspice.echoed(text, "truth")
+
+    def voltage_of(vector, pin):
+        key = f"{setup.index}:{''.join(map(str, vector))}:{pin}"
+        if key not in values:
+            raise NgspiceError(f"{where}: no DC value for {setup.name} {key}")
+        return values[key]
+    return voltage_of
+
+
+def truth_tables(kit, corner, setups, folder):
+    """Run every input vector of every cell in DC and derive functions and arcs."""
+    text = ngspice.render("truth_table.sp", runs="\n".join(truth_runs(corner, setups)),
                           **deck_values(kit, corner, setups))
     write_cells(kit, setups, folder)
     log = ngspice.run_deck(kit, folder, "truth", text)
-    values = ngspice.echoed(log, "truth")
     for setup in setups:
-        for pin in setup.outputs:
-            table = {}
-            for vector in logic.vectors(setup.inputs):
-                key = f"{setup.index}:{''.join(map(str, vector))}:{pin}"
-                if key not in values:
-                    raise NgspiceError(f"{folder}: no DC value for {setup.name} {key}")
-                try:
-                    table[vector] = logic.logic_level(values[key], corner.vdd)
-                except logic.LogicError as error:
-                    raise logic.LogicError(f"{setup.name} {pin} at {vector}: {error}") from None
-            setup.tables[pin] = table
-            setup.functions[pin] = logic.function_string(setup.inputs, table)
-            setup.arcs.extend(logic.arcs_of(setup.inputs, pin, table))
+        fill_truth(setup, echoed_truth(setup, log, folder), corner.vdd)
 
 
 # Transients

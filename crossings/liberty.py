@@ -498,7 +498,11 @@ def built_advice(recorded, root=ROOT):
 
 
 def holds_cell(path, cell):
-    return path.is_file() and f"  cell ({cell}) {{" in path.read_text(errors="replace")
+    """Whether a library holds a cell; one that another cell's task removes holds none."""
+    try:
+        return f"  cell ({cell}) {{" in Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        return False
 
 
 def withdraw(kit, corner_name, cell, build, keep=(), log=print):
@@ -512,10 +516,15 @@ def withdraw(kit, corner_name, cell, build, keep=(), log=print):
              group_path(build, kit.name, corner_name, cell)]
     paths += [library for library in libraries(build, kit, corner_name)
               if holds_cell(library, cell)]
+    # Another cell of the corner may remove the same library at the same time
     for path in paths:
-        if path.is_file() and path not in keep:
+        if path in keep:
+            continue
+        try:
             path.unlink()
-            log(f"removed {path}, which {cell} replaces")
+        except FileNotFoundError:
+            continue
+        log(f"removed {path}, which {cell} replaces")
 
 
 def libraries(build, kit, corner_name):

@@ -728,16 +728,8 @@ def truth_tables(kit, corner, circuit, setup):
     for vector, text in zip(vectors, failure):
         if text is not None:
             raise SolverError(f"{setup.name} at {vector}: operating point: {text}")
-    for pin in setup.outputs:
-        table = {}
-        for vector, row in zip(vectors, voltages):
-            try:
-                table[vector] = logic.logic_level(row[circuit.index(pin)], corner.vdd)
-            except logic.LogicError as error:
-                raise logic.LogicError(f"{setup.name} {pin} at {vector}: {error}") from None
-        setup.tables[pin] = table
-        setup.functions[pin] = logic.function_string(setup.inputs, table)
-        setup.arcs.extend(logic.arcs_of(setup.inputs, pin, table))
+    rows = dict(zip(vectors, voltages))
+    ch.fill_truth(setup, lambda vector, pin: rows[vector][circuit.index(pin)], corner.vdd)
 
 
 def input_capacitance(kit, corner, circuit, setup):

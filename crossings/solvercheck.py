@@ -146,35 +146,47 @@ def cell_grid(kit, corner, cell, grids, setups, folder, log):
 
 
 def check_cell(kit, corner, cell, grids, build, models, log=print):
-    """Run a cell's check points in ngspice and in the solver, and compare them."""
+    """Run a cell's check points in ngspice and in the solver, and compare them.
+
+    The arcs come from the solver's own truth table. ngspice runs its operating
+    points of every input vector ahead of the survey, in the same session, and
+    its functions must equal the solver's.
+    """
     folder = Path(build) / "runs" / kit.name / corner.name / f"solver_{cell}"
     setups = ch.setup_cells(kit, [cell])
     setup = setups[0]
-    ch.truth_tables(kit, corner, setups, folder / "truth")
+    cpu, wall = time.process_time(), time.time()
+    circuit = solver.build_circuit(kit, corner, cell, models, setup.inputs, setup.outputs)
+    solver.truth_tables(kit, corner, circuit, setup)
+    truth_wall, truth_cpu = time.time() - wall, time.process_time() - cpu
     kind, (slews, loads) = cell_grid(kit, corner, cell, grids, setups, folder, log)
     points = [ch.Point(0, arc, s, c) for arc in setup.arcs
               for s, c in check_points(slews, loads)]
     log(f"{kit.name} {corner.name} {cell}: {len(setup.arcs)} arcs, {len(points)} points "
         f"on the {kind} grid")
 
-    # Run the points in ngspice, one session of this cell alone
+    # Run the points in ngspice, in sessions of this cell alone
     cpu, wall = sweep.children_cpu(), time.time()
-    simulated, durations, _ = ch.simulate(kit, corner, setups, points, folder / "ngspice", 1)
+    simulated, durations, _ = ch.simulate(kit, corner, setups, points, folder / "ngspice", 1,
+                                          first_runs=ch.truth_runs(corner, setups))
     ngspice_wall, ngspice_cpu = time.time() - wall, sweep.children_cpu() - cpu
+    survey = folder / "ngspice" / "survey0"
+    text = "".join((survey / f"survey{suffix}").read_text(errors="replace")
+                   for suffix in (".log", ".out"))
+    reference = ch.setup_cells(kit, [cell])[0]
+    ch.fill_truth(reference, ch.echoed_truth(reference, text, survey), corner.vdd)
 
-    # Run the same points in the solver, with its own truth table beside ngspice's
+    # Run the same points in the solver
     cpu, wall = time.process_time(), time.time()
-    circuit = solver.build_circuit(kit, corner, cell, models, setup.inputs, setup.outputs)
-    own = ch.setup_cells(kit, [cell])[0]
-    solver.truth_tables(kit, corner, circuit, own)
     solved, _, counts = solver.simulate_points(kit, corner, circuit, setup, points)
-    solver_wall, solver_cpu = time.time() - wall, time.process_time() - cpu
+    solver_wall = time.time() - wall + truth_wall
+    solver_cpu = time.process_time() - cpu + truth_cpu
 
     thresholds = Thresholds.from_header(kit.thresholds)
     items, failures, agreed = compare(points, solved, simulated, durations, thresholds)
-    if own.functions != setup.functions:
-        failures.insert(0, f"solver functions {own.functions} differ from ngspice's "
-                           f"{setup.functions}")
+    if reference.functions != setup.functions:
+        failures.insert(0, f"solver functions {setup.functions} differ from ngspice's "
+                           f"{reference.functions}")
     entry = {"cell": cell, "grid": kind, "arcs": len(setup.arcs), "points": len(points),
              **verdict(items, failures), "agreed": agreed,
              "ngspice_wall_s": round(ngspice_wall, 3), "ngspice_cpu_s": round(ngspice_cpu, 3),

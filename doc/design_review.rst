@@ -183,10 +183,9 @@ which that part stands on the pending list.
        each solver check (the plan, section Table solver).
      - ``reports/solver/<kit>.md`` gives ngspice's wall time over the
        solver's on the same points for every cell and corner, from the ``make
-       -j6 solver-reports`` run of this work (0.18 for ``sg13g2_inv_4`` at slow_1p08V_125C to 3.17 for
-       ``sky130_fd_sc_hd__inv_1`` at tt_100C_1v80, median 1.12 over the 40 cells
-       and corners, six checks at a time with the test suite beside them on
-       eight cores). CI writes the same
+       -j6 solver-reports`` run of this work (0.36 for ``sg13g2_inv_4`` at fast_1p32V_m55C to 3.32 for
+       ``sky130_fd_sc_hd__inv_1`` at ff_n40C_1v95, median 1.13 over the 40 cells
+       and corners, six checks at a time on eight cores). CI writes the same
        figures for its sample corners under ``build/reports/solver/``.
    * - DR-10
      - When the input ramp was derived from the slew thresholds, the planted
@@ -854,7 +853,8 @@ a scratch solver folder, and read the rest. It found every value it measured
 within 0.1 of the bound, ``DeviceModel`` equal to the tables' own interpolation
 within 1e-14 at 4000 random points of real tables of both kits, batched runs equal
 to the same runs alone within 2e-10 ps, and the solver's truth tables equal to
-ngspice's. Rows S-1 to S-8 are its findings.
+ngspice's. Rows S-1 to S-8 are its findings. Row S-9 was found while the cell
+groups were simulated again for this work.
 
 .. list-table::
    :header-rows: 1
@@ -955,3 +955,17 @@ ngspice's. Rows S-1 to S-8 are its findings.
        were corrected, and the record and report give ``OMP_NUM_THREADS``.
      - ``tests/test_solver.py``
        (``test_record_with_a_cell_that_did_not_run_is_read``).
+   * - S-9
+     - In ``make -j7`` of every corner, two cell tasks of ff_n55C_1v95 removed
+       the corner's library at the same time. The second found the file
+       present, lost it before its own removal, and
+       ``cell/sky130/ff_n55C_1v95/sky130_fd_sc_hd__clkbuf_8`` stopped on
+       ``FileNotFoundError``. CI's ``make -j2 cells-sample`` runs two cells of
+       that corner together, so it could stop the same way.
+     - medium
+     - Withdrawing a cell takes a library that is already gone, and a library
+       that vanishes while it is read holds no cell.
+     - ``tests/test_failures.py``
+       (``test_withdraw_takes_a_library_that_another_task_removed``, which
+       fails on the code before the fix, and
+       ``test_library_that_vanished_holds_no_cell``).

@@ -978,9 +978,11 @@ cell of the specification at 13 points: 11 drawn at random in the logarithm of
 slew and load across the cell's grid (seed 20261221), one in the last interval of
 both axes, and the fastest-slew, lightest-load grid point, where the overshoot
 past the rails is largest. Cells whose grid is not refined at the corner take
-the starting grid of the refinement. The ngspice side is an ordinary
-characterisation of the same points, in the survey and stored sessions of that
-cell alone. Delays are compared at the kit's thresholds, at 20%/20% and at both
+the starting grid of the refinement. The arcs come from the solver's own truth
+table. The ngspice side is an ordinary characterisation of the same points, in
+the survey and stored sessions of that cell alone, and its survey session first
+runs the operating point of every input vector, so that the functions of both
+engines are compared without a model load of their own. Delays are compared at the kit's thresholds, at 20%/20% and at both
 mixed pairs, slews at the kit's slew thresholds, and the crossing of every stored
 share (0.02 to 0.98) as a delay from the input's own threshold, so the tail of the
 edge that playback will read is held too. The bound is the unseen-point bound of
@@ -992,9 +994,10 @@ transition, at times within the bound of each other, the point has no crossings 
 either engine and the solver agrees with ngspice. It gives no values and is listed
 in the report. ``sky130_fd_sc_hd__clkbuf_8`` at ss_100C_1v60 has such a point at
 5 ps and 0.5 fF (share 0.02 back at 27.80 ps in the solver and 28.17 ps in
-ngspice), which is also why its ngspice store is left out there. A function that
-differs from ngspice's fails the cell, and a cell whose check stops on an error
-gets an entry that names the error, so the other cells keep their figures.
+ngspice), which is also why its ngspice store is left out there. A function of
+the solver that differs from ngspice's fails the cell, and a cell whose check stops
+on an error gets an entry that names the error, so the other cells keep their
+figures.
 
 The record of each corner goes to ``build/solver/check/<kit>/<corner>.json``
 (a record of some cells is named after them). It carries the seed, the counts, the

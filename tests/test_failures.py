@@ -603,3 +603,21 @@ def test_unlisted_cells_with_wildcards(tmp_path):
     assert unlisted(rows, "sg13g2", "c9", ["a", "b"]) == ["b"]
     assert unlisted(rows, "sky130", "c9", ["b", "a"]) == []
     assert unlisted(rows, "sg13g2", "c9", ["A"]) == ["A"]
+
+
+# Cells of one corner withdrawn at once
+
+def test_withdraw_takes_a_library_that_another_task_removed(tmp_path, monkeypatch):
+    print("withdrawing a cell whose corner library another task has just removed")
+    kit = load_kit("sg13g2")
+    library = liberty.liberty_path(tmp_path, kit, "typ_1p20V_25C")
+
+    # Find the library holding the cell and present, and let it vanish before the removal
+    monkeypatch.setattr(liberty, "holds_cell", lambda path, cell: path == library)
+    monkeypatch.setattr(Path, "is_file", lambda path: True)
+    liberty.withdraw(kit, "typ_1p20V_25C", "sg13g2_inv_4", tmp_path)
+    assert not library.exists()
+
+
+def test_library_that_vanished_holds_no_cell(tmp_path):
+    assert liberty.holds_cell(tmp_path / "gone.lib", "sg13g2_inv_4") is False

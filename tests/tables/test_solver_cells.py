@@ -154,11 +154,26 @@ def test_solver_store_reads_like_the_ngspice_one(tmp_path):
     status, _ = run("solver-check", "--kit", "sky130", "--corner", CORNER, "--cells", CELL,
                     "--build", str(build))
     assert status == 0
-    print(f"filling the solver's store of {CELL} on a 2 x 2 grid")
     grids = small_grids_file(tmp_path / "grids.toml", "sky130")
+
+    # Leave out a cell that missed its check, with a marker, unless its row is listed
+    path = solvercheck.record_path(build, kit, CORNER, [CELL])
+    record = json.loads(path.read_text())
+    record["cells"][0].update({"pass": False, "failures": ["a miss planted by this test"]})
+    path.write_text(json.dumps(record))
+    status, output = run("characterise", "--engine", "solver", "--kit", "sky130", "--corner",
+                         CORNER, "--cells", CELL, "--build", str(build), "--grids", str(grids))
+    assert status == 1 and "not on" in output
+    marker = store.failure_path(build / "solver", "sky130", CORNER, CELL)
+    assert "a miss planted by this test" in marker.read_text()
+    assert not store.store_path(build / "solver", "sky130", CORNER, CELL).exists()
+    record["cells"][0].update({"pass": True, "failures": []})
+    path.write_text(json.dumps(record))
+
+    print(f"filling the solver's store of {CELL} on a 2 x 2 grid")
     status, _ = run("characterise", "--engine", "solver", "--kit", "sky130", "--corner", CORNER,
                     "--cells", CELL, "--build", str(build), "--grids", str(grids))
-    assert status == 0
+    assert status == 0 and not marker.exists()
     own = store.load(store.store_path(build / "solver", "sky130", CORNER, CELL))
     assert own["meta"]["engine"] == "solver"
     group = build / "solver" / "cells" / "sky130" / CORNER / f"{CELL}.lib"
@@ -179,23 +194,6 @@ def test_solver_store_reads_like_the_ngspice_one(tmp_path):
     for index, arc in enumerate(remeasure.record_arcs(own)):
         tables_of_arc = remeasure.value_tables(own, index, arc, thresholds)
         assert all(np.all(np.isfinite(table)) for table in tables_of_arc.values())
-
-    # A cell that missed its check is left out, with a marker, and needs its row
-    path = solvercheck.record_path(build, kit, CORNER, [CELL])
-    record = json.loads(path.read_text())
-    record["cells"][0].update({"pass": False, "failures": ["a miss planted by this test"]})
-    path.write_text(json.dumps(record))
-    status, output = run("characterise", "--engine", "solver", "--kit", "sky130", "--corner",
-                         CORNER, "--cells", CELL, "--build", str(build), "--grids", str(grids))
-    assert status == 1 and "not on" in output
-    marker = store.failure_path(build / "solver", "sky130", CORNER, CELL)
-    assert "a miss planted by this test" in marker.read_text()
-    assert not store.store_path(build / "solver", "sky130", CORNER, CELL).exists()
-    record["cells"][0].update({"pass": True, "failures": []})
-    path.write_text(json.dumps(record))
-    status, _ = run("characterise", "--engine", "solver", "--kit", "sky130", "--corner", CORNER,
-                    "--cells", CELL, "--build", str(build), "--grids", str(grids))
-    assert status == 0 and not marker.exists()
 
     # A solver store of other solver code, limits or tables is refused
     path = store.store_path(build / "solver", "sky130", CORNER, CELL)

@@ -56,7 +56,7 @@ Device tables are built for every process and temperature of both kits' corners,
 
 The figures come from the last `make -j6 tables` of this work on this repository's machine (8 cores, six sets at a time, with part of the test suite running beside it, which lengthens the times). The per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. The sg13g2 fits meet their aim (an RMS of at most 5% and an on-current within 5% of ngspice) at every set. 20 of the 24 sky130 fits miss it, each named in the report's first lines: their on-currents lie 5.2% to 9.6% above ngspice and three of them have an RMS of 5.1% to 6.0%. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time.
 
-The table solver simulates every cell of the specification from the device tables of its corner's process and temperature, with backward Euler and Newton iteration, and fills the same waveform store as ngspice. `python -m crossings solver-check` holds it to ngspice at 13 points an arc between grid lines, comparing delays at 50% and 20%, slews and the crossing of every stored share against the bound of 5% or 2 ps. In the `make -j6 solver-reports` run of this work every cell passed at every corner, 40 cells and corners in all. The worst value used 0.59 of the bound (share 0.02 of `sky130_fd_sc_hd__nand3_2` at ff_n40C_1v95), and ngspice's wall time over the solver's on the same points ran from 0.18 (`sg13g2_inv_4` at slow_1p08V_125C) to 3.17 (`sky130_fd_sc_hd__inv_1` at tt_100C_1v80), median 1.12, with six checks at a time and the test suite beside them on this machine's eight cores. `reports/solver/<kit>.md` gives every cell and corner, and the section "Table solver" of `doc/method.rst` gives the method.
+The table solver simulates every cell of the specification from the device tables of its corner's process and temperature, with backward Euler and Newton iteration, and fills the same waveform store as ngspice. `python -m crossings solver-check` holds it to ngspice at 13 points an arc between grid lines, comparing delays at 50% and 20%, slews and the crossing of every stored share against the bound of 5% or 2 ps. In the `make -j6 solver-reports` run of this work every cell passed at every corner, 40 cells and corners in all. The worst value used 0.59 of the bound (share 0.02 of `sky130_fd_sc_hd__nand3_2` at ff_n40C_1v95), and ngspice's wall time over the solver's on the same points ran from 0.36 (`sg13g2_inv_4` at fast_1p32V_m55C) to 3.32 (`sky130_fd_sc_hd__inv_1` at ff_n40C_1v95), median 1.13, with six checks at a time on this machine's eight cores. `reports/solver/<kit>.md` gives every cell and corner, and the section "Table solver" of `doc/method.rst` gives the method.
 
 ## CI times
 
@@ -89,7 +89,7 @@ The total of 23.6 minutes leaves 21.4 minutes of the 45 budgeted for the parts n
 
 CI characterises only the six cell groups listed in `crossings/tasks.py` and takes every other group as committed. To put a new cell in that sample, add it there and give it a `[[rebuilt]]` entry in `signoff/<kit>.toml`. A test fails when the two differ.
 
-Each committed group records hashes of the decks, simulator settings, kit entries, grid, PDK files and package modules it was made from. When you change any of them, a comment in a hashed module included, the assembly refuses the committed groups and names each change. Then run `make all` and `make samples`, and commit every group. `make all` also runs the solver check at every corner. On this repository's machine (eight cores) the corner targets of `make -j7` took 902 s for the 38 groups committed here, and `make -j6 solver-reports` took 430 s with the test suite running beside it.
+Each committed group records hashes of the decks, simulator settings, kit entries, grid, PDK files and package modules it was made from. When you change any of them, a comment in a hashed module included, the assembly refuses the committed groups and names each change. Then run `make all` and `make samples`, and commit every group. `make all` also runs the solver check at every corner. On this repository's machine (eight cores) the corner targets of `make -j7` took 840 s for the 38 groups committed here, and `make -j6 solver-reports` took 336 s.
 
 ## When a run fails
 

@@ -13,18 +13,18 @@ Each arc is run at 12 points between grid lines (seed 20261221, one in the last 
 
 | corner | cell | grid | points | worst share of the bound | worst | median error (%) | ngspice (s) | solver (s) | ratio | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_nor2_1 | refined | 52 | 0.38 | share 0.98, B>Y:fall:A=0, 7.2 ps, 41.644 fF: 861.58 against 845.35 ps | 0.32 | 7.9 | 10.7 | 0.73 | pass |
-| typ_1p20V_25C | sg13g2_inv_4 | refined | 26 | 0.39 | share 0.98, A>Y:fall:-, 7.2 ps, 199.208 fF: 490.90 against 481.51 ps | 0.40 | 2.3 | 9.0 | 0.25 | pass |
-| slow_1p08V_125C | sg13g2_nor2_1 | refined | 52 | 0.37 | share 0.98, B>Y:fall:A=0, 7.2 ps, 29.800 fF: 967.49 against 949.72 ps | 0.25 | 5.3 | 12.3 | 0.43 | pass |
-| slow_1p08V_125C | sg13g2_inv_4 | refined | 26 | 0.38 | share 0.98, A>Y:fall:-, 7.2 ps, 143.648 fF: 543.79 against 533.74 ps | 0.30 | 2.2 | 12.8 | 0.18 | pass |
-| fast_1p32V_m40C | sg13g2_nor2_1 | refined | 52 | 0.47 | delay 20/20, A>Y:fall:B=0, 1430.3 ps, 269.215 fF: 37.36 against 38.30 ps | 0.39 | 7.7 | 12.9 | 0.60 | pass |
-| fast_1p32V_m40C | sg13g2_inv_4 | refined | 26 | 0.39 | share 0.98, A>Y:fall:-, 7.2 ps, 278.107 fF: 441.08 against 432.66 ps | 0.48 | 2.2 | 6.2 | 0.35 | pass |
-| fast_1p32V_m55C | sg13g2_nor2_1 | refined | 52 | 0.41 | delay 20/20, A>Y:fall:B=0, 1430.3 ps, 273.877 fF: 45.66 against 46.61 ps | 0.40 | 7.1 | 10.4 | 0.68 | pass |
-| fast_1p32V_m55C | sg13g2_inv_4 | refined | 26 | 0.39 | share 0.98, A>Y:fall:-, 7.2 ps, 281.936 fF: 438.36 against 430.06 ps | 0.50 | 2.8 | 6.8 | 0.41 | pass |
+| typ_1p20V_25C | sg13g2_nor2_1 | refined | 52 | 0.38 | share 0.98, B>Y:fall:A=0, 7.2 ps, 41.644 fF: 861.58 against 845.35 ps | 0.32 | 6.8 | 12.0 | 0.56 | pass |
+| typ_1p20V_25C | sg13g2_inv_4 | refined | 26 | 0.39 | share 0.98, A>Y:fall:-, 7.2 ps, 199.208 fF: 490.90 against 481.51 ps | 0.40 | 2.8 | 5.7 | 0.49 | pass |
+| slow_1p08V_125C | sg13g2_nor2_1 | refined | 52 | 0.37 | share 0.98, B>Y:fall:A=0, 7.2 ps, 29.800 fF: 967.49 against 949.72 ps | 0.25 | 6.4 | 11.1 | 0.57 | pass |
+| slow_1p08V_125C | sg13g2_inv_4 | refined | 26 | 0.38 | share 0.98, A>Y:fall:-, 7.2 ps, 143.648 fF: 543.79 against 533.74 ps | 0.30 | 2.3 | 5.7 | 0.40 | pass |
+| fast_1p32V_m40C | sg13g2_nor2_1 | refined | 52 | 0.47 | delay 20/20, A>Y:fall:B=0, 1430.3 ps, 269.215 fF: 37.36 against 38.30 ps | 0.39 | 5.3 | 7.9 | 0.68 | pass |
+| fast_1p32V_m40C | sg13g2_inv_4 | refined | 26 | 0.39 | share 0.98, A>Y:fall:-, 7.2 ps, 278.107 fF: 441.08 against 432.66 ps | 0.48 | 1.8 | 5.0 | 0.36 | pass |
+| fast_1p32V_m55C | sg13g2_nor2_1 | refined | 52 | 0.41 | delay 20/20, A>Y:fall:B=0, 1430.3 ps, 273.877 fF: 45.66 against 46.61 ps | 0.40 | 7.2 | 11.9 | 0.61 | pass |
+| fast_1p32V_m55C | sg13g2_inv_4 | refined | 26 | 0.39 | share 0.98, A>Y:fall:-, 7.2 ps, 281.936 fF: 438.36 against 430.06 ps | 0.50 | 2.6 | 7.3 | 0.36 | pass |
 
 | corner | table set | table set-up (s) | OMP_NUM_THREADS |
 |---|---|---|---|
-| typ_1p20V_25C | tt_25C | 6.5 | 1 |
-| slow_1p08V_125C | ss_125C | 4.0 | 1 |
-| fast_1p32V_m40C | ff_n40C | 4.6 | 1 |
-| fast_1p32V_m55C | ff_n55C | 6.1 | 1 |
+| typ_1p20V_25C | tt_25C | 6.2 | 1 |
+| slow_1p08V_125C | ss_125C | 5.9 | 1 |
+| fast_1p32V_m40C | ff_n40C | 4.1 | 1 |
+| fast_1p32V_m55C | ff_n55C | 7.1 | 1 |

@@ -17,49 +17,49 @@ Each arc is run at 12 points between grid lines (seed 20261221, one in the last 
 
 | corner | cell | grid | points | worst share of the bound | worst | median error (%) | ngspice (s) | solver (s) | ratio | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.45 | share 0.02, A>Y:rise:-, 1430.3 ps, 124.130 fF: 40.70 against 41.63 ps | 0.29 | 17.6 | 9.8 | 1.80 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.43 | share 0.98, C>Y:fall:A=1,B=1, 5.0 ps, 0.500 fF: 78.69 against 77.04 ps | 0.23 | 24.0 | 22.3 | 1.07 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.58 | share 0.02, A2>Y:rise:A1=1,B1=0, 1430.3 ps, 62.100 fF: 33.61 against 34.76 ps | 0.23 | 27.1 | 25.5 | 1.06 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.40 | delay 20/20, A>X:fall:-, 847.3 ps, 2.279 fF: -35.05 against -34.24 ps | 0.21 | 22.7 | 13.4 | 1.69 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.46 | share 0.02, A>Y:rise:-, 1430.3 ps, 133.309 fF: 19.20 against 20.12 ps | 0.29 | 17.8 | 5.6 | 3.17 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.47 | share 0.98, C>Y:fall:A=1,B=1, 5.0 ps, 0.500 fF: 78.09 against 76.29 ps | 0.24 | 25.3 | 24.3 | 1.04 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.48 | share 0.02, A2>Y:rise:A1=1,B1=0, 1430.3 ps, 71.075 fF: 8.67 against 9.64 ps | 0.23 | 24.3 | 22.6 | 1.08 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.35 | share 0.98, A>X:rise:-, 7.2 ps, 171.318 fF: 595.19 against 584.91 ps | 0.21 | 22.2 | 14.2 | 1.56 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.39 | share 0.98, A>Y:fall:-, 8.7 ps, 0.717 fF: 65.34 against 64.10 ps | 0.25 | 19.1 | 8.6 | 2.21 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.46 | share 0.98, C>Y:fall:A=1,B=1, 5.0 ps, 0.500 fF: 108.62 against 106.16 ps | 0.18 | 23.0 | 24.1 | 0.95 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.44 | delay 20/50, A2>Y:fall:A1=1,B1=0, 847.3 ps, 1.228 fF: -27.40 against -26.51 ps | 0.18 | 22.7 | 24.6 | 0.92 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_8 | starting | 26 | 0.33 | delay 20/50, A>X:fall:-, 847.3 ps, 2.142 fF: 58.58 against 59.54 ps | 0.17 | 32.3 | 17.3 | 1.87 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.42 | delay 20/20, A>Y:fall:-, 847.3 ps, 1.347 fF: -42.27 against -41.41 ps | 0.19 | 11.7 | 7.7 | 1.52 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.41 | delay 20/20, B>Y:fall:A=1,C=1, 847.3 ps, 1.537 fF: -6.77 against -5.94 ps | 0.15 | 30.0 | 28.9 | 1.04 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.43 | delay 20/20, B1>Y:fall:A1=0,A2=0, 847.3 ps, 1.154 fF: -21.67 against -20.81 ps | 0.16 | 25.8 | 20.9 | 1.23 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.27 | share 0.98, A>X:rise:-, 7.2 ps, 103.614 fF: 658.67 against 649.94 ps | 0.13 | 17.1 | 20.2 | 0.85 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.40 | share 0.05, A>Y:rise:-, 1430.3 ps, 153.563 fF: 35.84 against 36.64 ps | 0.29 | 13.8 | 6.9 | 1.99 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.43 | share 0.02, C>Y:rise:A=1,B=1, 1430.3 ps, 301.330 fF: -22.35 against -21.50 ps | 0.24 | 27.0 | 23.4 | 1.15 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__a21oi_1 | starting | 130 | 0.45 | share 0.98, B1>Y:fall:A1=0,A2=1, 5.0 ps, 0.500 fF: 89.37 against 87.42 ps | 0.23 | 19.7 | 27.0 | 0.73 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.33 | share 0.98, A>X:rise:-, 7.2 ps, 181.620 fF: 540.54 against 531.67 ps | 0.22 | 26.5 | 16.3 | 1.63 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.47 | share 0.05, A>Y:rise:-, 1430.3 ps, 138.097 fF: 39.09 against 40.04 ps | 0.31 | 14.2 | 10.5 | 1.36 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.59 | share 0.02, C>Y:rise:A=1,B=1, 1430.3 ps, 269.540 fF: 7.29 against 8.47 ps | 0.25 | 31.2 | 25.8 | 1.21 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.54 | share 0.05, A1>Y:rise:A2=1,B1=0, 1430.3 ps, 74.994 fF: 0.67 against 1.76 ps | 0.25 | 18.7 | 20.8 | 0.90 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.34 | share 0.98, A>X:rise:-, 7.2 ps, 176.139 fF: 535.73 against 526.82 ps | 0.23 | 28.8 | 20.0 | 1.44 | pass |
-| ss_n55C_1v60 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.43 | delay 20/20, A>Y:fall:-, 847.3 ps, 1.337 fF: -18.20 against -17.34 ps | 0.19 | 23.9 | 9.4 | 2.55 | pass |
-| ss_n55C_1v60 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.42 | delay 20/20, A>Y:fall:B=1,C=1, 847.3 ps, 1.524 fF: -21.58 against -20.74 ps | 0.14 | 30.4 | 23.2 | 1.31 | pass |
-| ss_n55C_1v60 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.44 | delay 20/20, B1>Y:fall:A1=0,A2=0, 847.3 ps, 1.143 fF: 2.77 against 3.65 ps | 0.15 | 20.4 | 21.9 | 0.93 | pass |
-| ss_n55C_1v60 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.26 | share 0.98, A>X:rise:-, 7.2 ps, 100.481 fF: 656.26 against 647.84 ps | 0.12 | 27.6 | 19.8 | 1.39 | pass |
-| ff_n55C_1v95 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.45 | share 0.05, A>Y:rise:-, 1430.3 ps, 136.005 fF: 40.68 against 41.61 ps | 0.31 | 12.9 | 8.6 | 1.50 | pass |
-| ff_n55C_1v95 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.48 | share 0.02, C>Y:rise:A=1,B=1, 1430.3 ps, 265.420 fF: 11.84 against 12.80 ps | 0.22 | 20.0 | 23.9 | 0.83 | pass |
-| ff_n55C_1v95 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.55 | share 0.05, A1>Y:rise:A2=1,B1=0, 1430.3 ps, 73.432 fF: 2.26 against 3.36 ps | 0.24 | 25.8 | 20.2 | 1.28 | pass |
-| ff_n55C_1v95 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.34 | share 0.98, A>X:rise:-, 1341.2 ps, 875.033 fF: 2501.61 against 2460.09 ps | 0.23 | 21.3 | 15.1 | 1.41 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.45 | share 0.02, A>Y:rise:-, 1430.3 ps, 124.130 fF: 40.70 against 41.63 ps | 0.29 | 15.8 | 9.0 | 1.75 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.43 | share 0.98, C>Y:fall:A=1,B=1, 5.0 ps, 0.500 fF: 78.69 against 77.04 ps | 0.23 | 23.0 | 25.6 | 0.90 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.58 | share 0.02, A2>Y:rise:A1=1,B1=0, 1430.3 ps, 62.100 fF: 33.61 against 34.76 ps | 0.23 | 25.4 | 21.0 | 1.21 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.40 | delay 20/20, A>X:fall:-, 847.3 ps, 2.279 fF: -35.05 against -34.24 ps | 0.21 | 20.9 | 20.1 | 1.04 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.46 | share 0.02, A>Y:rise:-, 1430.3 ps, 133.309 fF: 19.20 against 20.12 ps | 0.29 | 14.0 | 6.8 | 2.06 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.47 | share 0.98, C>Y:fall:A=1,B=1, 5.0 ps, 0.500 fF: 78.09 against 76.29 ps | 0.24 | 22.9 | 23.0 | 0.99 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.48 | share 0.02, A2>Y:rise:A1=1,B1=0, 1430.3 ps, 71.075 fF: 8.67 against 9.64 ps | 0.23 | 25.7 | 21.9 | 1.17 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.35 | share 0.98, A>X:rise:-, 7.2 ps, 171.318 fF: 595.19 against 584.91 ps | 0.21 | 27.1 | 18.6 | 1.45 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.39 | share 0.98, A>Y:fall:-, 8.7 ps, 0.717 fF: 65.34 against 64.10 ps | 0.25 | 12.2 | 6.8 | 1.80 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.46 | share 0.98, C>Y:fall:A=1,B=1, 5.0 ps, 0.500 fF: 108.62 against 106.16 ps | 0.18 | 21.4 | 22.3 | 0.96 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.44 | delay 20/50, A2>Y:fall:A1=1,B1=0, 847.3 ps, 1.228 fF: -27.40 against -26.51 ps | 0.18 | 27.3 | 22.5 | 1.21 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_8 | starting | 26 | 0.33 | delay 20/50, A>X:fall:-, 847.3 ps, 2.142 fF: 58.58 against 59.54 ps | 0.17 | 18.0 | 12.9 | 1.40 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.42 | delay 20/20, A>Y:fall:-, 847.3 ps, 1.347 fF: -42.27 against -41.41 ps | 0.19 | 16.7 | 7.4 | 2.26 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.41 | delay 20/20, B>Y:fall:A=1,C=1, 847.3 ps, 1.537 fF: -6.77 against -5.94 ps | 0.15 | 25.8 | 25.1 | 1.03 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.43 | delay 20/20, B1>Y:fall:A1=0,A2=0, 847.3 ps, 1.154 fF: -21.67 against -20.81 ps | 0.16 | 25.0 | 24.9 | 1.00 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.27 | share 0.98, A>X:rise:-, 7.2 ps, 103.614 fF: 658.67 against 649.94 ps | 0.13 | 21.9 | 14.2 | 1.54 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.40 | share 0.05, A>Y:rise:-, 1430.3 ps, 153.563 fF: 35.84 against 36.64 ps | 0.29 | 18.6 | 7.9 | 2.35 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.43 | share 0.02, C>Y:rise:A=1,B=1, 1430.3 ps, 301.330 fF: -22.35 against -21.50 ps | 0.24 | 23.2 | 25.0 | 0.93 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__a21oi_1 | starting | 130 | 0.45 | share 0.98, B1>Y:fall:A1=0,A2=1, 5.0 ps, 0.500 fF: 89.37 against 87.42 ps | 0.23 | 22.3 | 18.0 | 1.24 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.33 | share 0.98, A>X:rise:-, 7.2 ps, 181.620 fF: 540.54 against 531.67 ps | 0.22 | 15.2 | 12.1 | 1.26 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.47 | share 0.05, A>Y:rise:-, 1430.3 ps, 138.097 fF: 39.09 against 40.04 ps | 0.31 | 19.1 | 5.8 | 3.31 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.59 | share 0.02, C>Y:rise:A=1,B=1, 1430.3 ps, 269.540 fF: 7.29 against 8.47 ps | 0.25 | 20.8 | 16.6 | 1.26 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.54 | share 0.05, A1>Y:rise:A2=1,B1=0, 1430.3 ps, 74.994 fF: 0.67 against 1.76 ps | 0.25 | 22.7 | 20.1 | 1.13 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.34 | share 0.98, A>X:rise:-, 7.2 ps, 176.139 fF: 535.73 against 526.82 ps | 0.23 | 19.9 | 18.7 | 1.06 | pass |
+| ss_n55C_1v60 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.43 | delay 20/20, A>Y:fall:-, 847.3 ps, 1.337 fF: -18.20 against -17.34 ps | 0.19 | 15.0 | 6.1 | 2.46 | pass |
+| ss_n55C_1v60 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.42 | delay 20/20, A>Y:fall:B=1,C=1, 847.3 ps, 1.524 fF: -21.58 against -20.74 ps | 0.14 | 19.0 | 16.7 | 1.14 | pass |
+| ss_n55C_1v60 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.44 | delay 20/20, B1>Y:fall:A1=0,A2=0, 847.3 ps, 1.143 fF: 2.77 against 3.65 ps | 0.15 | 23.1 | 21.8 | 1.06 | pass |
+| ss_n55C_1v60 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.26 | share 0.98, A>X:rise:-, 7.2 ps, 100.481 fF: 656.26 against 647.84 ps | 0.12 | 20.4 | 18.2 | 1.12 | pass |
+| ff_n55C_1v95 | sky130_fd_sc_hd__inv_1 | refined | 26 | 0.45 | share 0.05, A>Y:rise:-, 1430.3 ps, 136.005 fF: 40.68 against 41.61 ps | 0.31 | 17.5 | 6.3 | 2.79 | pass |
+| ff_n55C_1v95 | sky130_fd_sc_hd__nand3_2 | refined | 78 | 0.48 | share 0.02, C>Y:rise:A=1,B=1, 1430.3 ps, 265.420 fF: 11.84 against 12.80 ps | 0.22 | 20.9 | 23.7 | 0.88 | pass |
+| ff_n55C_1v95 | sky130_fd_sc_hd__a21oi_1 | refined | 130 | 0.55 | share 0.05, A1>Y:rise:A2=1,B1=0, 1430.3 ps, 73.432 fF: 2.26 against 3.36 ps | 0.24 | 25.9 | 21.4 | 1.21 | pass |
+| ff_n55C_1v95 | sky130_fd_sc_hd__clkbuf_8 | refined | 26 | 0.34 | share 0.98, A>X:rise:-, 1341.2 ps, 875.033 fF: 2501.61 against 2460.09 ps | 0.23 | 23.4 | 16.9 | 1.39 | pass |
 
 | corner | table set | table set-up (s) | OMP_NUM_THREADS |
 |---|---|---|---|
-| tt_025C_1v80 | tt_25C | 9.0 | 1 |
-| tt_100C_1v80 | tt_100C | 10.1 | 1 |
-| ss_100C_1v60 | ss_100C | 9.6 | 1 |
-| ss_n40C_1v60 | ss_n40C | 9.1 | 1 |
-| ff_100C_1v95 | ff_100C | 9.0 | 1 |
-| ff_n40C_1v95 | ff_n40C | 6.3 | 1 |
-| ss_n55C_1v60 | ss_n55C | 6.7 | 1 |
-| ff_n55C_1v95 | ff_n55C | 9.9 | 1 |
+| tt_025C_1v80 | tt_25C | 8.1 | 1 |
+| tt_100C_1v80 | tt_100C | 9.6 | 1 |
+| ss_100C_1v60 | ss_100C | 9.5 | 1 |
+| ss_n40C_1v60 | ss_n40C | 7.1 | 1 |
+| ff_100C_1v95 | ff_100C | 8.2 | 1 |
+| ff_n40C_1v95 | ff_n40C | 8.7 | 1 |
+| ss_n55C_1v60 | ss_n55C | 9.8 | 1 |
+| ff_n55C_1v95 | ff_n55C | 8.1 | 1 |
 
 ## Points where both engines fail alike
 
