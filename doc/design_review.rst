@@ -117,8 +117,9 @@ which that part stands on the pending list.
        ``test_node_leaving_the_table_fails_with_its_point``). In the ``make -j6
        solver-reports`` run behind ``reports/solver/<kit>.md`` that point
        passed at every ff corner (sky130 ff_100C_1v95, ff_n40C_1v95 and
-       ff_n55C_1v95, sg13g2 fast_1p32V_m40C and fast_1p32V_m55C), and CI runs it
-       at ff_n55C_1v95 and fast_1p32V_m55C.
+       ff_n55C_1v95, sg13g2 fast_1p32V_m40C and fast_1p32V_m55C), and the
+       fresh-clone CI run of commit 5cf950d passed it at ff_n55C_1v95 and
+       fast_1p32V_m55C.
    * - DR-6
      - A step limit of a fiftieth of the input ramp gives 50 ps steps at
        1.5 ns slew, about two steps across a 118.5 ps output edge, and
@@ -186,7 +187,8 @@ which that part stands on the pending list.
        -j6 solver-reports`` run of this work (0.36 for ``sg13g2_inv_4`` at fast_1p32V_m55C to 3.32 for
        ``sky130_fd_sc_hd__inv_1`` at ff_n40C_1v95, median 1.13 over the 40 cells
        and corners, six checks at a time on eight cores). CI writes the same
-       figures for its sample corners under ``build/reports/solver/``.
+       figures for its sample corners under ``build/reports/solver/`` (0.23 to
+       2.44 in the fresh-clone CI run of commit 5cf950d).
    * - DR-10
      - When the input ramp was derived from the slew thresholds, the planted
        10% fault also moved all delays (about -95 ps at 796 ps slew). The
