@@ -917,7 +917,9 @@ on a node that only leakage holds: at ff_n55C_1v95 the node between the nfets of
 3.6 pA to 3.9 pA between 1.70 V and 1.95 V, and Newton's updates from those two
 levels (+0.45 V and -1.92 V, each cut to VDD/8) send it back and forth for as
 many iterations as it is given. The capacitance of the steps keeps it from
-cycling, and it settles at 1.496 V.
+cycling, and it settles at 1.496 V. These figures come from one-off runs of
+``solver.evaluate`` and ``solver.operating_point`` on that cell and vector on this
+machine.
 
 Every limit is a count:
 
