@@ -18,7 +18,7 @@ from .measure import MeasureError
 from .ngspice import NgspiceError, end_on_signals, restore_signals
 from .pending import PendingError, covers, read_rows, unlisted, violations
 from .remeasure import check as remeasure_check
-from .store import CrossingError, StoreError, failure_path, store_path
+from .store import SHARES, CrossingError, StoreError, failure_path, store_path
 from .store import load as load_store
 from . import alpha, sweep, tablecheck, tables
 from . import chargecheck, solver, solvercheck
@@ -68,10 +68,13 @@ def owned_runs(locks, folders, argv):
 
 
 def cell_folders(options, kit, corner, cell):
-    """Every run folder of a cell: characterisation and step check, grid, re-measurement."""
+    """Every run folder of a cell: characterisation and step check, grid, re-measurement.
+
+    The solver check's folder is left out, because its own lock guards it and a
+    live check may run there while the cell is characterised or assembled.
+    """
     runs = Path(options.build) / "runs" / kit.name / corner.name
-    return [runs / cell, runs / f"grid_{cell}", runs / "remeasure" / cell,
-            runs / f"solver_{cell}"]
+    return [runs / cell, runs / f"grid_{cell}", runs / "remeasure" / cell]
 
 
 def cell_locks(options, kit, corner, cells, argv):
@@ -332,10 +335,11 @@ def step_check_cell(options, kit, corner, cell, grid):
     characterise_module.truth_tables(kit, corner, setups, folder / "truth")
     points, blocks = characterise_module.step_points(setups[0], grid)
     moves = characterise_module.step_moves(kit, corner, setups, points, folder, blocks=blocks)
-    for point, ratio, share, move in moves:
+    for point, ratio, share, move, band in moves:
+        above = f", shares above its dip band {band:.3f}" if band > SHARES[0] else ""
         print(f"{cell} {corner.name} {point.arc.key} {point.slew * 1e12:.1f} ps "
               f"{point.load * 1e15:.2f} fF: halving moves share {share:g} by "
-              f"{move * 1e12:.3f} ps, {ratio:.2f} of the limit")
+              f"{move * 1e12:.3f} ps, {ratio:.2f} of the limit{above}")
     worst = max(moves, key=lambda m: m[1])
     verdict = "PASS" if worst[1] <= 1 else "FAIL"
     print(f"{verdict} step halving of {cell} at {corner.name}: worst {worst[1]:.2f} of the "

@@ -236,7 +236,7 @@ def run_points(kit, corner, setups, points, plans, folder, name, first_runs=()):
 
 
 def extract(setups, points, plans, folder, vdd):
-    """Crossings of every planned point, or the reason it failed."""
+    """Crossings and dip band (store.Edge) of every planned point, or the reason it failed."""
     results = []
     for index, (point, plan) in enumerate(zip(points, plans)):
         if plan is None:
@@ -247,9 +247,8 @@ def extract(setups, points, plans, folder, vdd):
         try:
             traces = ngspice.read_raw(Path(folder) / f"r{index:05d}.raw",
                                       [f"v({setup.node(arc.pin)})"])
-            times = store.crossings(traces["time"], traces[f"v({setup.node(arc.pin)})"], vdd,
-                                    arc.out_edge, RAMP_START)
-            results.append(times)
+            results.append(store.edge(traces["time"], traces[f"v({setup.node(arc.pin)})"], vdd,
+                                      arc.out_edge, RAMP_START))
         except (store.CrossingError, NgspiceError) as error:
             results.append(str(error))
     return results
@@ -319,14 +318,15 @@ def plan_from(duration, surveyed, steps_per_edge):
     cut into as many segments as there are steps an edge, so the step is no longer
     than its share of the ramp while the ramp lasts, and no shorter than needed after.
     """
-    edges = [np.interp(0.9, store.SHARES, f) - np.interp(0.1, store.SHARES, f) for f in surveyed]
-    finish = max([RAMP_START + duration] + [f[-1] for f in surveyed])
+    edges = [np.interp(0.9, store.SHARES, f.times) - np.interp(0.1, store.SHARES, f.times)
+             for f in surveyed]
+    finish = max([RAMP_START + duration] + [f.times[-1] for f in surveyed])
     return min(edges) / steps_per_edge, finish + 0.5 * (finish - RAMP_START), steps_per_edge
 
 
 def simulate(kit, corner, setups, points, folder, workers=1, steps_per_edge=STEPS_PER_EDGE,
              log=None, blocks=None, first_runs=()):
-    """Survey then store every point; return crossings (or failure text) and ramps.
+    """Survey then store every point; return store.Edge (or failure text) and ramps.
 
     steps_per_edge is one count for every point or a list with one count a point.
     blocks, one label a point, keeps apart the grids that plan from neighbours.
@@ -472,6 +472,7 @@ def store_record(kit, corner, setup, grid, points, results, durations, capacitan
     slews, loads = grid
     shape = (len(setup.arcs), len(slews), len(loads))
     crossing = np.full(shape + (len(store.SHARES),), np.nan)
+    band = np.full(shape, np.nan)
     ramps = np.empty(shape)
     failures = []
     for cursor, (point, found, duration) in enumerate(zip(points, results, durations)):
@@ -481,9 +482,9 @@ def store_record(kit, corner, setup, grid, points, results, durations, capacitan
             failures.append(f"{point.arc.key} slew {point.slew * 1e12:.1f} ps load "
                             f"{point.load * 1e15:.2f} fF: {found}")
         else:
-            crossing[a, i, j] = found
+            crossing[a, i, j], band[a, i, j] = found
     return {"slews": np.array(slews), "loads": np.array(loads), "shares": store.SHARES,
-            "crossings": crossing, "ramp_start": np.full(shape, RAMP_START),
+            "crossings": crossing, "dip_band": band, "ramp_start": np.full(shape, RAMP_START),
             "ramp_duration": ramps, "cap_pins": np.array(setup.inputs),
             "cap_rise": np.array([capacitance[(p, "rise")] for p in setup.inputs]),
             "cap_fall": np.array([capacitance[(p, "fall")] for p in setup.inputs]),
@@ -550,15 +551,23 @@ def characterise(kit, corner_name, cells, grids, build, workers=1, log=print):
 # Step check
 
 def halving_move(normal, halved):
-    """Largest move of a crossing between two runs, as a share of its limit, and its share."""
-    normal, halved = np.asarray(normal, dtype=float), np.asarray(halved, dtype=float)
+    """Largest move of a crossing between two runs as a share of its limit, its share and
+    move, and the dip band below which shares were left out.
+
+    normal and halved are store.Edge results. Only the shares above the dip band
+    of both runs are compared, because a share inside a band has no stable crossing.
+    """
+    band = max(normal.band, halved.band)
+    normal, halved = np.asarray(normal.times, dtype=float), np.asarray(halved.times, dtype=float)
     if normal.shape != store.SHARES.shape or halved.shape != store.SHARES.shape \
             or not np.all(np.isfinite(normal)) or not np.all(np.isfinite(halved)):
         raise NgspiceError("a step check needs finite crossings of every share in both runs")
+    compared = store.above_band(store.SHARES, band)
     limit = np.maximum(STEP_CHECK_PICOSECONDS * 1e-12, STEP_CHECK_SHARE * (halved - RAMP_START))
-    ratio = np.abs(normal - halved) / limit
+    ratio = np.where(compared, np.abs(normal - halved) / limit, -1.0)
     worst = int(np.argmax(ratio))
-    return float(ratio[worst]), float(store.SHARES[worst]), float(abs(normal - halved)[worst])
+    return (float(ratio[worst]), float(store.SHARES[worst]), float(abs(normal - halved)[worst]),
+            band)
 
 
 def step_points(setup, grid):

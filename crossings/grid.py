@@ -89,8 +89,8 @@ class Simulations:
             if isinstance(found, str):
                 raise KitError(f"{self.setups[0].name} {arc.key} slew {s * 1e12:.2f} ps "
                                f"load {c * 1e15:.3f} fF failed: {found}")
-            self.values[(arc, s, c)] = point_quantities(found, ch.RAMP_START, duration, arc,
-                                                        self.thresholds)
+            self.values[(arc, s, c)] = point_quantities(found.times, ch.RAMP_START, duration,
+                                                        arc, self.thresholds)
 
     def output_slew(self, arc, s, c):
         return self.values[(arc, s, c)][len(EXTRA_DELAY_PAIRS) + 1]
@@ -132,50 +132,29 @@ def with_midpoints(axis):
     return list(axis) + midpoints(axis)
 
 
-def slowest_groups(arcs):
-    """Arcs that share related pin, pin and output edge, where a table holds the slowest."""
-    groups = {}
-    for arc in arcs:
-        groups.setdefault((arc.related_pin, arc.pin, arc.out_edge), []).append(arc)
-    return {key: members for key, members in groups.items() if len(members) > 1}
-
-
-def slowest_values(sims, members, s, c):
-    """Own delay of the slowest side state at a point, and that state's own slew."""
-    values = [sims.values[(arc, s, c)] for arc in members]
-    slowest = max(values, key=lambda v: v[0])
-    own_slew = 1 + len(EXTRA_DELAY_PAIRS)
-    return np.array([slowest[0], slowest[own_slew]])
-
-
 def misses(sims, arcs, slews, loads):
     """Midpoints whose bilinear value misses the simulated one by more than its share of the bound.
 
-    Each side state is refined at every trip point, and where side states share a
-    Liberty table, the slowest state's delay and slew are refined as that table holds them.
+    Each side state has Liberty tables of its own, so each arc is refined alone at
+    every trip point.
     """
     slew_mids, load_mids = midpoints(slews), midpoints(loads)
     own = {0, 1 + len(EXTRA_DELAY_PAIRS)}
-    tables = {arc: (lambda s, c, arc=arc: sims.values[(arc, s, c)], own) for arc in arcs}
-    for key, members in slowest_groups(arcs).items():
-        label = f"{key[0]}>{key[1]}:{key[2]}:slowest"
-        tables[label] = (lambda s, c, members=members: slowest_values(sims, members, s, c),
-                         {0, 1})
     found = []
-    for label, (value_at, own_items) in tables.items():
-        table = np.array([[value_at(s, c) for c in loads] for s in slews])
+    for arc in arcs:
+        table = np.array([[sims.values[(arc, s, c)] for c in loads] for s in slews])
         for s in slews + slew_mids:
             for c in loads + load_mids:
                 if s in slews and c in loads:
                     continue
-                simulated = value_at(s, c)
+                simulated = sims.values[(arc, s, c)]
                 for k in range(table.shape[2]):
                     estimate = bilinear(slews, loads, table[:, :, k], s, c)
-                    share_of_bound = OWN_SHARE_OF_BOUND if k in own_items else OTHER_SHARE_OF_BOUND
+                    share_of_bound = OWN_SHARE_OF_BOUND if k in own else OTHER_SHARE_OF_BOUND
                     bound = share_of_bound * allowed(simulated[k], BOUND_PERCENT,
                                                      BOUND_PICOSECONDS)
                     if abs(estimate - simulated[k]) > bound:
-                        found.append((label, s, c, k, estimate, simulated[k]))
+                        found.append((arc, s, c, k, estimate, simulated[k]))
     return found, slew_mids, load_mids
 
 
@@ -199,10 +178,8 @@ def refine(kit, corner_name, cell, build, workers=8, log=print):
         line = (f"{cell} {corner.name} pass {round_index + 1}: {len(slews)} x {len(loads)} "
                 f"grid, {len(found)} midpoint misses")
         if worst:
-            label, s, c, k, estimate, value = worst
-            name = names[k] if hasattr(label, "key") else ("delay", "slew")[k]
-            label = label.key if hasattr(label, "key") else label
-            line += (f", worst {label} {name} at {s * 1e12:.1f} ps, {c * 1e15:.2f} fF: "
+            arc, s, c, k, estimate, value = worst
+            line += (f", worst {arc.key} {names[k]} at {s * 1e12:.1f} ps, {c * 1e15:.2f} fF: "
                      f"bilinear {estimate * 1e12:.2f} ps, ngspice {value * 1e12:.2f} ps")
         log("  " + line)
         report.append(line)

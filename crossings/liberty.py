@@ -60,24 +60,55 @@ def table_group(kind, template, table, indent):
             f"{indent}}}"]
 
 
-def pick_slowest(candidates):
-    """Per point, the delay of the slowest candidate and the slew of that same candidate."""
-    delays = np.array([d for d, s in candidates])
-    slews = np.array([s for d, s in candidates])
-    which = np.argmax(delays, axis=0)
-    rows, columns = np.indices(which.shape)
-    return delays[which, rows, columns], slews[which, rows, columns]
+def arc_side(record, index):
+    """Side state of a stored arc, ((pin, level), ...) in input order, from its key."""
+    meta = record["meta"]
+    inputs = meta["inputs"]
+    key = str(record["arc_keys"][index])
+    related = str(record["arc_related"][index])
+    prefix = f"{related}>{record['arc_pin'][index]}:{record['arc_in_edge'][index]}:"
+    if not key.startswith(prefix):
+        raise KitError(f"{meta['cell']}: arc key {key!r} does not begin with {prefix!r}, "
+                       f"which its pins and edge give")
+    text = key[len(prefix):]
+    if text == "-":
+        return ()
+    side = []
+    for item in text.split(","):
+        name, _, level = item.partition("=")
+        if name not in inputs or name == related or level not in ("0", "1") \
+                or name in dict(side):
+            raise KitError(f"{meta['cell']}: arc key {key!r} holds side input {item!r}, not "
+                           f"one other input of {', '.join(inputs)} at 0 or 1")
+        side.append((name, int(level)))
+    return tuple(sorted(side, key=lambda item: inputs.index(item[0])))
+
+
+def state_text(side):
+    return ",".join(f"{name}={level}" for name, level in side) or "-"
+
+
+def when_text(side):
+    return "&".join(name if level else f"!{name}" for name, level in side)
+
+
+def sdf_text(side):
+    return " && ".join(f"{name} == 1'b{level}" for name, level in side)
 
 
 def cell_tables(record, thresholds):
-    """Timing tables in seconds per (related pin, pin, output edge)."""
+    """Timing tables in seconds per (related pin, pin, side state), then per output edge."""
     found = {}
     for a in range(len(record["arc_keys"])):
         related, pin = str(record["arc_related"][a]), str(record["arc_pin"][a])
         in_edge, out_edge = str(record["arc_in_edge"][a]), str(record["arc_out_edge"][a])
-        found.setdefault((related, pin, out_edge), []).append(
-            arc_tables(record, a, thresholds, in_edge, out_edge))
-    return {key: pick_slowest(candidates) for key, candidates in found.items()}
+        side = arc_side(record, a)
+        tables = found.setdefault((related, pin, side), {})
+        if out_edge in tables:
+            raise KitError(f"{record['meta']['cell']}: two stored arcs {related}>{pin} at side "
+                           f"state {state_text(side)} give a {out_edge} output")
+        tables[out_edge] = arc_tables(record, a, thresholds, in_edge, out_edge)
+    return found
 
 
 def cell_text(kit, record, thresholds, template):
@@ -103,7 +134,7 @@ def cell_text(kit, record, thresholds, template):
                   f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",
                   "    }"]
 
-    # Write outputs with one timing group per related input
+    # Write outputs with one timing group per related input and side state
     for pin in outputs:
         function = meta["functions"][pin]
         truth = function_table(inputs, function)
@@ -112,18 +143,22 @@ def cell_text(kit, record, thresholds, template):
                   f"      related_ground_pin : {ground};",
                   f"      max_capacitance : {limit_text(record['loads'][-1] * 1e12)};"]
         for related in inputs:
-            if (related, pin, "rise") not in tables and (related, pin, "fall") not in tables:
-                continue
-            lines += ["      timing () {", f'        related_pin : "{related}";',
-                      f"        timing_sense : {logic.unateness(inputs, truth, related)};",
-                      "        timing_type : combinational;"]
-            for edge in ("rise", "fall"):
-                if (related, pin, edge) not in tables:
-                    continue
-                delays, slews = tables[(related, pin, edge)]
-                lines += table_group(f"cell_{edge}", template, delays * 1e9, "        ")
-                lines += table_group(f"{edge}_transition", template, slews * 1e9, "        ")
-            lines.append("      }")
+            states = sorted(side for r, p, side in tables if (r, p) == (related, pin))
+            for side in states:
+                lines += ["      timing () {", f'        related_pin : "{related}";',
+                          f"        timing_sense : {logic.unateness(inputs, truth, related)};",
+                          "        timing_type : combinational;"]
+                if len(states) > 1:
+                    lines += [f'        when : "{when_text(side)}";',
+                              f'        sdf_cond : "{sdf_text(side)}";']
+                for edge in ("rise", "fall"):
+                    if edge not in tables[(related, pin, side)]:
+                        continue
+                    delays, slews = tables[(related, pin, side)][edge]
+                    lines += table_group(f"cell_{edge}", template, delays * 1e9, "        ")
+                    lines += table_group(f"{edge}_transition", template, slews * 1e9,
+                                         "        ")
+                lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return lines
@@ -297,6 +332,7 @@ def read_group(path):
         raise KitError(f"{path}: holds {blocks['cell'][0]}, not {path.stem}")
     check_limits(path, blocks["template"][1], blocks["cell"][1])
     check_tables(path, text, blocks["template"][0], blocks["template"][1])
+    check_conditions(path, blocks["cell"][0], blocks["cell"][1])
     return ({**dict(zip(HASH_KEYS, hashes.groups())), **modules}, blocks["template"][1],
             blocks["cell"][1])
 
@@ -409,6 +445,134 @@ def check_limits(path, template, body):
         if value != last:
             raise KitError(f"{path}: output {pin} max_capacitance {found[0]} pF is not the "
                            f"last load of its grid, {limit_text(last)} pF")
+
+
+# Pins of a cell, timing groups of a pin and attributes of a group, as the writer indents them
+PIN = re.compile(r"^    pin \((\S+)\) \{\n      direction : (\w+);\n(.*?)^    \}$", re.M | re.S)
+TIMING = re.compile(r"^      timing \(\) \{\n(.*?)^      \}$", re.M | re.S)
+SDF_TERM = re.compile(r"\s*(\w+)\s*==\s*1'b([01])\s*")
+
+
+def attribute(where, text, name, needed):
+    """Value of an attribute of a timing group, without its quotes; None if absent and allowed."""
+    found = re.findall(rf'^        {name} : "?([^";]*)"?;$', text, re.M)
+    if len(found) != len(re.findall(rf"\b{name}\s*:", text)):
+        raise KitError(f"{where}: a {name} entry is not in the form the writer gives it")
+    if len(found) > 1 or (needed and not found):
+        raise KitError(f"{where}: a timing group holds {len(found)} {name} entries, not one")
+    return found[0] if found else None
+
+
+def condition_states(where, others, related, when):
+    """Side states, as level tuples over others, that a when expression allows."""
+    if not re.fullmatch(r"[\w\s!&|()]+", when):
+        raise KitError(f'{where}: when "{when}" can\'t be parsed')
+    for word in re.findall(r"\w+", when):
+        if word == related:
+            raise KitError(f'{where}: when "{when}" names its own related pin {related}')
+        if word not in others:
+            raise KitError(f'{where}: when "{when}" names {word}, which is no other input '
+                           f'({", ".join(others)})')
+    try:
+        table = function_table(others, when)
+    except (SyntaxError, TypeError) as error:
+        reason = error.msg if isinstance(error, SyntaxError) else str(error)
+        raise KitError(f'{where}: when "{when}" can\'t be parsed ({reason})') from None
+    return {vector for vector, level in table.items() if level}
+
+
+def sdf_states(where, others, related, sdf_cond):
+    """Side states, as level tuples over others, that an sdf_cond conjunction allows."""
+    levels = {}
+    for term in sdf_cond.split("&&"):
+        match = SDF_TERM.fullmatch(term)
+        if not match or match.group(1) in levels or match.group(1) not in others:
+            raise KitError(f"{where}: sdf_cond \"{sdf_cond}\" is not a conjunction of other "
+                           f"inputs ({', '.join(others)}) each == 1'b0 or 1'b1 once")
+        levels[match.group(1)] = int(match.group(2))
+    return {vector for vector in logic.vectors(others)
+            if all(vector[others.index(name)] == level for name, level in levels.items())}
+
+
+def states_text(others, states):
+    return "; ".join(state_text(zip(others, vector)) for vector in sorted(states)) or "none"
+
+
+def check_conditions(path, cell, body):
+    """Fail unless each pin pair has one unconditional timing group or when groups alone.
+
+    The when groups of a pin pair must allow disjoint side states, each with an
+    sdf_cond of the same states, and together every side state that sensitises
+    the pair, so that OpenSTA's worst over them is the worst state.
+    """
+    pins = PIN.findall(body)
+    inputs = [name for name, direction, _ in pins if direction == "input"]
+    groups = [(pin, timing) for pin, direction, text in pins if direction == "output"
+              for timing in TIMING.findall(text)]
+    if len(groups) != body.count("timing ("):
+        raise KitError(f"{path}: {cell} has {body.count('timing (')} timing groups, of which "
+                       f"{len(groups)} stand in an output pin in the writer's form")
+
+    # Collect each pin pair's conditions
+    pairs = {}
+    for pin, timing in groups:
+        where = f"{path}: {cell} pin {pin}"
+        related = attribute(where, timing, "related_pin", True)
+        if related not in inputs:
+            raise KitError(f"{where}: related_pin {related} is not an input of the cell")
+        where = f"{path}: {cell} {related}>{pin}"
+        pairs.setdefault((related, pin), []).append(
+            (attribute(where, timing, "when", False), attribute(where, timing, "sdf_cond", False)))
+
+    # Check each pair's conditions
+    functions = {pin: re.findall(r'^      function : "([^"]*)";$', text, re.M)
+                 for pin, direction, text in pins if direction == "output"}
+    for (related, pin), found in pairs.items():
+        where = f"{path}: {cell} {related}>{pin}"
+        others = [name for name in inputs if name != related]
+        whens = [when for when, _ in found if when is not None]
+        if any(when is None and sdf is not None for when, sdf in found):
+            raise KitError(f"{where}: an sdf_cond stands in a timing group without when")
+        if len(whens) < len(found):
+            if len(found) > 1:
+                named = "".join(f', when "{when}"' for when in whens)
+                raise KitError(f"{where}: {len(found) - len(whens)} unconditional and "
+                               f"{len(whens)} when timing groups{named}; an unconditional "
+                               f"group stands alone")
+            continue
+        owners = {}
+        for when, sdf_cond in found:
+            allowed = condition_states(where, others, related, when)
+            if not allowed:
+                raise KitError(f'{where}: when "{when}" allows no side state')
+            if sdf_cond is None:
+                raise KitError(f'{where}: when "{when}" has no sdf_cond')
+            named = sdf_states(where, others, related, sdf_cond)
+            if named != allowed:
+                raise KitError(f'{where}: sdf_cond "{sdf_cond}" names side state '
+                               f'{states_text(others, named)}, when "{when}" allows '
+                               f'{states_text(others, allowed)}')
+            for vector in sorted(allowed):
+                if vector in owners:
+                    raise KitError(f'{where}: when "{owners[vector]}" and when "{when}" both '
+                                   f'allow side state {states_text(others, [vector])}')
+                owners[vector] = when
+
+        # Check that the states are those the function sensitises
+        if len(functions.get(pin, [])) != 1:
+            raise KitError(f"{path}: {cell} output {pin} has {len(functions.get(pin, []))} "
+                           f"function entries, not one")
+        try:
+            truth = function_table(inputs, functions[pin][0])
+        except (SyntaxError, NameError, TypeError, logic.LogicError) as error:
+            raise KitError(f'{path}: {cell} output {pin} function "{functions[pin][0]}" '
+                           f"can't be evaluated ({error})") from None
+        wanted = {tuple(level for _, level in arc.side)
+                  for arc in logic.arcs_of(inputs, pin, truth) if arc.related_pin == related}
+        if set(owners) != wanted:
+            raise KitError(f"{where}: when groups allow side states "
+                           f"{states_text(others, owners)}, the function "
+                           f"\"{functions[pin][0]}\" sensitises {states_text(others, wanted)}")
 
 
 def grids_file(kit, root=ROOT):

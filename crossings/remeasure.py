@@ -86,18 +86,21 @@ def labels():
 
 
 def measure_lines(setup, arc, vdd, key):
-    """Direct .measure statements of every pair, echoed as 'direct key.n value'."""
+    """Direct .measure statements of every pair, echoed as 'direct key.n value'.
+
+    Output levels are taken at their last crossing, as the store takes them.
+    """
     lines = []
     in_node, out_node = f"v({setup.node(arc.related_pin)})", f"v({setup.node(arc.pin)})"
     for n, (x, y) in enumerate(DELAY_PAIRS):
         lines.append(f"meas tran d{n} trig {in_node} val={x / 100 * vdd:.6g} {arc.in_edge}=1 "
-                     f"targ {out_node} val={y / 100 * vdd:.6g} {arc.out_edge}=1")
+                     f"targ {out_node} val={y / 100 * vdd:.6g} {arc.out_edge}=last")
         lines.append(f'echo "direct {key}.{n} $&d{n}"')
     for n, (lower, upper) in enumerate(SLEW_PAIRS):
         first, second = (lower, upper) if arc.out_edge == "rise" else (upper, lower)
         lines.append(f"meas tran s{n} trig {out_node} val={first / 100 * vdd:.6g} "
-                     f"{arc.out_edge}=1 targ {out_node} val={second / 100 * vdd:.6g} "
-                     f"{arc.out_edge}=1")
+                     f"{arc.out_edge}=last targ {out_node} val={second / 100 * vdd:.6g} "
+                     f"{arc.out_edge}=last")
         lines.append(f'echo "direct {key}.{len(DELAY_PAIRS) + n} $&s{n}"')
     return lines
 

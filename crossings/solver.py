@@ -697,7 +697,7 @@ def point_run(kit, corner, setup, point):
 
 
 def simulate_points(kit, corner, circuit, setup, points):
-    """Crossings of every point (or the reason it failed), ramp durations and run counts."""
+    """store.Edge of every point (or the reason it failed), ramp durations and run counts."""
     runs = [point_run(kit, corner, setup, point) for point in points]
     results = transient(circuit, runs, corner.vdd)
     found = []
@@ -707,8 +707,8 @@ def simulate_points(kit, corner, circuit, setup, points):
             continue
         node = circuit.index(point.arc.pin)
         try:
-            found.append(store.crossings(result.time, result.voltages[:, node], corner.vdd,
-                                         point.arc.out_edge, run.start))
+            found.append(store.edge(result.time, result.voltages[:, node], corner.vdd,
+                                    point.arc.out_edge, run.start))
         except store.CrossingError as error:
             found.append(str(error))
     durations = [run.duration for run in runs]

@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 import statistics
 import time
 from pathlib import Path
@@ -18,7 +17,7 @@ from .store import CrossingError
 from .pending import covers
 from .remeasure import BOUND_PERCENT, BOUND_PICOSECONDS, off_grid_points
 
-FORMAT = "icy-crossings solver check 1"
+FORMAT = "icy-crossings solver check 2"
 SEED = 20261221
 
 # Random points between grid lines an arc, besides the one in the last interval
@@ -46,35 +45,23 @@ def labels(thresholds):
     return pairs, f"slew {lower:g}-{upper:g}"
 
 
-def point_values(times, duration, arc, thresholds):
+def point_values(times, duration, arc, thresholds, band=0.0):
     """Delays and slew of one point's crossings, keyed by label.
 
-    Besides the trip points, every stored share is compared as a delay from the
-    input's own threshold, so the early and late shares that the store keeps are
-    held to the bound as well.
+    Besides the trip points, every stored share above the dip band is compared as
+    a delay from the input's own threshold, so the early and late shares that the
+    store keeps are held to the bound as well.
     """
     pairs, slew_label = labels(thresholds)
     values = {f"delay {x:g}/{y:g}": delay(store.SHARES, times, ch.RAMP_START, duration,
                                           arc.in_edge, arc.out_edge, x, y) for x, y in pairs}
     values[slew_label] = slew(store.SHARES, times, arc.out_edge, thresholds)
     start = ch.RAMP_START + duration * share(thresholds.input(arc.in_edge), arc.in_edge)
-    for position, crossing in zip(store.SHARES, times):
-        values[f"share {position:g}"] = crossing - start
+    for position, crossing, kept in zip(store.SHARES, times,
+                                        store.above_band(store.SHARES, band)):
+        if kept:
+            values[f"share {position:g}"] = crossing - start
     return values
-
-
-# A point whose output crosses a level back against its transition
-BACK = re.compile(r"output crosses share ([0-9.]+) back against the transition at "
-                  r"(-?[0-9.]+) ps")
-
-
-def failures_agree(mine, theirs):
-    """Whether two failures are the same back-crossing of a share, within the bound in time."""
-    found = [BACK.search(text) for text in (mine, theirs)]
-    if not all(found) or found[0].group(1) != found[1].group(1):
-        return False
-    times = [float(match.group(2)) * 1e-12 - ch.RAMP_START for match in found]
-    return abs(times[0] - times[1]) <= allowed(times[1], BOUND_PERCENT, BOUND_PICOSECONDS)
 
 
 def point_text(point):
@@ -82,26 +69,29 @@ def point_text(point):
 
 
 def compare(points, solved, simulated, durations, thresholds):
-    """Items (point, label, solver, ngspice) of every point both engines gave, and failures.
+    """Items (point, label, solver, ngspice) of every point both engines gave, failures, and
+    the points whose shares inside a dip band were left out.
 
-    A point where both engines find the same back-crossing of a share, within the
-    bound in time, agrees and gives no values. Any other failure fails the cell.
+    Each point compares the shares above the higher of the two engines' dip bands.
+    A failure of either engine fails the cell.
     """
-    items, failures, agreed = [], [], []
+    items, failures, banded = [], [], []
     for point, mine, theirs, duration in zip(points, solved, simulated, durations):
-        if isinstance(mine, str) and isinstance(theirs, str) and failures_agree(mine, theirs):
-            agreed.append(f"{point_text(point)}: both fail alike (solver: {mine}; ngspice: "
-                          f"{theirs})")
-            continue
         for engine, found in (("solver", mine), ("ngspice", theirs)):
             if isinstance(found, str):
                 failures.append(f"{point_text(point)}: {engine} failed: {found}")
         if isinstance(mine, str) or isinstance(theirs, str):
             continue
-        ours = point_values(mine, duration, point.arc, thresholds)
-        reference = point_values(theirs, duration, point.arc, thresholds)
+        band = max(mine.band, theirs.band)
+        left = store.SHARES[~store.above_band(store.SHARES, band)]
+        if left.size:
+            banded.append(f"{point_text(point)}: shares {', '.join(f'{v:g}' for v in left)} "
+                          f"inside the dip band {band:.4f} (solver {mine.band:.4f}, ngspice "
+                          f"{theirs.band:.4f}) not compared")
+        ours = point_values(mine.times, duration, point.arc, thresholds, band)
+        reference = point_values(theirs.times, duration, point.arc, thresholds, band)
         items += [(point, label, ours[label], reference[label]) for label in reference]
-    return items, failures, agreed
+    return items, failures, banded
 
 
 def verdict(items, failures):
@@ -130,7 +120,7 @@ def verdict(items, failures):
 def failed_entry(cell, error):
     """The entry of a cell whose check could not run to its values."""
     return {"cell": cell, "grid": "", "arcs": 0, "points": 0, "values": 0, "pass": False,
-            "failures": [f"{type(error).__name__}: {error}"], "agreed": [], "worst": None,
+            "failures": [f"{type(error).__name__}: {error}"], "banded": [], "worst": None,
             "median_share_of_bound": 0.0, "median_error_pct": 0.0, "ngspice_wall_s": 0.0,
             "ngspice_cpu_s": 0.0, "solver_wall_s": 0.0, "solver_cpu_s": 0.0, "ratio": 0.0,
             "steps": 0, "newton": 0}
@@ -183,12 +173,12 @@ def check_cell(kit, corner, cell, grids, build, models, log=print):
     solver_cpu = time.process_time() - cpu + truth_cpu
 
     thresholds = Thresholds.from_header(kit.thresholds)
-    items, failures, agreed = compare(points, solved, simulated, durations, thresholds)
+    items, failures, banded = compare(points, solved, simulated, durations, thresholds)
     if reference.functions != setup.functions:
         failures.insert(0, f"solver functions {setup.functions} differ from ngspice's "
                            f"{reference.functions}")
     entry = {"cell": cell, "grid": kind, "arcs": len(setup.arcs), "points": len(points),
-             **verdict(items, failures), "agreed": agreed,
+             **verdict(items, failures), "banded": banded,
              "ngspice_wall_s": round(ngspice_wall, 3), "ngspice_cpu_s": round(ngspice_cpu, 3),
              "solver_wall_s": round(solver_wall, 3), "solver_cpu_s": round(solver_cpu, 3),
              "ratio": round(ngspice_wall / solver_wall, 3), "steps": counts["steps"],
@@ -199,7 +189,7 @@ def check_cell(kit, corner, cell, grids, build, models, log=print):
         f"{worst['slew_ps']:.1f} ps {worst['load_ff']:.3f} fF: solver {worst['solver_ps']:.3f} "
         f"ps, ngspice {worst['ngspice_ps']:.3f} ps), ngspice {ngspice_wall:.1f} s, solver "
         f"{solver_wall:.1f} s")
-    for line in failures + agreed:
+    for line in failures + banded:
         log(f"  {line}")
     return entry
 
@@ -285,7 +275,7 @@ FIELDS = {"format": str, "kit": str, "corner": str, "command": str, "seed": int,
           "limits": list, "table_set": str, "table_setup_s": float, "solver_hash": str,
           "threads": str, "cells": list}
 CELL_FIELDS = {"cell": str, "grid": str, "arcs": int, "points": int, "values": int,
-               "pass": bool, "failures": list, "agreed": list, "median_share_of_bound": float,
+               "pass": bool, "failures": list, "banded": list, "median_share_of_bound": float,
                "median_error_pct": float, "ngspice_wall_s": float, "ngspice_cpu_s": float,
                "solver_wall_s": float, "solver_cpu_s": float, "ratio": float}
 WORST_FIELDS = {"label": str, "arc": str, "edge": str, "slew_ps": float, "load_ff": float,
@@ -374,7 +364,8 @@ def report_text(kit, records, subset):
               f"{records[0]['seed']}, one in the last interval of both axes) and at the "
               f"fastest-slew, lightest-load point. Delays are compared at the kit's "
               f"thresholds and at {TRIP:g}%, slews at the kit's slew thresholds, and the "
-              f"crossing of every stored share as a delay from the input's threshold. The bound "
+              f"crossing of every stored share above the point's dip band as a delay from the "
+              f"input's threshold. The bound "
               f"is {BOUND_PERCENT:g}% or {BOUND_PICOSECONDS:g} ps, whichever is larger. Wall "
               f"times are those of one ngspice process at a time and of the solver in one "
               f"process with OMP_NUM_THREADS as given per corner. ngspice's cover its survey "
@@ -384,12 +375,12 @@ def report_text(kit, records, subset):
               "(%) | ngspice (s) | solver (s) | ratio | result |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
     misses = []
-    agreed = []
+    banded = []
     for record in records:
         for entry in record["cells"]:
             worst = entry["worst"]
             result = "pass" if entry["pass"] else "left out"
-            agreed += [(record["corner"], entry["cell"], line) for line in entry["agreed"]]
+            banded += [(record["corner"], entry["cell"], line) for line in entry["banded"]]
             if not entry["pass"]:
                 misses.append((record["corner"], entry))
             if worst is None:
@@ -407,9 +398,12 @@ def report_text(kit, records, subset):
               "|---|---|---|---|"]
     lines += [f"| {r['corner']} | {r['table_set']} | {r['table_setup_s']:.1f} | {r['threads']} |"
               for r in records]
-    if agreed:
-        lines += ["", "## Points where both engines fail alike", ""]
-        lines += [f"- {cell} at {corner}: {line}" for corner, cell, line in agreed]
+    if banded:
+        lines += ["", "## Shares inside a dip band", "",
+                  "These points return against their edge below share 0.1 before they move "
+                  "along it. Their shares up to the deeper dip of the two engines, plus 0.01, "
+                  "have no stable crossing and are not compared.", ""]
+        lines += [f"- {cell} at {corner}: {line}" for corner, cell, line in banded]
     if misses:
         lines += ["", "## Left out", ""]
         for corner, entry in misses:

@@ -4,6 +4,7 @@ import json
 import zipfile
 import zlib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -27,40 +28,96 @@ def transition(voltage, vdd, edge):
     return voltage / vdd if edge == "rise" else 1.0 - voltage / vdd
 
 
-def crossings(time, voltage, vdd, edge, start, shares=SHARES):
-    """Times at which the output completes each share of its transition.
+# Lowest share from which the output must not return, and the return it may make there
+GLITCH_SHARE = 0.1
+GLITCH_VOLTS = 1e-3
 
-    A crossing is the first one of its level in the direction of the transition
-    after the input ramp starts. A later crossing back against the transition,
-    or a share never reached, fails the waveform.
+# Margin of a dip band above the deepest share reached before the return
+BAND_MARGIN = 0.01
+
+# Touching a level counts as reaching it, within rounding of the share
+TOUCH = 1e-9
+
+
+class Edge(NamedTuple):
+    """Crossing times of the stored shares, and the dip band below which they are unstable."""
+    times: np.ndarray
+    band: float
+
+
+def edge(time, voltage, vdd, edge_name, start, shares=SHARES):
+    """Crossings of an output transition after the input ramp starts, and its dip band.
+
+    The crossing of a share is the last crossing of its level in the direction of
+    the transition. Below GLITCH_SHARE the output may return against its edge
+    first, and the band is the deepest share reached before such a return plus
+    BAND_MARGIN (0 where there is none). Once the output has reached GLITCH_SHARE,
+    a return of more than GLITCH_VOLTS fails the waveform, as does a share never
+    reached or one already passed when the input starts.
     """
     time = np.asarray(time, dtype=float)
-    position = transition(voltage, vdd, edge)
+    position = transition(voltage, vdd, edge_name)
     if time.shape != position.shape or time.size < 2:
         raise CrossingError("time and voltage differ in length or hold under two samples")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(position)):
+        raise CrossingError("time or voltage holds a value that is not finite")
     if np.any(np.diff(time) <= 0):
         raise CrossingError("time is not strictly increasing")
     first = int(np.searchsorted(time, start, side="left"))
     if first >= time.size - 1:
         raise CrossingError("the run ends before the input ramp starts")
     window_time, window = time[first:], position[first:]
+
+    # Find the first sample at the glitch share
+    reached = np.nonzero(window >= GLITCH_SHARE - TOUCH)[0]
+    if reached.size == 0:
+        raise CrossingError(f"output never reaches share {GLITCH_SHARE:g} before the run ends")
+    knee = int(reached[0])
+
+    # Fail an output that ends short of the last share, whose crossings it never keeps
+    if window[-1] < shares[-1] - TOUCH:
+        reached_last = np.any(window >= shares[-1] - TOUCH)
+        raise CrossingError(f"output ends short of share {shares[-1]:g}" if reached_last else
+                            f"output never reaches share {shares[-1]:g} before the run ends")
+
+    # Fail any return past the glitch share, up to the last stored share
+    late = np.minimum(window[knee:], shares[-1])
+    back = np.maximum.accumulate(late) - late
+    if np.any(back * vdd > GLITCH_VOLTS):
+        where = knee + int(np.argmax(back * vdd > GLITCH_VOLTS))
+        raise CrossingError(f"output returns {back[where - knee] * vdd * 1e3:.2f} mV against "
+                            f"the transition after reaching share {GLITCH_SHARE:g}, at "
+                            f"{window_time[where] * 1e12:.2f} ps")
+
+    # Record the dip band of any return before it
+    early = window[:knee]
+    deepest = np.maximum.accumulate(np.maximum(early, 0.0)) if knee else np.zeros(0)
+    returned = (deepest - early > 0) & (deepest > 0)
+    band = float(deepest[returned].max() + BAND_MARGIN) if np.any(returned) else 0.0
+
     result = np.empty(len(shares))
     for index, share in enumerate(shares):
-        below = window < share
+        below = window < share - TOUCH
         if not below[0]:
             raise CrossingError(f"output is already past share {share:g} when the input starts")
         upward = np.nonzero(below[:-1] & ~below[1:])[0]
         if upward.size == 0:
             raise CrossingError(f"output never reaches share {share:g} before the run ends")
-        step = upward[0]
-        if np.any(below[step + 1:]):
-            back = window_time[step + 1 + np.argmax(below[step + 1:])]
-            raise CrossingError(f"output crosses share {share:g} back against the transition "
-                                f"at {back * 1e12:.2f} ps")
+        step = upward[-1]
         t0, t1 = window_time[step], window_time[step + 1]
         p0, p1 = window[step], window[step + 1]
-        result[index] = t0 + (share - p0) * (t1 - t0) / (p1 - p0)
-    return result
+        result[index] = t0 + min(1.0, (share - p0) / (p1 - p0)) * (t1 - t0)
+    return Edge(result, band)
+
+
+def crossings(time, voltage, vdd, edge_name, start, shares=SHARES):
+    """Crossing times of the stored shares alone; see edge."""
+    return edge(time, voltage, vdd, edge_name, start, shares).times
+
+
+def above_band(shares, band):
+    """Mask of the shares above a dip band, whose crossings are stable."""
+    return np.asarray(shares, dtype=float) > band
 
 
 def store_path(build, kit, corner, cell):
@@ -81,7 +138,8 @@ def save(path, record):
 
 
 # Arrays of a store and the axes that shape them: a arcs, s slews, l loads, h shares, p pins
-SHAPES = {"slews": "s", "loads": "l", "shares": "h", "crossings": "aslh", "ramp_start": "asl",
+SHAPES = {"slews": "s", "loads": "l", "shares": "h", "crossings": "aslh", "dip_band": "asl",
+          "ramp_start": "asl",
           "ramp_duration": "asl", "cap_pins": "p", "cap_rise": "p", "cap_fall": "p",
           "arc_keys": "a", "arc_related": "a", "arc_pin": "a", "arc_in_edge": "a",
           "arc_out_edge": "a"}
@@ -153,6 +211,16 @@ def check_contents(path, record):
     done = crossing[~empty]
     if np.any(np.diff(done, axis=-1) < 0) or not np.all(np.isfinite(done)):
         raise StoreError(f"{path}: {cell} crossings fall back along the shares")
+
+    # Check that each stored point has a band below the glitch share, and no failed one
+    band = np.asarray(record["dip_band"], dtype=float)
+    if not np.all(np.isnan(band[empty])):
+        raise StoreError(f"{path}: {cell} has a dip band at a failed point")
+    kept = band[~empty]
+    if not np.all(np.isfinite(kept)) or np.any(kept < 0) \
+            or np.any(kept >= GLITCH_SHARE + BAND_MARGIN):
+        raise StoreError(f"{path}: {cell} dip_band holds a value outside 0 to "
+                         f"{GLITCH_SHARE + BAND_MARGIN:g}")
     for key in ("ramp_start", "ramp_duration", "cap_rise", "cap_fall"):
         values = np.asarray(record[key], dtype=float)
         if not np.all(np.isfinite(values)):

@@ -35,7 +35,9 @@ which that part stands on the pending list.
        ``RISE=1`` or ``FALL=1`` finds. Negative delays are stored as they are.
        A point whose output crosses a level back against the transition, or
        ends before its last crossing, fails and is reported (the plan, section
-       Waveform store).
+       Waveform store). The first-crossing rule was later replaced by the last
+       crossing with a dip band (row R6-2), which gives the same times for
+       this case.
      - ``tests/test_crossings.py`` uses synthetic waveforms. A Miller bump
        passes, and a waveform that crosses a level back against the transition
        or stops short of its last level must fail.
@@ -856,7 +858,7 @@ within 0.1 of the bound, ``DeviceModel`` equal to the tables' own interpolation
 within 1e-14 at 4000 random points of real tables of both kits, batched runs equal
 to the same runs alone within 2e-10 ps, and the solver's truth tables equal to
 ngspice's. Rows S-1 to S-8 are its findings. Row S-9 was found while the cell
-groups were simulated again for this work.
+groups were simulated again for this work, and row S-10 in a later ``make all``.
 
 .. list-table::
    :header-rows: 1
@@ -912,12 +914,15 @@ groups were simulated again for this work.
        28.17 ps. The check failed the solver's cell for a point where both
        engines agree, so the cell could never pass there.
      - medium
-     - A point where both engines find the same back-crossing of a share, within
-       the bound in time, agrees, gives no values and is listed in the report.
-       Any other failure of either engine fails the cell.
+     - At first, a point where both engines found the same back-crossing of a
+       share, within the bound in time, agreed and gave no values. Under the
+       last-crossing rule neither engine fails that point, and the check
+       compares every share above the higher of the two dip bands instead
+       (row R6-4). Any failure of either engine fails the cell.
      - ``tests/test_solver.py``
-       (``test_failures_agree_only_when_alike_within_the_bound``) and the
-       ss_100C_1v60 record of ``make -j6 solver-reports``.
+       (``test_shares_inside_the_higher_band_are_left_out_in_both_orders`` and
+       ``test_a_failure_of_either_engine_fails_the_cell``) and the
+       ss_100C_1v60 record of ``make -j7 all``.
    * - S-5
      - ``solver/<kit>/<corner>`` did not depend on its table set, so ``make
        all`` on a fresh build failed at every corner's check.
@@ -971,3 +976,114 @@ groups were simulated again for this work.
        (``test_withdraw_takes_a_library_that_another_task_removed``, which
        fails on the code before the fix, and
        ``test_library_that_vanished_holds_no_cell``).
+   * - S-10
+     - In ``make -j7 all``, which runs the corners' cell tasks and the solver
+       checks at once, ``corner/sky130/ff_100C_1v95`` stopped: its assembly held
+       the cell locks, found the live ngspice of the corner's solver check in
+       ``solver_sky130_fd_sc_hd__clkbuf_8`` and took it for one that a killed
+       run had left. The solver check guards that folder with a lock of its own,
+       which the cell commands never take.
+     - medium
+     - The cell commands no longer look in the solver check's folder, which its
+       own lock and folder check cover.
+     - ``tests/test_commands.py``
+       (``test_assembly_runs_beside_a_live_solver_check``) and the ``make -j7
+       all`` run behind the committed groups.
+
+Review of the crossing rule and the side-state arcs
+---------------------------------------------------
+
+Two cell-corners could not be built under two rules of the plan: the crossing of
+a share was its first crossing, which a falling ``sky130_fd_sc_hd__clkbuf_8``
+output at ss_100C_1v60 breaks by dipping 2 mV past share 0.02 before its edge,
+and an arc with several side states took the slowest state point by point,
+which makes the B1 transition table of ``sky130_fd_sc_hd__a21oi_1`` at
+ff_100C_1v95 step. The plan changed both rules, and the changed plan was given
+with the requirements to one more reading, which read the code and the sources
+of Icarus Verilog and OpenSTA. Rows R6-1 to R6-4 are its findings. R6-2 and R6-4
+are built with the new rules. R6-1 and R6-3 are rules for the study and the SDF,
+which are not built yet and stand on the pending list as ``crossings:study`` and
+``crossings:sdf``. Row DR-1 of the first review and row S-4 of the review of
+the table solver describe the rules that these replace.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R6-1
+     - An SDF that carries the side state as ``COND`` fails in both tools.
+       Icarus Verilog 13 drops a conditional IOPATH without a word unless vvp
+       runs with ``-sdf-warn``, and reads no Liberty-style condition. OpenSTA
+       matches a ``COND`` only to an arc whose ``sdf_cond`` has the same text,
+       so the unconditional arcs of nand3_2 and nor2_1 would get no annotation,
+       and a chain into a21oi_1 B1 would lose the load's IOPATH with any delay
+       folded into it.
+     - high
+     - The SDF writes every IOPATH without ``COND``, with the figure of the
+       chain's recorded side state. Chains tie side inputs to constants, the
+       chain script checks that exactly one arc of each pin pair is enabled,
+       and vvp runs with ``-sdf-warn``.
+     - Not built yet (``crossings:sdf``). The SDF work must run a chain into
+       a21oi_1 B1 through the writer, OpenSTA and Icarus Verilog with the totals
+       within 0.5 ps.
+   * - R6-2
+     - A return against the edge that stays above share 0.1 (a falling output
+       at 1.8 V that passes 1.44 V, comes back to 1.53 V and then falls) was
+       kept under a rule that failed only returns across 0.1, so the store's
+       80% crossing came after the return while a first-crossing ``.measure``
+       came before it. A dip that lands on share 0.1 exactly is read
+       differently by ngspice and by the store.
+     - medium
+     - The crossing of a share is its last crossing in the direction of the
+       transition. Once the output has reached share 0.1 (touching counts), a
+       return of more than 1 mV fails the point, and an output that ends short
+       of share 0.98 fails too. A return is counted up to share 0.98, because
+       an overshoot past the last stored share that settles back crosses no
+       stored level. The direct runs of the re-measurement check take the last
+       crossing (``RISE=LAST``, ``FALL=LAST``).
+     - ``tests/test_crossings.py``: dips to shares 0.0999 (kept, band 0.1099),
+       0.1 and 0.1001 (both fail); a return that straddles share 0.2 fails;
+       returns of 0.99 mV and 1.01 mV after share 0.5; an undershoot that
+       settles back passes; a 3% dip stored with last crossings that agree with
+       ngspice ``.measure ... FALL=LAST`` on the same PWL within 0.05 ps
+       (``test_last_crossings_against_ngspice_fall_last``).
+       ``tests/test_remeasure.py`` checks the ``LAST`` targets.
+   * - R6-3
+     - A load entered at a21oi_1 B1 has three side states, and the plan put the
+       load's other inputs at the slowest state, which changes across the grid.
+       The chain, the ``when`` table that the methods read and a single B1
+       receiver curve could then belong to different states.
+     - medium
+     - Each chain draws the state of a stage with several side states with its
+       seed and records it, receiver curves are measured per side state, and
+       every figure of the stage is of that state. The Liberty side is built:
+       the B1 arcs are written as one ``when`` group per state with that
+       state's own tables.
+     - The Liberty side: ``tests/test_conditions.py`` and
+       ``tests/test_cells.py`` (``test_a21oi_b1_tables_hold_each_side_state``).
+       The chains and receiver curves are not built yet (``crossings:study``).
+   * - R6-4
+     - At clkbuf_8, ss_100C_1v60, 5 ps and 0.5 fF the return barely clears the
+       share-0.02 level (1.566 V against 1.568 V), so the last crossing of 0.02
+       lands on the dip or on the edge, more than 20 ps apart, with a fraction
+       of a millivolt. The solver check, the step-halving check and the
+       current-source driver would each break on share 0.02 alone.
+     - medium
+     - Each point records its dip band, the deepest share reached before a
+       return plus 0.01, in the store's ``dip_band``. The solver check and the
+       step-halving check compare only the shares above the higher band of
+       their two runs and list the shares they leave out.
+     - ``tests/test_steps.py``
+       (``test_clkbuf_8_dip_band_in_the_step_check``, the case on the left in
+       ngspice, and ``test_halving_move_leaves_out_the_higher_dip_band_in_both_orders``),
+       ``tests/test_solver.py``
+       (``test_shares_inside_the_higher_band_are_left_out_in_both_orders``) and
+       ``tests/tables/test_solver_cells.py``
+       (``test_clkbuf_8_dip_band_in_the_solver_check``, the same point at
+       tt_025C_1v80, whose table set CI sweeps). The case itself goes through
+       the solver check of ``make all`` at ss_100C_1v60, whose report lists it.

@@ -82,7 +82,9 @@ the four corners, the middle, the middle slew at the last load and the last slew
 at the middle load, each planned from its own survey, and on a 3 by 3 block
 around the middle that is planned from neighbours as the store plans it. It fails
 beyond the limit. ``make steps`` runs it on every built grid, and CI runs it on
-the grids of the six sample groups (``make steps-sample``).
+the grids of the six sample groups (``make steps-sample``). Only the shares above
+the higher dip band of the two runs are compared, and the check prints the band
+of each point that has one.
 
 An earlier rule held a step of a fortieth of the faster edge, input ramp or
 output, over the whole run. It moved the 2% crossing of ``sg13g2_inv_4`` at
@@ -119,17 +121,37 @@ share of its transition,
     0.02 0.05 0.10 0.15 ... 0.85 0.90 0.95 0.98
 
 A share is a position along the transition, so a falling output reaches share
-0.2 at 80% of VDD. The crossing of a share is the first crossing of its level in
-the direction of the transition after the input ramp starts, which is what
-``.measure`` with ``RISE=1`` or ``FALL=1`` finds. A Miller bump moves away from
-the final rail and crosses nothing. An output that crosses a level back against
-the transition, is already past a share when the input starts, or does not reach
-share 0.98 before the run ends fails the point. Negative delays are kept as they
-are.
+0.2 at 80% of VDD. The crossing of a share is the last crossing of its level in
+the direction of the transition after the input ramp starts, the time after which
+the output stays past it, which is what ``.measure`` with ``RISE=LAST`` or
+``FALL=LAST`` finds. Crossing times therefore rise with the share. A Miller bump
+moves away from the final rail and crosses nothing. Negative delays are kept as
+they are.
+
+An output may move a little along its edge and come back before the edge
+proper, but only below share 0.1. Once it has reached share 0.1 (touching the
+level counts), a return of more than 1 mV fails the point, so the first and the
+last crossing agree at every share from 0.1 up, which holds every Liberty
+threshold of both kits. A return is counted up to share 0.98, because an
+undershoot past the final rail that settles back crosses no stored level. An
+output that is already past a share when the input starts, that never reaches
+share 0.98, or that ends short of it fails the point too.
+
+Below share 0.1 each point records its dip band in the store's ``dip_band``: the
+deepest share that the output reached before a return, plus 0.01, or 0 where it
+never returned. A share inside the band has no stable crossing, because whether a
+return just clears its level decides whether the crossing lands on the dip or on
+the edge. ``sky130_fd_sc_hd__clkbuf_8`` shows it at every corner. At ss_100C_1v60,
+5 ps and 0.5 fF, its falling X reaches share 0.0213 (1.566 V) while A falls, comes
+back 160 mV to 126 mV above VDD and then falls, so its band is 0.031. At tt_025C_1v80 the bands of the
+same point are 0.029 falling and 0.023 rising. These figures come from one-off
+ngspice runs of that point on this machine with a step of a four-hundredth of the
+ramp. The solver check, the step-halving check and every later user of the low
+shares compare only the shares above a point's band.
 
 The store is one ``.npz`` per kit, corner and cell under ``build/store/``. It
-holds the grid axes, the shares, the crossing times of every arc and point, the
-start and rail-to-rail duration of every simulated input ramp, the measured
+holds the grid axes, the shares, the crossing times and dip band of every arc and
+point, the start and rail-to-rail duration of every simulated input ramp, the measured
 input capacitances, the functions, the engine that filled it (ngspice), the
 ngspice version and the hashes of the decks. It is build output and is never
 committed.
@@ -152,7 +174,8 @@ stored arc it draws six points between grid lines (seed 20261219) and adds one i
 the last interval of both axes, interpolates the re-measured delays at 50/50,
 20/50, 50/20 and 20/20 and the 20-80 and 10-90 slews bilinearly from the grid,
 and compares them with ngspice ``.measure`` statements in a separate run whose
-step limit is a hundredth of the faster edge. A value that misses by more than
+step limit is a hundredth of the faster edge. The output levels of those
+statements are taken at their last crossing, as the store takes them. A value that misses by more than
 5% or 2 ps fails the command, and so does a value missing on either side. The
 report of every cell built at a corner is
 ``build/reports/remeasure/<kit>_<corner>.md``. A report of fewer cells is named
@@ -172,10 +195,9 @@ fastest input. It then simulates the midpoint of every interval along both axes
 and every cell centre, and compares each with bilinear interpolation, which is
 what OpenSTA and sign-off use between points. For every side state, the kit's
 own delay and slew must agree within half of 5% or 2 ps, and the other trip
-points of the re-measurement within 0.8 of it. Where side states share a Liberty
-table, the slowest state's delay and the slew of that state must also agree
-within half the bound, because a change of the slowest state between grid points
-bends the table. A missed midpoint is inserted into its axis (both axes for a
+points of the re-measurement within 0.8 of it. Each side state has Liberty
+tables of its own, so each is judged alone and no table of the slowest state is
+formed. A missed midpoint is inserted into its axis (both axes for a
 missed centre), and the pass is repeated, at most six times.
 
 ``kits/<kit>.grids.toml`` holds one entry for every built cell and corner,
@@ -194,13 +216,17 @@ The grids below come from ``python -m crossings grid`` on this machine, with the
 workers that the table gives. The grids of the four sample corners and those of
 ``sky130_fd_sc_hd__inv_1`` and ``sg13g2_inv_4`` at every corner were refined with
 seven ngspice processes at a time on eight cores, and the other 18 with eight at a
-time, while the test suite also ran for some minutes. Their pass lines are in the
-grids files. Two cells have no grid at one corner, and their rows in
-``signoff/pending`` give why: ``sky130_fd_sc_hd__clkbuf_8`` at ``ss_100C_1v60``
-(a point without clean crossings at 5 ps and 0.5 fF) and
-``sky130_fd_sc_hd__a21oi_1`` at ``ff_100C_1v95`` (a step in the slowest state's
-transition, which ``python -m crossings grid`` still missed after its six passes
-on a 27 by 63 grid).
+time, while the test suite also ran for some minutes. The grids of
+``sky130_fd_sc_hd__clkbuf_8`` at ``ss_100C_1v60`` and ``sky130_fd_sc_hd__a21oi_1``
+at ``ff_100C_1v95`` were refined later, under the last-crossing rule and with each
+side state judged alone, the two at once with seven ngspice processes on eight
+cores beside some tests. Under the earlier rules neither could be refined: the
+first had a point without clean crossings at 5 ps and 0.5 fF, and the second a
+step in the slowest state's transition, which the refinement still missed after
+six passes on a 27 by 63 grid. The other grids were refined with the slowest
+state judged too, and every side state on its own, so they also pass the
+refinement as it now stands, which judges each state alone. Their pass lines are
+in the grids files.
 
 .. list-table:: Committed grids
    :header-rows: 1
@@ -251,6 +277,11 @@ on a 27 by 63 grid).
      - 184.6 fF
      - 910 s, 1 worker
    * - sky130_fd_sc_hd__a21oi_1
+     - ff_100C_1v95
+     - 20 by 28, 3 passes
+     - 93.5 fF
+     - 541 s, 4 workers
+   * - sky130_fd_sc_hd__a21oi_1
      - ff_n40C_1v95
      - 19 by 28, 3 passes
      - 85.3 fF
@@ -300,6 +331,11 @@ on a 27 by 63 grid).
      - 14 by 19, 3 passes
      - 1249.3 fF
      - 710 s, 1 worker
+   * - sky130_fd_sc_hd__clkbuf_8
+     - ss_100C_1v60
+     - 15 by 28, 3 passes
+     - 830.0 fF
+     - 376 s, 3 workers
    * - sky130_fd_sc_hd__clkbuf_8
      - ss_n40C_1v60
      - 11 by 14, 2 passes
@@ -416,10 +452,21 @@ well pins as ``pg_pin`` groups, and its signal pins with direction and measured
 capacitance. Each output has its ``function`` and one ``timing`` group per input
 with ``related_pin``, ``timing_sense`` (from the function), ``timing_type :
 combinational``, the four tables, and ``max_capacitance``, the last load of the
-cell's grid. No ``when`` is written. Where a pin has
-several side states, each table point holds the slowest state's delay and the
-slew of that same state, which is what sign-off simulates for an arc with no
-``when``.
+cell's grid. An input that more than one side state sensitises, such as B1 of
+``sky130_fd_sc_hd__a21oi_1`` (A1,A2 = 00, 01, 10), gets one ``timing`` group per
+side state instead, each with ``when : "!A1&!A2"`` and
+``sdf_cond : "A1 == 1'b0 && A2 == 1'b0"`` (pins in input order) and that state's
+own four tables, and no unconditional group. No table mixes two states, because
+where two states' delays cross their transitions can differ, and a table of the
+slowest state point by point then steps between grid points. OpenSTA takes the worst of the ``when`` groups
+of a pin pair unless case analysis sets the side inputs.
+
+Reading a group, the assembly refuses a pin pair with an unconditional group
+beside ``when`` groups, two ``when`` groups that allow one side state (compared
+as the sets of states each allows, not as text), a ``when`` without an
+``sdf_cond`` of the same state, a ``when`` it can't parse or that names a pin
+other than the pair's side inputs, and ``when`` groups that together miss a side
+state that the function sensitises or allow one it does not.
 
 ``python -m crossings assemble --kit K --corner C`` writes the corner's library,
 ``build/liberty/<kit>/<corner>/icy_<kit library>__<corner>.lib``, with a fresh
@@ -563,6 +610,12 @@ the same way. The kernel drops a lock when its holder ends, however it ends.
 Once its locks are held, a command looks for a live ngspice in every run folder
 of its cells (``build/runs/<kit>/<corner>/<cell>``, ``grid_<cell>`` and
 ``remeasure/<cell>``) or of its set (``build/runs/<kit>/<command>_<set>``).
+The solver check locks ``solver_<cell>.lock`` and looks in ``solver_<cell>``
+alone, and the cell commands leave that folder to it, so a cell can be
+characterised and its corner assembled while the solver check of the corner
+runs, as ``make all`` does. Before this was so, ``make -j7 all`` stopped at the
+assembly of ``ff_100C_1v95``, which found the live ngspice of that corner's
+solver check and took it for one left by a killed run.
 
 The workers of a command are its ngspice processes. With ``--workers N`` at
 most N run at once, because the input-capacitance runs go at the head of the
@@ -984,19 +1037,18 @@ the starting grid of the refinement. The arcs come from the solver's own truth
 table. The ngspice side is an ordinary characterisation of the same points, in
 the survey and stored sessions of that cell alone, and its survey session first
 runs the operating point of every input vector, so that the functions of both
-engines are compared without a model load of their own. Delays are compared at the kit's thresholds, at 20%/20% and at both
-mixed pairs, slews at the kit's slew thresholds, and the crossing of every stored
-share (0.02 to 0.98) as a delay from the input's own threshold, so the tail of the
+engines are compared without a model load of their own. Delays are compared at
+the kit's thresholds, at 20%/20% and at both mixed pairs, slews at the kit's slew
+thresholds, and the crossing of every stored share (0.02 to 0.98) above the
+point's dip band as a delay from the input's own threshold, so the tail of the
 edge that playback will read is held too. The bound is the unseen-point bound of
 the specification: every value within 5% of ngspice or 2 ps, whichever is larger.
 
-A point that fails in either engine fails the cell, with one exception. Where
-both engines find the output crossing the same share back against its
-transition, at times within the bound of each other, the point has no crossings in
-either engine and the solver agrees with ngspice. It gives no values and is listed
-in the report. ``sky130_fd_sc_hd__clkbuf_8`` at ss_100C_1v60 has such a point at
-5 ps and 0.5 fF (share 0.02 back at 27.80 ps in the solver and 28.17 ps in
-ngspice), which is also why its ngspice store is left out there. A function of
+A point that fails in either engine fails the cell. The shares compared are those
+above the higher dip band of the two engines at that point, and the report lists
+every point whose band left shares out. ``sky130_fd_sc_hd__clkbuf_8`` has such
+points at every corner at 5 ps and 0.5 fF, where share 0.02 lies inside the band.
+A function of
 the solver that differs from ngspice's fails the cell, and a cell whose check stops
 on an error gets an entry that names the error, so the other cells keep their
 figures.

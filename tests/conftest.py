@@ -4,6 +4,7 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from crossings import characterise as ch
@@ -28,6 +29,18 @@ def small_build(tmp_path_factory):
         ch.characterise(load_kit(kit_name), corner, [cell], {(cell, corner): (slews, loads)},
                         build)
     return build
+
+
+def text(value):
+    """A Liberty attribute value without its quotes."""
+    return str(value).strip('"')
+
+
+def table_values(group, name):
+    """Values of the one table of a kind in a Liberty group."""
+    tables = group.get_groups(name)
+    assert len(tables) == 1, f"{name} appears {len(tables)} times"
+    return np.array(tables[0].get_array("values"), dtype=float)
 
 
 def record_of(build, kit_name):

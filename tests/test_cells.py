@@ -164,27 +164,26 @@ def test_input_capacitance_by_hand(small_build):
         assert 0.75 < value / hand < 1.33
 
 
-def test_a21oi_b1_table_holds_the_slowest_side_state(direct_runs):
-    print("a21oi_1 pin B1 at tt_025C_1v80, off the grid: three side states against .measure")
+def test_a21oi_b1_tables_hold_each_side_state(direct_runs):
+    print("a21oi_1 pin B1 at tt_025C_1v80, off the grid: each of three side states' own "
+          "tables against .measure")
     kit = load_kit("sky130")
     record = direct_runs["a21oi_record"]
     thresholds = Thresholds.from_header(kit.thresholds)
     tables = cell_tables(record, thresholds)
     arcs = [arc for arc in record_arcs(record) if arc.related_pin == "B1"]
     assert len(arcs) == 6
+    assert len({arc.side for arc in arcs}) == 3
     measured = direct_runs["a21oi"]
 
-    for edge in ("rise", "fall"):
-        states = [(*measured[arc.key], arc.key) for arc in arcs if arc.out_edge == edge]
-        for value, slew_found, key in states:
-            print(f"{key}: .measure delay {value * 1e12:.3f} ps, slew {slew_found * 1e12:.3f} ps")
-        slowest = max(states)
-        delays, slews = tables[("B1", "Y", edge)]
-        print(f"table cell_{edge} {delays[0, 0] * 1e12:.3f} ps, {edge}_transition "
-              f"{slews[0, 0] * 1e12:.3f} ps; slowest state {slowest[2]}")
-        assert len(states) == 3
-        assert abs(delays[0, 0] - slowest[0]) <= 0.2e-12
-        assert abs(slews[0, 0] - slowest[1]) <= max(0.2e-12, 1e-3 * slowest[1])
+    for arc in arcs:
+        value, slew_found = measured[arc.key]
+        delays, slews = tables[("B1", "Y", arc.side)][arc.out_edge]
+        print(f"{arc.key}: cell_{arc.out_edge} {delays[0, 0] * 1e12:.3f} ps, .measure "
+              f"{value * 1e12:.3f} ps; {arc.out_edge}_transition {slews[0, 0] * 1e12:.3f} ps, "
+              f".measure {slew_found * 1e12:.3f} ps")
+        assert abs(delays[0, 0] - value) <= 0.2e-12
+        assert abs(slews[0, 0] - slew_found) <= max(0.2e-12, 1e-3 * slew_found)
 
 
 def test_senses_and_nand3_capacitance(tmp_path):

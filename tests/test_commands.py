@@ -332,6 +332,26 @@ def test_cell_command_refuses_a_left_ngspice(tmp_path, capsys, name):
     assert code == 1 and f"{left.pid} in {folder}" in error and "end them first" in error
 
 
+def test_assembly_runs_beside_a_live_solver_check(tmp_path, capsys):
+    kit_name = "sg13g2"
+    corner, cell = SMALL[kit_name][:2]
+    build = tmp_path / "build"
+    runs = build / "runs" / kit_name / corner
+    print(f"assemble {cell} while a solver check holds its lock and runs ngspice in "
+          f"solver_{cell}")
+    with files.run_locks([runs / f"solver_{cell}.lock"], "solver-check stand-in"):
+        left = stand_in(tmp_path, runs / f"solver_{cell}" / "ngspice" / "survey0")
+        try:
+            code = main(["assemble", "--kit", kit_name, "--corner", corner, "--cells", cell,
+                         "--build", str(build)])
+            error = capsys.readouterr().err
+        finally:
+            left.kill()
+            left.wait()
+    print(f"  {error.strip() or 'no error'}")
+    assert code == 0 and "still run" not in error
+
+
 def test_set_lock_refuses_a_left_ngspice(tmp_path):
     print("a table command's set lock stops while an ngspice runs in a folder of the set")
     kit = load_kit("sg13g2")

@@ -77,7 +77,7 @@ def test_damaged_store_names_the_file(small_build, tmp_path, damage):
         store.load(path)
 
 
-@pytest.mark.parametrize("key", ["ramp_duration", "crossings", "meta failures"])
+@pytest.mark.parametrize("key", ["ramp_duration", "crossings", "dip_band", "meta failures"])
 def test_store_lacking_a_key_names_the_file(small_build, tmp_path, key):
     print(f"a store lacking {key} names the file and the key")
     path = copy_store(small_build, tmp_path)
@@ -142,6 +142,37 @@ def test_store_with_wrong_contents_fails(small_build, tmp_path, damage, message)
     np.savez_compressed(path, **arrays)
     with pytest.raises(store.StoreError, match=re.escape(str(path)) + ".*" + message):
         store.load(path)
+
+
+@pytest.mark.parametrize("value, passes", [(0.0, True), (0.1099, True), (0.11, False),
+                                           (-1e-9, False), (np.nan, False)])
+def test_dip_band_just_inside_and_past_its_range(small_build, tmp_path, value, passes):
+    print(f"a stored point with a dip band of {value!r}")
+    path = copy_store(small_build, tmp_path)
+    arrays = arrays_of(path)
+    arrays["dip_band"][0, 0, 0] = value
+    np.savez_compressed(path, **arrays)
+    if passes:
+        assert store.load(path)["dip_band"][0, 0, 0] == value
+    else:
+        with pytest.raises(store.StoreError, match=re.escape(str(path)) + ".*dip_band"):
+            store.load(path)
+
+
+def test_dip_band_at_a_failed_point_fails(small_build, tmp_path):
+    print("a failed point must carry no dip band")
+    path = copy_store(small_build, tmp_path)
+    arrays = arrays_of(path)
+    arrays["crossings"][0, 0, 0] = np.nan
+    meta = json.loads(str(arrays["meta"]))
+    meta["failures"] = ["planted failure"]
+    arrays["meta"] = np.array(json.dumps(meta))
+    np.savez_compressed(path, **arrays)
+    with pytest.raises(store.StoreError, match="dip band at a failed point"):
+        store.load(path)
+    arrays["dip_band"][0, 0, 0] = np.nan
+    np.savez_compressed(path, **arrays)
+    assert store.load(path)["meta"]["failures"] == ["planted failure"]
 
 
 # Case 3: axes that do not match the data

@@ -1,4 +1,4 @@
-# Grid refinement decisions and slowest side states
+# Grid refinement decisions and side states
 
 import re
 
@@ -9,7 +9,6 @@ from crossings.grid import (BOUND_PICOSECONDS, EXTRA_DELAY_PAIRS, OTHER_SHARE_OF
                             OWN_SHARE_OF_BOUND, grid_hash, grid_of, misses, read_entries,
                             read_grids, write_grid)
 from crossings.kit import KitError
-from crossings.liberty import pick_slowest
 from crossings.logic import Arc
 
 SLEWS = [10e-12, 30e-12, 90e-12]
@@ -51,16 +50,6 @@ def test_other_trip_points_just_inside_and_past():
     index = 1
     assert midpoint_misses(index, 0.99 * OTHER_SHARE_OF_BOUND) == []
     assert len(midpoint_misses(index, 1.01 * OTHER_SHARE_OF_BOUND)) == 1
-
-
-def test_slowest_side_state_in_both_orders():
-    print("per point, the slower of two side states, whichever comes first")
-    fast = (np.array([[1.0, 5.0]]), np.array([[10.0, 50.0]]))
-    slow = (np.array([[2.0, 4.0]]), np.array([[20.0, 40.0]]))
-    for order in ([fast, slow], [slow, fast]):
-        delays, slews = pick_slowest(order)
-        assert delays.tolist() == [[2.0, 5.0]]
-        assert slews.tolist() == [[20.0, 50.0]]
 
 
 def test_grids_round_trip_and_garbage(tmp_path):
@@ -112,15 +101,20 @@ class SideStates:
                 self.values[(second, s, c)] = flat
 
 
-def test_slowest_side_state_kink_is_refined_in_both_orders():
-    print("each state is linear, their slowest has a kink: refined, whichever state is first")
+def test_side_states_are_judged_on_their_own_tables_in_both_orders():
+    print("each state is linear and their slowest has a kink: no miss, whichever state is first")
     first = Arc("B", "Y", "rise", "fall", (("A", 0),))
     second = Arc("B", "Y", "rise", "fall", (("A", 1),))
     for order in ((first, second), (second, first)):
         sims = SideStates(*order)
         found, _, _ = misses(sims, list(order), SLEWS, LOADS)
-        labels = {f[0] for f in found}
-        assert labels == {"B>Y:fall:slowest"}, labels
+        assert found == []
+
+        # A miss in one state's own table names that state's arc
+        point = (SLEWS[0], (LOADS[0] + LOADS[1]) / 2)
+        sims.values[(second, *point)] = sims.values[(second, *point)] + 20e-12
+        found, _, _ = misses(sims, list(order), SLEWS, LOADS)
+        assert found and {f[0] for f in found} == {second}
 
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-inf", "0", "-0.2", "true", '"0.5"'])

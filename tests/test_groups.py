@@ -174,8 +174,10 @@ def failed_store(build, cell, failures=("A>Y:rise:- slew 10.0 ps load 1.00 fF: t
     shape = (1, 2, 2)
     crossing = np.tile(np.linspace(1e-10, 2e-10, len(store.SHARES)), shape + (1,))
     crossing.reshape(-1, len(store.SHARES))[:len(failures)] = np.nan
+    band = np.zeros(shape)
+    band.reshape(-1)[:len(failures)] = np.nan
     record = {"slews": np.array([1e-11, 1e-10]), "loads": np.array([1e-15, 1e-14]),
-              "shares": store.SHARES, "crossings": crossing,
+              "shares": store.SHARES, "crossings": crossing, "dip_band": band,
               "ramp_start": np.zeros(shape), "ramp_duration": np.ones(shape),
               "cap_pins": np.array(["A"]), "cap_rise": np.array([1e-15]),
               "cap_fall": np.array([1e-15]), "arc_keys": np.array(["A>Y:rise:-"]),

@@ -15,19 +15,10 @@ from crossings.logic import vectors
 from crossings.measure import Thresholds, arc_tables
 from crossings.remeasure import record_arcs
 
-from conftest import SMALL, small_grids_file
+from conftest import SMALL, small_grids_file, table_values, text
 
 pytestmark = pytest.mark.ngspice
 
-
-def text(value):
-    return str(value).strip('"')
-
-
-def table_values(group, name):
-    tables = group.get_groups(name)
-    assert len(tables) == 1, f"{name} appears {len(tables)} times"
-    return np.array(tables[0].get_array("values"), dtype=float)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
@@ -56,7 +47,10 @@ def test_round_trip(small_build, kit_name):
     output = pins["Y"]
     assert text(output["function"]) == "!A"
     assert function_table(["A"], "!A") == {v: 1 - v[0] for v in vectors(["A"])}
-    timing = output.get_groups("timing")[0]
+    timings = output.get_groups("timing")
+    assert len(timings) == 1, f"{len(timings)} timing groups of a pin with one side state"
+    timing = timings[0]
+    assert "when" not in timing and "sdf_cond" not in timing
     assert text(timing["related_pin"]) == "A"
     assert text(timing["timing_sense"]) == "negative_unate"
     record = records[0]

@@ -31,16 +31,16 @@ def test_pairs_include_unequal_trip_points():
 
 
 def test_measure_lines_use_the_edge_of_each_signal():
-    print("a falling output is measured at 20% of VDD with FALL=1")
+    print("a falling output is measured at 20% of VDD at its last crossing, FALL=LAST")
     setup = CellSetup(0, "cell", None, ["A"], ["Y"])
     arc = Arc("A", "Y", "rise", "fall", ())
     lines = measure_lines(setup, arc, 1.8, "p0")
     first = lines[DELAY_PAIRS.index((50.0, 20.0)) * 2]
     assert "trig v(c0_a) val=0.9 rise=1" in first
-    assert "targ v(c0_y) val=0.36 fall=1" in first
+    assert "targ v(c0_y) val=0.36 fall=last" in first
     slew_line = lines[2 * len(DELAY_PAIRS)]
-    assert "trig v(c0_y) val=1.44 fall=1" in slew_line
-    assert "targ v(c0_y) val=0.36 fall=1" in slew_line
+    assert "trig v(c0_y) val=1.44 fall=last" in slew_line
+    assert "targ v(c0_y) val=0.36 fall=last" in slew_line
     assert len([line for line in lines if line.startswith("echo")]) == len(labels())
 
 

@@ -3,12 +3,14 @@
 import numpy as np
 import pytest
 
-from crossings import solver, solvercheck, tables
+from crossings import characterise as ch
+from crossings import solver, solvercheck, store, tables
 from crossings.__main__ import main
 from crossings.characterise import Point
 from crossings.kit import KitError
 from crossings.liberty import one_engine
 from crossings.logic import Arc
+from crossings.measure import Thresholds
 
 # Bias axes of the synthetic tables; each holds its values exactly in a cubic spline
 AXES = (np.linspace(-1.2, 1.2, 9), np.linspace(-2.0, 2.0, 11), np.linspace(-2.6, 0.6, 9))
@@ -283,21 +285,49 @@ def test_report_of_a_missing_record_fails(tmp_path, capsys):
     assert "solver check record not found" in capsys.readouterr().err
 
 
-# Failures both engines share
+# Dip bands and failures in the comparison
 
-BACK = "output crosses share 0.02 back against the transition at {} ps"
+def edge_times(shift=0.0):
+    """Crossings of a falling output 100 ps to 400 ps after the ramp starts."""
+    times = ch.RAMP_START + np.linspace(100e-12, 400e-12, len(store.SHARES))
+    times[0] += shift
+    return times
 
 
-@pytest.mark.parametrize("mine, theirs, agree", [
-    (BACK.format("27.80"), "survey: " + BACK.format("28.17"), True),
-    ("survey: " + BACK.format("28.17"), BACK.format("27.80"), True),
-    (BACK.format("27.80"), BACK.format("30.81"), False),
-    (BACK.format("27.80"), BACK.format("27.80").replace("0.02", "0.05"), False),
-    ("output never reaches share 0.98 before the run ends", BACK.format("27.80"), False),
-    ("solver: at 3.000 ps the step was cut 12 times", "survey: no such file", False)])
-def test_failures_agree_only_when_alike_within_the_bound(mine, theirs, agree):
-    print(f"{mine!r} against {theirs!r}")
-    assert solvercheck.failures_agree(mine, theirs) is agree
+THRESHOLDS = Thresholds(50, 50, 50, 50, 20, 20, 80, 80)
+BAND_ARC = Arc("A", "X", "fall", "fall", ())
+
+
+def test_shares_inside_the_higher_band_are_left_out_in_both_orders():
+    print("share 0.02 of the two engines 20 ps apart, inside a band of 0.0313 on either side")
+    point = Point(0, BAND_ARC, 5e-12, 0.5e-15)
+    for bands in ((0.0313, 0.0), (0.0, 0.0313)):
+        mine, theirs = store.Edge(edge_times(-20e-12), bands[0]), store.Edge(edge_times(), bands[1])
+        items, failures, banded = solvercheck.compare([point], [mine], [theirs], [6e-12],
+                                                      THRESHOLDS)
+        labels = [label for _, label, _, _ in items]
+        assert not failures and "share 0.02" not in labels and "share 0.05" in labels
+        assert len(banded) == 1 and "shares 0.02 inside the dip band 0.0313" in banded[0]
+        assert solvercheck.verdict(items, failures)["pass"]
+
+    # Without a band, the 20 ps at share 0.02 fails the cell
+    items, failures, banded = solvercheck.compare(
+        [point], [store.Edge(edge_times(-20e-12), 0.0)], [store.Edge(edge_times(), 0.0)],
+        [6e-12], THRESHOLDS)
+    assert not banded and not solvercheck.verdict(items, failures)["pass"]
+
+
+@pytest.mark.parametrize("mine, theirs", [
+    ("output returns 2.00 mV against the transition after reaching share 0.1, at 30.00 ps", None),
+    (None, "survey: output never reaches share 0.98 before the run ends")])
+def test_a_failure_of_either_engine_fails_the_cell(mine, theirs):
+    print(f"solver {mine!r}, ngspice {theirs!r}")
+    point = Point(0, BAND_ARC, 5e-12, 0.5e-15)
+    good = store.Edge(edge_times(), 0.0)
+    items, failures, _ = solvercheck.compare([point, point], [mine or good, good],
+                                             [theirs or good, good], [6e-12, 6e-12], THRESHOLDS)
+    assert len(failures) == 1 and items
+    assert not solvercheck.verdict(items, failures)["pass"]
 
 
 # Check records
@@ -307,7 +337,7 @@ CELLS = ["sg13g2_nor2_1", "sg13g2_inv_4"]
 
 def good_record():
     entry = {"cell": "", "grid": "refined", "arcs": 2, "points": 26, "values": 100,
-             "pass": True, "failures": [], "agreed": [], "median_share_of_bound": 0.1,
+             "pass": True, "failures": [], "banded": [], "median_share_of_bound": 0.1,
              "median_error_pct": 0.2, "ngspice_wall_s": 3.0, "ngspice_cpu_s": 2.9,
              "solver_wall_s": 6.0, "solver_cpu_s": 5.9, "ratio": 0.5, "steps": 10, "newton": 20,
              "worst": {"label": "delay 50/50", "arc": "A>Y:rise:-", "edge": "rise",

@@ -47,11 +47,11 @@ def test_arcs_are_planned_apart():
         assert all(points[k].arc == points[i].arc for k in group)
 
 
-def survey(start, edge, finish):
+def survey(start, edge, finish, band=0.0):
     """Crossings whose 10%-90% time is edge and whose last share is at finish."""
     times = start + edge * (store.SHARES - 0.1) / 0.8
     times[-1] = finish
-    return times
+    return store.Edge(times, band)
 
 
 def test_plan_takes_fastest_edge_and_latest_finish_in_both_orders():
@@ -89,7 +89,7 @@ def test_halving_move_just_inside_and_past_the_limit():
         for factor, inside in ((0.99, True), (1.01, False)):
             normal = base.copy()
             normal[k] += factor * limit
-            ratio, share, _ = ch.halving_move(normal, base)
+            ratio, share, _, _ = ch.halving_move(store.Edge(normal, 0.0), store.Edge(base, 0.0))
             assert (ratio <= 1) == inside
             assert share == store.SHARES[k]
 
@@ -101,9 +101,26 @@ def test_halving_move_picks_the_worst_share_in_both_orders():
         normal = base.copy()
         normal[2] += first
         normal[9] -= second
-        ratio, share, move = ch.halving_move(normal, base)
+        ratio, share, move, _ = ch.halving_move(store.Edge(normal, 0.0), store.Edge(base, 0.0))
         assert move == pytest.approx(0.9e-12)
         assert share == store.SHARES[2 if first > second else 9]
+
+
+def test_halving_move_leaves_out_the_higher_dip_band_in_both_orders():
+    print("share 0.02 moved 20 ps inside a band of 0.0313 on either run: only shares above count")
+    base = ch.RAMP_START + np.linspace(1e-9, 2e-9, len(store.SHARES))
+    normal = base.copy()
+    normal[0] += 20e-12
+    normal[3] += 0.5e-12
+    for bands in ((0.0313, 0.0), (0.0, 0.0313)):
+        ratio, share, move, band = ch.halving_move(store.Edge(normal, bands[0]),
+                                                   store.Edge(base, bands[1]))
+        assert band == 0.0313
+        assert share == store.SHARES[3] and move == pytest.approx(0.5e-12)
+
+    # A band just under share 0.02 leaves it in, and its move counts
+    ratio, share, move, band = ch.halving_move(store.Edge(normal, 0.0199), store.Edge(base, 0.0))
+    assert share == store.SHARES[0] and ratio > 1
 
 
 def test_halving_move_refuses_missing_or_short_crossings():
@@ -113,7 +130,7 @@ def test_halving_move_refuses_missing_or_short_crossings():
     broken[4] = np.nan
     for normal, halved in ((broken, base), (base, broken), (base[:-1], base)):
         with pytest.raises(NgspiceError):
-            ch.halving_move(normal, halved)
+            ch.halving_move(store.Edge(normal, 0.0), store.Edge(halved, 0.0))
 
 
 class FakeSessions:
@@ -191,3 +208,23 @@ def test_step_points_plan_a_block_from_neighbours():
         for steps in (40, 80):
             assert {(s, c) for a, s, c, k in planned if a == arc and k == steps} == {
                 (4, 20), (4, 30), (4, 40), (3, 30), (5, 30)}
+
+
+@pytest.mark.ngspice
+def test_clkbuf_8_dip_band_in_the_step_check(tmp_path):
+    print("clkbuf_8 at ss_100C_1v60, 5 ps and 0.5 fF, X falling: step halving above the dip band")
+    from crossings.kit import load_kit
+    kit = load_kit("sky130")
+    corner = kit.corner("ss_100C_1v60")
+    setups = ch.setup_cells(kit, ["sky130_fd_sc_hd__clkbuf_8"])
+    ch.truth_tables(kit, corner, setups, tmp_path / "truth")
+    arc = next(a for a in setups[0].arcs if a.out_edge == "fall")
+    moves = ch.step_moves(kit, corner, setups, [ch.Point(0, arc, 5e-12, 0.5e-15)], tmp_path)
+    point, ratio, share, move, band = moves[0]
+    print(f"dip band {band:.4f}, worst share {share:g} moved {move * 1e12:.3f} ps, "
+          f"{ratio:.2f} of the limit")
+
+    # The output dips 2.1% of VDD before its edge, so share 0.02 lies in the band
+    assert 0.02 < band < 0.05
+    assert share > band
+    assert ratio <= 1

@@ -74,8 +74,8 @@ def test_inverter_off_grid_against_direct_ngspice(inverter, direct, edge):
     print(f"{CELL} {arc.key} at {SLEW * 1e12:g} ps and {LOAD * 1e15:g} fF")
     found, durations, _ = solver.simulate_points(kit, corner, circuit, setup,
                                                  [ch.Point(0, arc, SLEW, LOAD)])
-    times, duration = found[0], durations[0]
-    assert not isinstance(times, str), times
+    assert not isinstance(found[0], str), found[0]
+    times, duration = found[0].times, durations[0]
     thresholds = Thresholds.from_header(kit.thresholds)
     ours = {}
     for x, y in remeasure.DELAY_PAIRS:
@@ -203,3 +203,37 @@ def test_solver_store_reads_like_the_ngspice_one(tmp_path):
                          "--build", str(build / "solver"), "--grids", str(grids))
     assert status == 1
     assert "made by other solver code, limits or tables" in output
+
+
+def test_clkbuf_8_dip_band_in_the_solver_check(tmp_path):
+    clkbuf = "sky130_fd_sc_hd__clkbuf_8"
+    print(f"{clkbuf} at {CORNER}, 5 ps and 0.5 fF, both edges: solver against ngspice above "
+          f"the dip band")
+    kit = load_kit("sky130")
+    corner = kit.corner(CORNER)
+    models, _ = solver.corner_models(kit, corner, BUILD, [clkbuf])
+    setups = ch.setup_cells(kit, [clkbuf])
+    setup = setups[0]
+    circuit = solver.build_circuit(kit, corner, clkbuf, models, setup.inputs, setup.outputs)
+    solver.truth_tables(kit, corner, circuit, setup)
+    points = [ch.Point(0, arc, 5e-12, 0.5e-15) for arc in setup.arcs]
+    simulated, durations, _ = ch.simulate(kit, corner, setups, points, tmp_path / "ngspice")
+    solved, _, _ = solver.simulate_points(kit, corner, circuit, setup, points)
+    for point, mine, theirs in zip(points, solved, simulated):
+        assert not isinstance(mine, str) and not isinstance(theirs, str), (mine, theirs)
+        print(f"  {point.arc.key}: dip band solver {mine.band:.4f}, ngspice {theirs.band:.4f}")
+
+    # X dips over 1% of VDD along its edge before it falls, in both engines
+    falling = next(i for i, p in enumerate(points) if p.arc.out_edge == "fall")
+    assert solved[falling].band > 0.02 and simulated[falling].band > 0.02
+    items, failures, banded = solvercheck.compare(points, solved, simulated, durations,
+                                                  Thresholds.from_header(kit.thresholds))
+    assert not failures
+    compared = {(point.arc.key, label) for point, label, _, _ in items}
+    assert (points[falling].arc.key, "share 0.02") not in compared
+    assert (points[falling].arc.key, "share 0.05") in compared
+    assert any(line.startswith(f"{points[falling].arc.key} ") for line in banded)
+    verdict = solvercheck.verdict(items, failures)
+    print(f"  worst {verdict['worst']['share_of_bound']:.2f} of the bound at "
+          f"{verdict['worst']['label']}")
+    assert verdict["pass"]

@@ -30,12 +30,12 @@ make check
 
 | kit | corner | cells written | kit median error against the shipped tables (limit 25%) |
 |---|---|---|---|
-| sky130 | tt_025C_1v80 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 6.32% over 13584 entries |
-| sky130 | tt_100C_1v80 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 6.78% over 13628 entries |
-| sky130 | ss_100C_1v60 | inv_1, nand3_2, a21oi_1 | 17.26% over 13188 entries |
-| sky130 | ss_n40C_1v60 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 17.76% over 7664 entries |
-| sky130 | ff_100C_1v95 | inv_1, nand3_2, clkbuf_8 | 10.02% over 7092 entries |
-| sky130 | ff_n40C_1v95 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 11.18% over 13288 entries |
+| sky130 | tt_025C_1v80 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 6.92% over 17392 entries |
+| sky130 | tt_100C_1v80 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 7.31% over 17300 entries |
+| sky130 | ss_100C_1v60 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 20.00% over 18612 entries |
+| sky130 | ss_n40C_1v60 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 18.38% over 9392 entries |
+| sky130 | ff_100C_1v95 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 11.60% over 17172 entries |
+| sky130 | ff_n40C_1v95 | inv_1, nand3_2, a21oi_1, clkbuf_8 | 11.27% over 17096 entries |
 | sky130 | ss_n55C_1v60 | inv_1, nand3_2, a21oi_1, clkbuf_8 | no shipped table |
 | sky130 | ff_n55C_1v95 | inv_1, nand3_2, a21oi_1, clkbuf_8 | no shipped table |
 | sg13g2 | typ_1p20V_25C | sg13g2_nor2_1, sg13g2_inv_4 | 6.36% over 4748 entries |
@@ -43,9 +43,9 @@ make check
 | sg13g2 | fast_1p32V_m40C | sg13g2_nor2_1, sg13g2_inv_4 | 6.12% over 4696 entries |
 | sg13g2 | fast_1p32V_m55C | sg13g2_nor2_1, sg13g2_inv_4 | no shipped table |
 
-The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit 93bb4e2, on the libraries that the run assembled from its six fresh cell groups and the committed groups of the rest. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check.
+The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 3` on both configurations on the libraries of the `make -j7 all` run behind the committed groups, before the fresh-clone CI run of this change. The B1 arcs of `sky130_fd_sc_hd__a21oi_1` are written as one `when` arc per side state, so its tables hold three times as many B1 entries as before, and the entry counts of the sky130 corners rose with them. At ss_100C_1v60 the median is 20.00%, the closest of any corner to the limit, and `sky130_fd_sc_hd__clkbuf_8` lies furthest from the kit there, at 23.5%. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check.
 
-Two cells are left out at one corner each and stand in `signoff/pending` with their measured figures. `sky130_fd_sc_hd__clkbuf_8` at ss_100C_1v60 has a point without clean crossings: at 5 ps and 0.5 fF its falling output dips 2.1% of VDD while the input falls and comes back before it falls, so share 0.02 is crossed twice. `sky130_fd_sc_hd__a21oi_1` at ff_100C_1v95 has a B1 fall transition table that steps: near 1.49 ns and 6.12 fF two side states have delays within 0.1 ps and fall transitions 8% apart, and the table holds the slowest state's delay with that state's transition. Bilinear interpolation across that 20 ps step misses by about half of it at an interval's midpoint, so the refinement still missed half the between-point bound after its six passes (worst 236.26 ps against 255.46 ps from ngspice). These figures come from `python -m crossings grid` at each of the two corners, and the delays and transitions of the B1 side states from one-off runs of `crossings.characterise.simulate` at 1.40 to 1.50 ns and 6.12 fF on this machine. Every other part that is not built yet is listed in `signoff/pending` too.
+Every cell of the specification is built at every corner, 40 cell groups in all. Two rules make the last two possible. A crossing is the last crossing of its level, and an output may return against its edge only below share 0.1, where each point records its dip band (`sky130_fd_sc_hd__clkbuf_8` at ss_100C_1v60, 5 ps and 0.5 fF, dips to share 0.021 before it falls). An arc that several side states sensitise is written as one `when` arc per state with that state's own tables, so no table mixes two states (`sky130_fd_sc_hd__a21oi_1` at ff_100C_1v95 has B1 states whose delays cross near 1.49 ns and 6.12 fF while their transitions differ by 8%). The sections "Waveform store" and "Liberty" of `doc/method.rst` give the rules. Every part that is not built yet is listed in `signoff/pending`.
 
 Device tables are built for every process and temperature of both kits' corners, 8 sets for sky130 and 4 for sg13g2, each swept in one ngspice process on one core. Each set is checked against direct ngspice runs off the grid, and its drain, source, body and gate charge differences against ngspice ramps on paths where no DC channel current flows.
 
@@ -56,7 +56,7 @@ Device tables are built for every process and temperature of both kits' corners,
 
 The figures come from the last `make -j6 tables` of this work on this repository's machine (8 cores, six sets at a time, with part of the test suite running beside it, which lengthens the times). The per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. The sg13g2 fits meet their aim (an RMS of at most 5% and an on-current within 5% of ngspice) at every set. 20 of the 24 sky130 fits miss it, each named in the report's first lines: their on-currents lie 5.2% to 9.6% above ngspice and three of them have an RMS of 5.1% to 6.0%. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time.
 
-The table solver simulates every cell of the specification from the device tables of its corner's process and temperature, with backward Euler and Newton iteration, and fills the same waveform store as ngspice. `python -m crossings solver-check` holds it to ngspice at 13 points an arc between grid lines, comparing delays at 50% and 20%, slews and the crossing of every stored share against the bound of 5% or 2 ps. In the `make -j6 solver-reports` run of this work every cell passed at every corner, 40 cells and corners in all. The worst value used 0.59 of the bound (share 0.02 of `sky130_fd_sc_hd__nand3_2` at ff_n40C_1v95), and ngspice's wall time over the solver's on the same points ran from 0.36 (`sg13g2_inv_4` at fast_1p32V_m55C) to 3.32 (`sky130_fd_sc_hd__inv_1` at ff_n40C_1v95), median 1.13, with six checks at a time on this machine's eight cores. `reports/solver/<kit>.md` gives every cell and corner, and the section "Table solver" of `doc/method.rst` gives the method.
+The table solver simulates every cell of the specification from the device tables of its corner's process and temperature, with backward Euler and Newton iteration, and fills the same waveform store as ngspice. `python -m crossings solver-check` holds it to ngspice at 13 points an arc between grid lines, comparing delays at 50% and 20%, slews and the crossing of every stored share above the point's dip band against the bound of 5% or 2 ps. In the `make -j7 all` run behind the committed groups every cell passed at every corner, 40 cells and corners in all. The worst value used 0.59 of the bound (share 0.02 of `sky130_fd_sc_hd__nand3_2` at ff_n40C_1v95), and ngspice's wall time over the solver's on the same points ran from 0.24 (`sg13g2_inv_4` at slow_1p08V_125C) to 2.17 (`sky130_fd_sc_hd__inv_1` at ss_100C_1v60), median 1.10, with seven tasks at a time on this machine's eight cores, cell characterisations among them. `reports/solver/<kit>.md` gives every cell and corner, and the section "Table solver" of `doc/method.rst` gives the method.
 
 ## CI times
 
@@ -89,7 +89,7 @@ The total of 31.5 minutes leaves 13.5 minutes of the 45 budgeted for the parts n
 
 CI characterises only the six cell groups listed in `crossings/tasks.py` and takes every other group as committed. To put a new cell in that sample, add it there and give it a `[[rebuilt]]` entry in `signoff/<kit>.toml`. A test fails when the two differ.
 
-Each committed group records hashes of the decks, simulator settings, kit entries, grid, PDK files and package modules it was made from. When you change any of them, a comment in a hashed module included, the assembly refuses the committed groups and names each change. Then run `make all` and `make samples`, and commit every group. `make all` also runs the solver check at every corner. On this repository's machine (eight cores) the corner targets of `make -j7` took 840 s for the 38 groups committed here, and `make -j6 solver-reports` took 336 s.
+Each committed group records hashes of the decks, simulator settings, kit entries, grid, PDK files and package modules it was made from. When you change any of them, a comment in a hashed module included, the assembly refuses the committed groups and names each change. Then run `make all` and `make samples`, and commit every group. `make all` also runs the solver check at every corner. On this repository's machine (eight cores) `make -j7 all` took 1109 s for the 40 groups committed here and the 12 solver checks, with the device tables of every set already swept.
 
 ## When a run fails
 
@@ -97,7 +97,7 @@ A cell whose run fails is left out of its corner's library and marked by `build/
 
 ## Sign-off
 
-The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run -j 2 signoff/sky130.toml` and `signoff run -j 2 signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list. sky130 stands at SIGNOFF OPEN while two of its cells are left out at one corner each, and sg13g2 reached SIGNOFF PASS in the CI runs of commits 93bb4e2, a65d09f, f873345 and 5cf950d. A release also waits for the project's own rows in `signoff/pending`.
+The project is signed off by the command `signoff`, which is installed on the machine and is not part of this repository. CI runs `signoff run -j 2 signoff/sky130.toml` and `signoff run -j 2 signoff/sg13g2.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list. Both kits reached SIGNOFF PASS in the sign-off runs of this change on the libraries of `make -j7 all`. sg13g2 had reached it before, in the CI runs of commits 93bb4e2, a65d09f, f873345 and 5cf950d. A release also waits for the project's own rows in `signoff/pending`.
 
 The specification's files (`signoff/*.limits.toml`) are locked copies and must not be edited.
 
