@@ -6,7 +6,7 @@ import numpy as np
 
 from . import characterise as ch
 from . import files, ngspice, store
-from .liberty import whole_corner
+from .liberty import arc_side, whole_corner
 from .logic import Arc
 from .measure import MeasureError, Thresholds, allowed, bilinear, delay, slew, worst_miss
 from .ngspice import NgspiceError, number
@@ -24,14 +24,10 @@ DIRECT_STEPS_PER_EDGE = 100
 
 
 def record_arcs(record):
-    arcs = []
-    for a, key in enumerate(record["arc_keys"]):
-        side_text = str(key).rsplit(":", 1)[1]
-        side = () if side_text == "-" else tuple(
-            (item.split("=")[0], int(item.split("=")[1])) for item in side_text.split(","))
-        arcs.append(Arc(str(record["arc_related"][a]), str(record["arc_pin"][a]),
-                        str(record["arc_in_edge"][a]), str(record["arc_out_edge"][a]), side))
-    return arcs
+    """The stored arcs, with side states read from their keys as the Liberty writer reads them."""
+    return [Arc(str(record["arc_related"][a]), str(record["arc_pin"][a]),
+                str(record["arc_in_edge"][a]), str(record["arc_out_edge"][a]), arc_side(record, a))
+            for a in range(len(record["arc_keys"]))]
 
 
 def off_grid_points(slews, loads, count, seed):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from crossings.characterise import CellSetup
+from crossings.kit import KitError
 from crossings.logic import Arc
 from crossings.measure import MeasureError, worst_miss
 from crossings.remeasure import (DELAY_PAIRS, compare, labels, measure_lines, off_grid_points,
@@ -65,8 +66,14 @@ def test_store_arcs_round_trip():
     record = {"arc_keys": np.array(["A1>Y:rise:A2=1,B1=0", "A>Y:fall:-"]),
               "arc_related": np.array(["A1", "A"]), "arc_pin": np.array(["Y", "Y"]),
               "arc_in_edge": np.array(["rise", "fall"]),
-              "arc_out_edge": np.array(["fall", "rise"])}
+              "arc_out_edge": np.array(["fall", "rise"]),
+              "meta": {"cell": "cell", "inputs": ["A", "A1", "A2", "B1"]}}
     arcs = record_arcs(record)
     assert arcs[0].side == (("A2", 1), ("B1", 0))
     assert arcs[0].key == "A1>Y:rise:A2=1,B1=0"
     assert arcs[1].side == ()
+
+    # A side pin that is no input of the cell is refused, never read as a state
+    record["arc_keys"][0] = "A1>Y:rise:A2=1,C1=0"
+    with pytest.raises(KitError, match="C1=0"):
+        record_arcs(record)
