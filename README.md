@@ -78,7 +78,7 @@ The table solver simulates every cell of the specification from the device table
 | SDF, mapping and timed paths | not built yet | 2 min |
 | total | 1432 s | 44 min planned, 45 budgeted, 60 allowed |
 
-Every line was met in this run, and its total of 24 minutes leaves 21 minutes of the 45 budgeted for the parts not built yet, which the plan gives 7. The step times move from run to run on this machine: in the CI run of commit 69518f1 the tests took 355 s and the characterisation 512 s, because other runs shared the machine. The fresh-clone CI run of commit 6bb545f, which changes the re-measurement's reading of arc keys and no number, passed in 1723 s on a slower pass of the machine and missed one line: the install took 61 s against its minute. Its other steps met their lines (tests 332 s, sweeps and fits 380 s, solver step 257 s, characterisation 419 s, step halving and re-measurement 144 s, sign-off 68 s and 60 s). `python -m crossings summary` in the characterisation step prints the wall time a point of each group. In the run of commit 6e958db the worst values of the solver check at the sample corners ranged from 0.34 to 0.58 of the bound, and ngspice's wall time over the solver's from 0.31 to 2.22, as its `build/reports/solver/` gives them.
+Every line was met in this run, and its total of 24 minutes leaves 21 minutes of the 45 budgeted for the parts not built yet, which the plan gives 7. The step times move from run to run on this machine: in the CI run of commit 69518f1 the tests took 355 s and the characterisation 512 s, because other runs shared the machine. The fresh-clone CI run of commit 6bb545f, which changes the re-measurement's reading of arc keys and no number, passed in 1723 s on a slower pass of the machine and missed one line: the install took 61 s against its minute. Its other steps met their lines (tests 332 s, sweeps and fits 380 s, solver step 257 s, characterisation 419 s, step halving and re-measurement 144 s, sign-off 68 s and 60 s). The fresh-clone CI run of commit 125b430, which changes only this file, passed in 1600 s and missed another line: step halving and re-measurement took 111 s and 94 s, 205 s against their 3 minutes, where the runs of 6e958db and 6bb545f took 119 s and 144 s on the same code. Its other steps met their lines (install 51 s, tests 237 s, sweeps and fits 284 s, solver step 202 s, characterisation 452 s, sign-off 91 s and 75 s). Both misses follow the machine, not the code, and the step-halving and re-measurement line has the least room of any. `python -m crossings summary` in the characterisation step prints the wall time a point of each group. In the run of commit 6e958db the worst values of the solver check at the sample corners ranged from 0.34 to 0.58 of the bound, and ngspice's wall time over the solver's from 0.31 to 2.22, as its `build/reports/solver/` gives them.
 
 ## Adding a cell or corner
 
