@@ -10,6 +10,7 @@ CELL_TASKS := $(shell python3 -m crossings.tasks cells)
 CORNERS := $(shell python3 -m crossings.tasks corners)
 SAMPLE_CELLS := $(shell python3 -m crossings.tasks sample-cells)
 SAMPLE_CORNERS := $(shell python3 -m crossings.tasks sample-corners)
+RECEIVER_SAMPLE := $(shell python3 -m crossings.tasks receiver-cells)
 kit_of = $(word 1,$(subst /, ,$(1)))
 corner_of = $(word 2,$(subst /, ,$(1)))
 cell_of = $(word 3,$(subst /, ,$(1)))
@@ -35,9 +36,10 @@ sample_sets_of = $(foreach set,$(patsubst $(1)/%,%,$(filter $(1)/%,$(SAMPLE_TABL
         $(addprefix remeasure/,$(SAMPLE_CORNERS)) $(addprefix grid/,$(CELL_TASKS)) steps \
         $(addprefix steps/,$(CELL_TASKS)) tables tables-sample reports reports-sample \
         $(addprefix tables/,$(TABLES)) check-tables solver-sample solver-reports \
-        $(addprefix solver/,$(CORNERS))
+        $(addprefix solver/,$(CORNERS)) $(addprefix receiver/,$(CELL_TASKS)) receivers \
+        receiver-sample receiver-report receiver-report-sample check-study
 
-all: $(addprefix corner/,$(CORNERS)) solver-reports
+all: $(addprefix corner/,$(CORNERS)) solver-reports receivers
 
 # Create the venv once; an existing one is kept as it is
 $(PYTHON):
@@ -64,9 +66,13 @@ cells-sample: $(addprefix cell/,$(SAMPLE_CELLS)) $(addprefix sample-corner/,$(CO
 $(addprefix sample-corner/,$(CORNERS)): sample-corner/%: $$(call sample_cells_of,$$*)
 	$(RUN) assemble --kit $(call kit_of,$*) --corner $(call corner_of,$*)
 
-# Tests; those under tests/tables need the sample sets swept and checked first
+# Tests; those under tests/tables need the sample sets swept and checked first, and those
+# under tests/study the sample stores and receiver files
 check: | $(PYTHON)
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest --ignore=tests/tables
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest --ignore=tests/tables --ignore=tests/study
+
+check-study: | $(PYTHON)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest tests/study
 
 check-tables: | $(PYTHON)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest tests/tables
@@ -113,6 +119,26 @@ $(addprefix remeasure/,$(SAMPLE_CORNERS)): remeasure/%: | $(PYTHON)
 # named after them
 remeasure-kit: | $(PYTHON)
 	$(RUN) remeasure --kit $(KIT) --corner $(CORNER) $(if $(CELLS),--cells $(subst $(comma), ,$(CELLS)))
+
+# Receiver curves and unloaded runs of one cell at one corner; they need its grid, not its store
+$(addprefix receiver/,$(CELL_TASKS)): receiver/%: | $(PYTHON)
+	$(RUN) receiver --kit $(call kit_of,$*) --corner $(call corner_of,$*) --cells $(call cell_of,$*)
+
+receivers: $(addprefix receiver/,$(CELL_TASKS))
+
+# CI: the receiver files of the sample groups and of the review cases' cells
+receiver-sample: $(addprefix receiver/,$(RECEIVER_SAMPLE))
+
+# Drawn chains of every pair at the sample corners against ngspice, from the stores and
+# receiver files of make all, into reports/receiver/<kit>.md
+receiver-report: | $(PYTHON)
+	$(RUN) receiver-report --kit sky130 --workers $(WORKERS) --out $(REPORTS)
+	$(RUN) receiver-report --kit sg13g2 --workers $(WORKERS) --out $(REPORTS)
+
+# CI: two drawn chains for each pair and net kind of the cells that CI characterised
+receiver-report-sample: | $(PYTHON)
+	$(RUN) receiver-report --kit sky130 --sample --points 2 --workers $(WORKERS) --out $(SAMPLE_REPORTS)
+	$(RUN) receiver-report --kit sg13g2 --sample --points 2 --workers $(WORKERS) --out $(SAMPLE_REPORTS)
 
 signoff:
 	signoff run -j 2 signoff/sky130.toml

@@ -23,6 +23,11 @@ from .store import load as load_store
 from . import alpha, sweep, tablecheck, tables
 from . import chargecheck, solver, solvercheck
 from . import characterise as characterise_module
+from .study import cases as review_cases
+from .study import chains, curves, receiver
+from .study import predict as study_predict
+from .study import report as study_report
+from .tasks import SAMPLE, sample_corners_of
 
 
 class OutputError(Exception):
@@ -403,6 +408,142 @@ def run_remeasure(options, argv):
     return 0 if passed else 1
 
 
+def run_receiver(options, argv):
+    """Measure each cell's receiver curves and unloaded runs into its receiver file."""
+    kit, corner, cells = selection(options)
+    path = grids_path(options, kit)
+    grids = grids_module.read_grids(path)
+    for cell in cells:
+        if cell not in kit.cells:
+            raise KitError(f"{kit.limits_name()}: cell {cell} is not in the specification")
+    plan = [(cell, grids_module.grid_of(grids, path, cell, corner.name)) for cell in cells]
+    runs = Path(options.build) / "runs" / kit.name / corner.name
+    failed = 0
+    with owned_runs([runs / f"receiver_{cell}.lock" for cell in cells],
+                    [runs / f"receiver_{cell}" for cell in cells], argv):
+        for cell, axes in plan:
+            written, failures = receiver.build_cell(kit, corner, cell, axes, options.build,
+                                                    grids_path=path)
+            for failure in failures:
+                print(f"{cell} {corner.name}: failed {failure}")
+            print(f"wrote {written} ({len(failures)} failed runs)")
+            failed += bool(failures)
+    return 1 if failed else 0
+
+
+def review_inputs(build, names):
+    """Stores and receiver files of the cells of the review cases that are named."""
+    kit = load_kit(review_cases.KIT)
+    corner = kit.corner(review_cases.CORNER)
+    grids = grids_module.read_grids(grids_file(kit))
+    records, receivers = {}, {}
+    for name in names:
+        item = review_cases.REVIEW[name]
+        for cell in (item.driver, item.load):
+            path = receiver.receiver_path(build, kit.name, corner.name, cell)
+            receivers[cell] = curves.load(path)
+            receiver.check_current(kit, corner.name, cell, grids, grids_file(kit),
+                                   receivers[cell], path)
+        for cell in (item.driver, item.load):
+            path = store_path(build, kit.name, corner.name, cell)
+            records[cell] = load_store(path)
+            check_store_current(kit, corner.name, records[cell], path, grids_file(kit))
+    return kit, corner, records, receivers
+
+
+def run_predict(options, argv):
+    """Print review cases predicted beside full ngspice runs, or write their runs to a file."""
+    names = list(review_cases.REVIEW) if options.all or options.write else options.case
+    unknown = [name for name in names if name not in review_cases.REVIEW]
+    if unknown or not names:
+        raise KitError(f"name a review case: {', '.join(review_cases.REVIEW)}")
+    kit, corner, records, receivers = review_inputs(options.build, names)
+    results = {}
+    for name in names:
+        item = review_cases.REVIEW[name]
+        found = {}
+        for method in study_predict.METHODS:
+            try:
+                found[method] = study_predict.predict(
+                    item, records[item.driver], receivers[item.driver], receivers[item.load],
+                    kit.thresholds, method)
+            except study_predict.PredictError as error:
+                found[method] = str(error)
+        usable = found["curve"] if not isinstance(found["curve"], str) else None
+        plan = None if usable is None else study_report.chain_plan(
+            usable, item, records[item.load], kit.thresholds)
+        folder = Path(options.build) / "runs" / kit.name / corner.name / "review" / \
+            name.replace(" ", "_")
+        session = chains.run_chains(kit, corner, [item], [plan], folder)
+        result = session.results[0]
+        if isinstance(result, str):
+            raise NgspiceError(f"{name}: the chain run failed: {result}")
+        results[name] = {node: result[node].times for node in chains.NODES}
+        edge = item.driver_arc.out_edge
+        reference = study_predict.figures(result["driver"].times, result["load"].times, edge)
+        origin = study_predict.input_middle(kit, item)
+        print(f"{name}: {item.label}, ngspice {session.seconds:.1f} s")
+        print(f"  {'figure':16s} {'ngspice':>10s}" + "".join(f" {m:>18s}"
+                                                       for m in study_predict.METHODS))
+        for figure in study_predict.FIGURES:
+            line = f"  {figure:16s} {reference[figure] * 1e12:10.2f}"
+            for method in study_predict.METHODS:
+                if isinstance(found[method], str):
+                    line += f" {'failed':>18s}"
+                    continue
+                values = study_predict.figures(found[method].driver, found[method].load, edge)
+                error, ratio = study_predict.errors(values, reference, origin)[figure]
+                line += f" {values[figure] * 1e12:9.2f} ({error * 1e12:+6.2f})"
+            print(line)
+        for method in study_predict.METHODS:
+            if isinstance(found[method], str):
+                print(f"  {method}: {found[method]}")
+            else:
+                print(f"  {method}: {found[method].seconds:.2f} s of Python")
+    if options.write:
+        text = review_cases.case_text(results, command_line(argv))
+        files.write_text(options.write, text)
+        print(f"wrote {options.write}")
+    return 0
+
+
+def run_receiver_report(options, argv):
+    """Draw chains at corners, predict and run each, and write the kit's report."""
+    kit = load_kit(options.kit)
+    corners = options.corners or sample_corners_of(kit.name)
+    build = Path(options.build)
+    grids = grids_module.read_grids(grids_file(kit))
+    found = {}
+    for corner_name in corners:
+        corner = kit.corner(corner_name)
+        cells = options.cells or built_cells(kit, corner.name, [])
+        if options.sample:
+            cells = [cell for name, place, cell in SAMPLE if (name, place) == (kit.name,
+                                                                               corner.name)]
+        for cell in cells:
+            path = store_path(build, kit.name, corner.name, cell)
+            check_store_current(kit, corner.name, load_store(path), path, grids_file(kit))
+            path = receiver.receiver_path(build, kit.name, corner.name, cell)
+            receiver.check_current(kit, corner.name, cell, grids, grids_file(kit),
+                                   curves.load(path), path)
+        rows = study_report.run_corner(kit, corner.name, cells, options.points, build,
+                                       options.workers)
+        study_report.save_rows(study_report.rows_path(build, kit.name, corner.name), rows)
+        found[corner.name] = rows
+    out = Path(options.out) / "receiver" / f"{kit.name}.md"
+    study_report.write_report(kit, found, out, command_line(argv), options.points)
+    print(f"wrote {out}")
+
+    # Fail on a chain that could not be predicted or run; misses are listed, not failed
+    failed = [(corner, row) for corner, rows in found.items() for row in rows
+              if "failure" in row or "failure" in row.get("curve", {})]
+    for corner, row in failed:
+        print(f"{corner} {row['chain']['driver']} -> {row['chain']['load']}: "
+              f"{row.get('failure') or row['curve']['failure']}")
+    print(f"{'FAIL' if failed else 'PASS'} receiver report: {len(failed)} chains failed")
+    return 1 if failed else 0
+
+
 def run_sweep(options, argv):
     kit = load_kit(options.kit)
     sweep_set = sweep.find_set(kit, options.process, options.temp)
@@ -535,7 +676,8 @@ CELL_COMMANDS = (
                  "of those cells alone", ("pending",)),
     ("step-check", "halve the stored step at the corners and middle of each grid", ()),
     ("grid", "refine NLDM grids of cells", ("workers",)),
-    ("remeasure", "compare re-measured delays with direct measures", ()))
+    ("remeasure", "compare re-measured delays with direct measures", ()),
+    ("receiver", "measure receiver charge curves and unloaded output runs of cells", ()))
 
 
 def worker_count(text):
@@ -617,6 +759,27 @@ def main(argv=None):
     command.add_argument("--out", default=str(ROOT / "reports"))
     command = sub.add_parser("summary", help="print the points and wall time of every store")
     command.add_argument("--build", default=str(ROOT / "build"))
+    command = sub.add_parser("predict", help="predict review cases and print them beside "
+                                             "full ngspice runs of the same chains")
+    command.add_argument("--case", nargs="+", default=[], help="review cases by name")
+    command.add_argument("--all", action="store_true", help="every review case")
+    command.add_argument("--write", help="write every case's ngspice crossings to this file")
+    command.add_argument("--build", default=str(ROOT / "build"))
+    command = sub.add_parser("receiver-report", help="predict drawn chains, run them in "
+                                                     "ngspice and write the kit's report")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corners", nargs="+", metavar="CORNER",
+                         help="corners (default: the kit's sample corners)")
+    command.add_argument("--cells", nargs="+", default=[],
+                         help="cells (default: every cell built at the corner)")
+    command.add_argument("--sample", action="store_true",
+                         help="only the cells that CI characterises at each corner")
+    command.add_argument("--points", type=worker_count, default=study_report.REPORT_POINTS,
+                         help="chains for each pair and net kind")
+    command.add_argument("--workers", type=worker_count, default=1,
+                         help="sessions at once, one process each")
+    command.add_argument("--build", default=str(ROOT / "build"))
+    command.add_argument("--out", default=str(ROOT / "reports"))
     command = sub.add_parser("pending", help="print the pending list and check its rows")
     command.add_argument("path")
     options = parser.parse_args(argv)
@@ -627,14 +790,16 @@ def main(argv=None):
                 "remeasure": run_remeasure, "pending": run_pending, "sweep": run_sweep,
                 "table-check": run_table_check, "charge-check": run_charge_check,
                 "report": run_report, "solver-check": run_solver_check,
-                "solver-report": run_solver_report}
+                "solver-report": run_solver_report, "receiver": run_receiver,
+                "predict": run_predict, "receiver-report": run_receiver_report}
     try:
         return handlers[options.command](options, argv)
     except (KitError, NgspiceError, CrossingError, MeasureError, LogicError, PendingError,
             StoreError, files.LockError, FileNotFoundError, sweep.SweepError,
             tables.TableError, tablecheck.CheckError, alpha.FitError, OutputError,
             chargecheck.ChargeError, solver.SolverError,
-            solvercheck.SolverCheckError) as error:
+            solvercheck.SolverCheckError, curves.ReceiverError,
+            study_predict.PredictError, chains.ChainError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1
     finally:

@@ -19,6 +19,11 @@ SAMPLE = (("sky130", "ff_n55C_1v95", "sky130_fd_sc_hd__a21oi_1"),
           ("sky130", "tt_025C_1v80", "sky130_fd_sc_hd__inv_1"))
 
 
+# Cells whose receiver files the review cases need and CI does not characterise: the
+# load of the review case with a nand3_2 pin at tt_025C_1v80
+REVIEW_RECEIVERS = (("sky130", "tt_025C_1v80", "sky130_fd_sc_hd__nand3_2"),)
+
+
 def sample_corners_of(kit):
     return list(dict.fromkeys(corner for name, corner, _ in SAMPLE if name == kit))
 
@@ -53,6 +58,11 @@ def sample_cells():
     return ["/".join(task) for task in SAMPLE]
 
 
+def receiver_cells():
+    """The kit/corner/cell of every receiver file that CI measures: the sample and review cells."""
+    return ["/".join(task) for task in SAMPLE + REVIEW_RECEIVERS]
+
+
 def sample_corners():
     return [f"{kit}/{corner}" for kit in KITS for corner in sample_corners_of(kit)]
 
@@ -75,7 +85,7 @@ if __name__ == "__main__":
         print(set_of(sys.argv[2]))
         sys.exit(0)
     lists = {"corners": corners, "cells": cells, "sample-cells": sample_cells,
-             "sample-corners": sample_corners}
+             "sample-corners": sample_corners, "receiver-cells": receiver_cells}
     if what not in lists:
         sys.exit(f"usage: python3 -m crossings.tasks {'|'.join(lists)}, or set-of KIT/CORNER")
     print(" ".join(lists[what]()))

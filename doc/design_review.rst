@@ -1087,3 +1087,132 @@ the table solver describe the rules that these replace.
        (``test_clkbuf_8_dip_band_in_the_solver_check``, the same point at
        tt_025C_1v80, whose table set CI sweeps). The case itself goes through
        the solver check of ``make all`` at ss_100C_1v60, whose report lists it.
+
+Review of the receiver curves and the current-source driver
+-----------------------------------------------------------
+
+The plan's review of the study method (rows R4-2 and R5-1 to R5-4 of the
+shared review) asked for a current source built from the stored waveforms and a
+receiver charge curve of every load pin. Once both were built, the rules that
+the plan left open (the receiver grid and its reading, the band below share
+0.02, the conductance before the lightest load, the integration step, the draws)
+were given with the requirements and the plan to one more reading. It ran the
+review cases, about twelve chains of its own, the curve prediction of all 960
+drawn chains of the report without ngspice, and one direct receiver run off the
+grid. Rows RV-1 to RV-5 are its findings, and each is fixed or answered below.
+The report that covers them is ``reports/receiver/<kit>.md``, written by
+``make receiver-report``, and the review cases are
+``tests/cases/receiver_cases.toml``, checked by ``tests/study/test_predict.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-2
+     - ``sky130_fd_sc_hd__inv_1`` into inv_1 at tt_025C_1v80, 1.5 ns input,
+       0.5 fF net, 0.5 fF out: the stored waveform read out at a linear 2.556 fF
+       puts the load pin's 50% point 12.7 ps late against a chain path of
+       71.2 ps, because the pin's Miller charge flows late in its edge.
+     - high
+     - The current source drives the net into the load pin's receiver charge
+       curve, measured per pin, edge and side state over slew and load and
+       recorded until the charge settles.
+     - The cases ``R4-2 lumped rise`` and ``R4-2 lumped fall`` in
+       ``tests/study/test_predict.py`` (``test_review_case_against_its_chain_run``),
+       with the plain read-out and the two-value receiver printed beside them.
+   * - R5-1
+     - On a pi net the far node lags the near one (clkbuf_8 at 100 ps into
+       20 fF, 1 kohm, 80 fF and inv_1), so the driver pin passes share 0.98
+       while the load pin is far below it, where the store has no trajectory.
+     - high
+     - Above share 0.98 the driver is a conductance G(t)(1 - v), G from each
+       load's current at 0.98, linear in time between loads and held beyond the
+       lightest and the heaviest.
+     - The cases ``R5-1 pi rise`` and ``R5-1 pi fall`` and
+       ``test_pi_tail_crossings_at_both_pins`` (shares 0.95 and 0.98 at both
+       pins against the chain); ``test_conductance_rule_by_hand`` in
+       ``tests/study/test_driver.py``.
+   * - R5-2
+     - At the start of a pi net the driver sees its near capacitor alone, which
+       can be lighter than the first grid load, and the band below share 0.02
+       has no stored point.
+     - high
+     - An unloaded trajectory of every arc and grid slew closes the light side.
+       Below the lowest used share the driver is a current of time alone whose
+       charge passes through each trajectory's charge at that share, and zero
+       where the unloaded trajectory's slope, drawn back, meets the rail.
+     - The cases ``R5-2 light near rise`` and ``R5-2 light near fall`` (0.3 fF
+       near) and ``R5-2 falling net`` (1.2 ns into 1 fF, 500 ohm, 1 fF);
+       ``test_band_rule_by_hand`` and
+       ``test_own_capacitance_band_starts_from_zero_on_the_unloaded_slope``.
+   * - R5-4
+     - A receiver curve from a straight ramp misplaces the Miller charge of a
+       pin whose own edge has an RC tail (inv_1 at 5 ps through 0.5 fF, 2 kohm,
+       0.5 fF into nand3_2 A).
+     - medium
+     - Receiver runs last until the charge settles (the last tenth of a run adds
+       at most 0.1%), so the curve's total is the charge over swing. The case
+       is committed. Its rising case misses the load pin's 20-80 time by
+       4.63 ps against 3.33 ps allowed and its 80% crossing by 4.75 ps against
+       4.58 ps, so the source-resistance index that the
+       plan names for such a miss is the next part of the receiver. It is not
+       built, and the study stands on the pending list.
+     - The cases ``R5-4 Miller rise`` (a listed miss with its figures) and
+       ``R5-4 Miller fall`` (inside its bound).
+   * - RV-1
+     - The current C_j dv/dt of each trajectory leaves out the driver's own
+       output capacitance, so a driver pin shielded by a pi net, which moves
+       slower than on any trajectory at its time, gets too little current.
+       R5-1 with a falling net missed its 20%-to-50% net delay by 2.88 ps
+       against 2 ps allowed, and sg13g2_inv_4 into nor2_1 through 5 fF,
+       800 ohm, 150 fF by 5.07 ps against 2.37 ps.
+     - high
+     - The receiver session measures each arc's own output capacitance with
+       the driver held at its end state and the output ramped from a source in
+       2 ps and in 6 ps. Trajectory currents become (C_j + C_own) dv/dt and the
+       driver pin carries C_own.
+     - ``test_linear_capacitor_gives_a_straight_curve_and_its_own_capacitance``
+       (1 fF of a test cell measured within 0.2%), ``test_own_capacitance_by_hand``,
+       ``test_lumped_follows_a_stored_straight_trajectory`` with and without
+       C_own, and the case ``R5-1 pi fall``, which now lies inside its bound.
+   * - RV-2
+     - The first round read the receiver at the driver's slew into the bare
+       net, below the receiver grid's 5 ps for a strong driver on a light net
+       (inv_1 at 5.2 ps into 0.6 fF read at 4.89 ps), and some real load-pin
+       slews lie below 5 ps too (sg13g2_inv_4 into nor2_1 at 0.6 fF: 4.13 ps).
+     - medium
+     - The receiver grid gains a slew of 1 ps below the cell's NLDM slews.
+     - The report's draws, none of which fails on the receiver grid.
+   * - RV-3
+     - With a step of the near node's edge over 200 and a limit of 20000
+       steps, a pi net with a light near capacitor and a slow far node stops
+       before the load pin finishes (inv_4 into 1.79 fF, 1679 ohm, 337 fF at
+       fast_1p32V_m55C).
+     - medium
+     - The limit is 100000 steps. The proposed step from the far node's time
+       constant once the driver pin is in the conductance band is not built,
+       because the raised limit covers every drawn chain (the largest
+       prediction of the report took 1.7 s of Python).
+     - ``test_step_limit`` in ``tests/study/test_circuit.py``, and the report's
+       draws.
+   * - RV-4
+     - The pi draws allowed a far node slower than the load's receiver grid
+       (inv_4 into 5 fF, 1900 ohm, 560 fF gives a load-pin slew of 1689 ps).
+     - medium
+     - A pi net is drawn again until 2.2 R C_far is at most half the load
+       cell's largest slew.
+     - ``test_draws_are_fixed_off_the_grid_and_start_slow_and_light`` and
+       ``test_pi_draw_that_cannot_keep_its_far_node_inside_the_load_grid_fails``.
+   * - RV-5
+     - Bilinear reading in linear axes on the 7 by 4 receiver grid gave 2.4%
+       too much charge at level 0.8 of inv_1 A at 159 ps and 1.4 fF, and the
+       chain's 20%-to-50% net delay missed by 3.99 ps against 3.56 ps.
+     - medium
+     - The curve is read bilinearly in the log of slew and load (2.6899 fC
+       against 2.6729 fC from the direct run).
+     - ``test_curve_read_off_the_grid_in_both_axes_and_the_last_interval``.

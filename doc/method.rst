@@ -1114,6 +1114,170 @@ It runs ``solver-check`` on that cell, fills the solver's store of a 2 by 2 grid
 holds its input capacitance against the committed ngspice group, and finds a
 solver store with another solver hash refused by ``liberty``.
 
+Receiver curves and the current-source driver
+---------------------------------------------
+
+The mixed-threshold study reads a load pin's crossings from the driver's stored
+waveforms. A load pin is no linear capacitor, because most of its Miller charge
+flows after the load's output starts to move, and an RC net shields its driver.
+The study therefore drives the net from a current source built from the
+driver's stored waveforms and ends the net in the load pin's receiver charge
+curve. Both are built from the project's own ngspice runs.
+
+Receiver curves
+~~~~~~~~~~~~~~~
+
+``python -m crossings receiver --kit K --corner C`` measures, for every input pin
+of every cell, each of its own edges and each side state that sensitises an arc,
+the charge that flows into the pin along its transition. An ideal source ramps
+the pin in 40 straight segments from 20 ps while the cell's output carries a
+load and the other inputs are held. The receiver grid is 6 slews and 4 loads,
+the values of the cell's own NLDM axes nearest to a geometric spread with both
+ends kept, and one more slew of 1 ps below them, because a strong driver on a
+light net gives its load pin a faster edge than any NLDM slew
+(``sg13g2_inv_4`` into 0.8 fF gives 4.1 ps). Each run lasts 10 ns past the end of the ramp with a step of at most
+20 ps, and the segment corners are breakpoints that ngspice never steps over.
+The charge is the negated integral of the source current, counted along the
+transition so that it rises for both edges. It is read when the ramp passes each
+stored share and at the end of the run, which is level 1 of the curve. A run
+fails unless the last tenth of its time adds at most 0.1% of the total, so the
+curve's last value is the pin's settled charge over swing. With a 5 ps ramp
+into ``sky130_fd_sc_hd__inv_1`` at tt_025C_1v80 about 20% of that charge arrives
+after the ramp has ended.
+
+``receiver_capacitance1`` is the charge up to the pin's input delay threshold over
+that share of the swing, and ``receiver_capacitance2`` the rest over the rest.
+Both are kept beside the curve for every grid point. They are not yet written
+into the Liberty files.
+
+The same command runs, for every arc of the cell and every slew of its NLDM
+grid, the output with no external load. These unloaded runs are surveyed and
+then stored with the store's own step rule, and they close the light side of the
+current source. It also measures the own capacitance of each arc's output. The
+inputs are held at the arc's end state, and a source behind 1 mohm ramps the
+output from its start rail to its end rail in 2 ps and in 6 ps. The charge of
+each ramp is the own capacitance times VDD less the driver's mean current times
+the duration, so the two ramps give both. The source hangs on the output
+through 1 Tohm in every other run of the session. Everything goes into
+``build/store/<kit>/<corner>/<cell>.receiver.npz`` with the hashes of the decks,
+settings, kit entries, grid, PDK files and modules that made it. The file does
+not depend on the cell's store, so CI can measure the pins of a cell that it
+does not characterise. A curve is read bilinearly in the log of the pin's slew
+and of the cell's output load, and a point outside the receiver grid fails. The
+charge follows the logs far more closely than the axes themselves: at level 0.8
+of ``sky130_fd_sc_hd__inv_1`` A at 159 ps and 1.4 fF a linear reading gave 2.4%
+more charge than a direct ngspice run.
+
+Current source
+~~~~~~~~~~~~~~
+
+At the chain's input slew the driver's stored crossings, and its unloaded
+crossings, are taken linearly between the two neighbouring grid slews. Each
+stored load C then gives a trajectory, the time against the share by monotone
+cubic through the shares above the highest dip band, and the driver's current
+(C + C_own) dv/dt along it, where C_own is the output's own capacitance. The
+unloaded trajectory carries C_own dv/dt. The net carries C_own at the driver
+pin. Without it, the current between two trajectories is that of a pin that moves
+as fast as on them, and a pin shielded by a pi net moves slower. On the
+clkbuf_8 pi case of review case R5-1 with a falling net, the driver pin then ran
+1.5 to 7.7 ps late over shares 0.6 to 0.95 and the 20%-to-50% net delay missed
+by 2.88 ps against 26.28 ps. With C_own (3.15 fF for that arc) the case passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - current
+   * - from the lowest used share (0.02 unless a dip band is higher) to 0.98
+     - linear in time between the two trajectories that reach the level just
+       before and just after the point
+   * - below the lowest used share
+     - a current of time alone, the slope of a delivered charge that is
+       (C + C_own) times that share when the trajectory of load C reaches it
+       (C is 0 for the unloaded one), by monotone cubic in time, and 0 where
+       the unloaded trajectory's slope there, drawn back, meets the start rail
+   * - above 0.98
+     - a conductance G(t)(1 - v), where G is each load's current at 0.98 over
+       0.02, linear in time between the loads and held beyond the lightest and
+       the heaviest
+   * - later than the heaviest trajectory, or earlier than the unloaded one by
+       more than 0.05 ps
+     - none: the point fails with its time, level and the neighbouring
+       trajectories' times
+
+The band rule holds the band below 0.02 exactly on a lumped net of any of the
+stored loads. It matters at the start of a pi net, where the driver sees its
+near capacitor alone (0.3 fF against a first grid load of 0.5 fF in review case
+R5-2). The conductance lets a pi net's driver pin pass 0.98 while its far node
+catches up (review case R5-1).
+
+Net and rounds
+~~~~~~~~~~~~~~
+
+On a lumped net the pin solves d/dt [(C_net + C_own) v + q(v)] = I(t, v), and on
+a pi net (C_near + C_own) dVd/dt = I(t, Vd) - (Vd - Vl)/R and
+d/dt [C_far Vl + q(Vl)] = (Vd - Vl)/R,
+where q is the receiver charge, linear between its levels. The equations are
+integrated with Gear's second-order formula and Newton iteration at a fixed step,
+the 10-90 time of the trajectory at the lightest load that the driver sees (the
+whole net on a lumped net, the near capacitor on a pi net) over 200. The
+integration fails past 100000 steps. The receiver curve is read at the load pin's
+table slew of the round before, three rounds in all, the first at the slew of
+the plain read-out below. The driver pin's and the load pin's last crossing of
+every stored share are then read from the solution.
+
+``python -m crossings predict --case NAME`` prints a review case predicted three
+ways beside a full ngspice run of the same chain. ``curve`` is the method above.
+``two-value`` uses the same source into only the two Liberty capacitances, as a
+charge that is linear on each side of the delay threshold. ``plain`` reads the
+stored waveform out at the net plus the pin's charge over swing, with the load
+pin taken as the driver pin even on a pi net. Chains run in ngspice one session
+a driver, load and pair of net pins, with ``alter`` between runs
+(``decks/chain.sp``). A session that holds a pi net is wired as one, and its
+lumped chains run with 1 ohm between the pins and no far capacitor, a few
+femtoseconds with the load pin's charge. Each chain's step is the fastest
+predicted edge over 40, among the driver pin, the load pin and the load output
+read out of the load cell's store, and the run lasts twice the time to the
+predicted end of the last of them plus 0.3 ns.
+
+Review cases and report
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The chains of the design review's cases R4-2, R5-1, R5-2 and R5-4 are committed
+in ``tests/cases/receiver_cases.toml`` with the crossings of their full ngspice
+runs, written by ``python -m crossings predict --all --write``. Where the review
+names no edge both input edges are run, and where it names no output load the
+load is 1 fF. A test holds the curve prediction of each case within 5% or 2 ps
+of its committed figures. With the code that wrote the file, every figure of
+eight of the nine cases lies inside. The rising Miller case of R5-4 (inv_1 at
+5 ps through 0.5 fF, 2 kohm and 0.5 fF into nand3_2 A) reaches 80% of VDD at
+the load pin 4.75 ps early against 4.58 ps allowed, and its 20-80 time is 4.63 ps
+short against 3.33 ps. The charge curve, measured with a straight ramp, places
+the Miller charge otherwise than the net's RC tail does, which is the review's
+case for a source-resistance index of the curve. That index is not built, and
+the case stands in the test as a listed miss.
+
+``python -m crossings receiver-report --kit K`` (``make receiver-report``) draws
+12 chains for every ordered pair of the kit's cells and both net kinds at each
+sample corner, predicts each by the three methods and runs it in ngspice, and
+writes ``reports/receiver/<kit>.md``. The figures are the load pin's 20%, 50%
+and 80% crossings, its 20-80 time and the 20%-to-50% and 50%-to-20% net delays
+from the driver pin. A figure misses where its error passes 5% of its span or
+2 ps, whichever is larger. The span of a crossing runs from the driver input's
+50% point, and that of a slew or a net delay is the figure itself.
+
+The chains are drawn with seed 20261221 folded with the kit, corner, pair and net
+kind. The driver switches on its first input and the input edges alternate. The
+load pin is drawn once for each pair, the same for both net kinds, because the
+chains of one session share their net pins, and side states are drawn for each
+chain. Slews are
+log-uniform inside the driver's grid and never within 0.5% of a grid line. A
+lumped net lies between the first grid load and half the heaviest, a pi net's
+two capacitors each between half the first load and a quarter of the heaviest,
+with 100 ohm to 2 kohm between them, and the output load lies inside the load
+cell's grid. The first chain of each pair and net kind lies in the top fifth of
+the slew range and has a net of at most twice the first grid load.
+
 Parts not built yet
 -------------------
 

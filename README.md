@@ -1,6 +1,6 @@
 # icy-crossings
 
-icy-crossings characterises standard cells of sky130 and IHP SG13G2 from their transistor netlists with ngspice. It keeps each output waveform as a set of crossing times, so that a delay can be measured again at any pair of trip points instead of being extrapolated. The Liberty tables it writes are re-measured from those stored waveforms at each kit's own thresholds. A table solver of its own simulates the same cells from swept device tables, fills the same store, and is held to ngspice on points that no table saw.
+icy-crossings characterises standard cells of sky130 and IHP SG13G2 from their transistor netlists with ngspice. It keeps each output waveform as a set of crossing times, so that a delay can be measured again at any pair of trip points instead of being extrapolated. The Liberty tables it writes are re-measured from those stored waveforms at each kit's own thresholds. A table solver of its own simulates the same cells from swept device tables, fills the same store, and is held to ngspice on points that no table saw. For the mixed-threshold study, a current source built from the stored waveforms drives a lumped or pi net into the load pin's receiver charge curve, and its load-pin crossings are held to full two-stage ngspice runs.
 
 ## Set-up
 
@@ -24,7 +24,7 @@ make
 make check
 ```
 
-`make` creates the venv `.venv` with the package and its test extra when it is missing, characterises every built cell at every corner where it is built, one cell a task, and assembles one Liberty file per kit and corner under `build/liberty/`. It then checks the table solver against ngspice at every corner and writes `reports/solver/<kit>.md`, which needs the device tables of every set (`make tables`). Use `make -j2` (or more) to run cells in parallel, each with one ngspice process. `make check` runs the tests that need no device tables. `make check-tables` runs those under `tests/tables/`, which need the four sample sets swept and checked (`make tables-sample`), and CI runs them after its sweeps.
+`make` creates the venv `.venv` with the package and its test extra when it is missing, characterises every built cell at every corner where it is built, one cell a task, and assembles one Liberty file per kit and corner under `build/liberty/`. It then checks the table solver against ngspice at every corner and writes `reports/solver/<kit>.md`, which needs the device tables of every set (`make tables`), and measures the receiver curves of every built cell at every corner. Use `make -j2` (or more) to run cells in parallel, each with one ngspice process. `make check` runs the tests that need no device tables. `make check-tables` runs those under `tests/tables/`, which need the four sample sets swept and checked (`make tables-sample`), and CI runs them after its sweeps.
 
 ## What is built
 
@@ -57,6 +57,15 @@ Device tables are built for every process and temperature of both kits' corners,
 The figures come from the last `make -j6 tables` of this work on this repository's machine (8 cores, six sets at a time, with part of the test suite running beside it, which lengthens the times). The per-set figures and the alpha-power fits are in `reports/tables/<kit>.md` and `reports/alpha/<kit>.md`, written by `make reports` from that run. The sg13g2 fits meet their aim (an RMS of at most 5% and an on-current within 5% of ngspice) at every set. 20 of the 24 sky130 fits miss it, each named in the report's first lines: their on-currents lie 5.2% to 9.6% above ngspice and three of them have an RMS of 5.1% to 6.0%. CI sweeps and checks only the typical and -55 °C set of each kit, two sets at a time.
 
 The table solver simulates every cell of the specification from the device tables of its corner's process and temperature, with backward Euler and Newton iteration, and fills the same waveform store as ngspice. `python -m crossings solver-check` holds it to ngspice at 13 points an arc between grid lines, comparing delays at 50% and 20%, slews and the crossing of every stored share above the point's dip band against the bound of 5% or 2 ps. In the `make -j7 all` run behind the committed groups every cell passed at every corner, 40 cells and corners in all. The worst value used 0.59 of the bound (share 0.02 of `sky130_fd_sc_hd__nand3_2` at ff_n40C_1v95), and ngspice's wall time over the solver's on the same points ran from 0.24 (`sg13g2_inv_4` at slow_1p08V_125C) to 2.17 (`sky130_fd_sc_hd__inv_1` at ss_100C_1v60), median 1.10, with seven tasks at a time on this machine's eight cores, cell characterisations among them. `reports/solver/<kit>.md` gives every cell and corner, and the section "Table solver" of `doc/method.rst` gives the method.
+
+The first step of the mixed-threshold study is built: receiver charge curves of every input pin, edge and side state, unloaded output runs and own output capacitances of every arc, a current-source driver built from the stored waveforms, and its response through a lumped or pi net into the load pin's curve. `make receiver-report` drew 12 chains for every ordered pair of cells and net kind at the four sample corners, predicted each and ran it in ngspice. The table gives how many chains had a figure past 5% or 2 ps (the load pin's 20%, 50% and 80% crossings, its 20-80 time and the 20%-to-50% and 50%-to-20% net delays), for the current source into the charge curve beside the same source into the two Liberty receiver capacitances and the plain read-out of the stored waveform at the net plus the pin's charge.
+
+| kit | chains run | charge curve | two capacitances | plain read-out | worst of the charge curve, as a share of its bound |
+|---|---|---|---|---|---|
+| sky130 | 765 of 768 | 3 | 181 | 345 | 1.46 |
+| sg13g2 | 192 of 192 | 14 | 78 | 133 | 3.21 |
+
+These figures come from the `make receiver-report` run of this work on this repository's machine, on the stores of the `make -j7 all` run behind the committed groups and receiver files measured with the code committed here. Three sky130 chains did not run: in each a weak driver with a slow input drives a net under 1 fF into `sky130_fd_sc_hd__clkbuf_8` with more than 500 fF on its output, and the net comes back 1.35 to 1.92 mV after share 0.1, which the store's glitch rule fails, so the command ends with FAIL. The sg13g2 misses lie mostly where `sg13g2_nor2_1` drives `sg13g2_inv_4`. `reports/receiver/<kit>.md` lists every miss and failure, and the section "Receiver curves and the current-source driver" of `doc/method.rst` gives the method. CI measures the receiver files of its six sample groups and of `sky130_fd_sc_hd__nand3_2` at tt_025C_1v80, holds the nine review cases of `tests/cases/receiver_cases.toml` against their committed ngspice figures (one of them, the rising Miller case of R5-4, is a listed miss), and runs two drawn chains for each pair and net kind of the cells it characterised.
 
 ## CI times
 
@@ -115,6 +124,10 @@ The specification's files (`signoff/*.limits.toml`) are locked copies and must n
 | `make remeasure` | compare re-measured delays at 50/50, 20/50, 50/20 and 20/20 and slews 20-80 and 10-90 with direct ngspice `.measure` runs off the grid, for the stores of the CI sample |
 | `make remeasure-kit KIT=sg13g2 CORNER=typ_1p20V_25C CELLS=sg13g2_inv_4` | the same for the named stored cells, or for every built cell of the corner without `CELLS`; the report of some cells is named after them, such as `build/reports/remeasure/sg13g2_typ_1p20V_25C+sg13g2_inv_4.md` |
 | `make signoff` | run sign-off on both kits with two jobs |
+| `python -m crossings receiver --kit sky130 --corner tt_025C_1v80` | measure the receiver charge curves, unloaded output runs and own output capacitances of the built cells into `build/store/<kit>/<corner>/<cell>.receiver.npz`; `make receivers` does it for every built cell and corner |
+| `python -m crossings predict --case "R4-2 lumped rise"` | predict a review case by the current source, the two-value receiver and the plain read-out, and print it beside a full ngspice run of the chain; `--all --write tests/cases/receiver_cases.toml` runs every case and writes the committed file |
+| `make receiver-report WORKERS=6` | draw 12 chains for every pair and net kind at the sample corners, predict and run each, and write `reports/receiver/<kit>.md` |
+| `make check-study` | run the tests under `tests/study/`, which need the stores and receiver files of the CI sample |
 | `make grids` | refine the NLDM grid of every built cell and corner into `kits/*.grids.toml` |
 | `make samples` | copy every cell group just built to `liberty/<kit>/<corner>/<cell>.lib` as the committed groups |
 | `make liberty-from-store KIT=sky130 CORNER=tt_025C_1v80` | write the corner's cell groups and library again from the stored waveforms, with no new ngspice run; `CELLS=a,b` writes those cells and a library of them alone under `build/liberty/<kit>/<corner>/subsets/`, which sign-off does not read |
