@@ -65,7 +65,7 @@ The first step of the mixed-threshold study is built: receiver charge curves of 
 | sky130 | 765 of 768 | 3 | 181 | 345 | 1.46 |
 | sg13g2 | 192 of 192 | 14 | 78 | 133 | 3.21 |
 
-These figures come from `python -m crossings receiver-report --kit sky130 --workers 6` and `--kit sg13g2 --workers 2`, the commands of `make receiver-report`, run at commit c4fd401 on this repository's machine, on the stores of the `make -j7 all` run behind the committed groups and on receiver files measured at that commit. They took 128 s together. Three sky130 chains did not run: in each a weak driver with a slow input drives a net under 1 fF into `sky130_fd_sc_hd__clkbuf_8` with more than 500 fF on its output, and the net comes back 1.35 to 1.92 mV after share 0.1, which the store's glitch rule fails, so the command ends with FAIL. The sg13g2 misses lie mostly where `sg13g2_nor2_1` drives `sg13g2_inv_4`. `reports/receiver/<kit>.md` lists every miss and failure, and the section "Receiver curves and the current-source driver" of `doc/method.rst` gives the method. CI measures the receiver files of its six sample groups and of `sky130_fd_sc_hd__nand3_2` at tt_025C_1v80, holds the nine review cases of `tests/cases/receiver_cases.toml` against their committed ngspice figures (one of them, the rising Miller case of R5-4, is a listed miss), and runs two drawn chains for each pair and net kind of the cells it characterised.
+These figures come from `python -m crossings receiver-report --kit sky130 --workers 6` and `--kit sg13g2 --workers 2`, the commands of `make receiver-report`, run at commit f3b2df8 on this repository's machine, on the stores of the `make -j7 all` run behind the committed groups and on receiver files measured with the code of that commit. They took 128 s together. Three sky130 chains did not run: in each a weak driver with a slow input drives a net under 1 fF into `sky130_fd_sc_hd__clkbuf_8` with more than 500 fF on its output, and the net comes back 1.35 to 1.92 mV after share 0.1, which the store's glitch rule fails, so the command ends with FAIL. The sg13g2 misses lie mostly where `sg13g2_nor2_1` drives `sg13g2_inv_4`. `reports/receiver/<kit>.md` lists every miss and failure, and the section "Receiver curves and the current-source driver" of `doc/method.rst` gives the method. CI measures the receiver files of its six sample groups and of `sky130_fd_sc_hd__nand3_2` at tt_025C_1v80, holds the nine review cases of `tests/cases/receiver_cases.toml` against their committed ngspice figures (one of them, the rising Miller case of R5-4, is a listed miss), and runs two drawn chains for each pair and net kind of the cells it characterised.
 
 ## CI times
 
