@@ -69,25 +69,27 @@ These figures come from `python -m crossings receiver-report --kit sky130 --work
 
 ## CI times
 
-`.ci/run` prints the wall time of each step. CI characterises the six cell groups of its sample and takes the other 34 as committed. The table gives the step times of the fresh-clone CI run of commit 6e958db (empty HOME, two jobs in every step, on this repository's machine) beside the budget lines of the plan.
+`.ci/run` prints the wall time of each step. CI characterises the six cell groups of its sample and takes the other 34 as committed. The table gives the step times of two fresh-clone CI runs (empty HOME, two jobs in every step, on this repository's machine) beside the budget lines of the plan: commit 6e958db, and commit f30794f, the first with the receiver step.
 
-| step | wall time | budget line |
-|---|---|---|
-| install | 39 s | 1 min |
-| tests (`make check`, 421 tests) | 280 s | 6 min |
-| device sweeps, table checks and charge ramps, 4 sets | 293 s | 7.5 min, with the fits |
-| alpha-power fits and table reports | 25 s | |
-| table solver: `make check-tables` (6 tests) and the solver check at the 4 sample corners | 218 s | 5.5 min |
-| characterisation of the 6 sample groups | 360 s | 10 min |
-| step halving on the 6 sample grids | 68 s | 3 min, with the re-measurement |
-| re-measurement of the 6 sample stores | 51 s | |
-| sign-off sky130 | 52 s | 4 min, both kits |
-| sign-off sg13g2 | 45 s | |
-| receiver tables, study and playback | not built yet | 5 min |
-| SDF, mapping and timed paths | not built yet | 2 min |
-| total | 1432 s | 44 min planned, 45 budgeted, 60 allowed |
+| step | 6e958db | f30794f | budget line |
+|---|---|---|---|
+| install | 39 s | 69 s | 1 min |
+| tests (`make check`, 421 tests) | 280 s | 378 s | 6 min |
+| device sweeps, table checks and charge ramps, 4 sets | 293 s | 408 s | 7.5 min, with the fits |
+| alpha-power fits and table reports | 25 s | 33 s | |
+| table solver: `make check-tables` (6 tests) and the solver check at the 4 sample corners | 218 s | 385 s | 5.5 min |
+| characterisation of the 6 sample groups | 360 s | 521 s | 10 min |
+| step halving on the 6 sample grids | 68 s | 109 s | 3 min, with the re-measurement |
+| re-measurement of the 6 sample stores | 51 s | 86 s | |
+| receiver curves of 7 cells, `make check-study` (107 tests) and 40 drawn chains | not built yet | 273 s | 5 min, with the study and playback |
+| sign-off sky130 | 52 s | 89 s | 4 min, both kits |
+| sign-off sg13g2 | 45 s | 81 s | |
+| SDF, mapping and timed paths | not built yet | not built yet | 2 min |
+| total | 1432 s | 2434 s | 44 min planned, 45 budgeted, 60 allowed |
 
-Every line was met in this run, and its total of 24 minutes leaves 21 minutes of the 45 budgeted for the parts not built yet, which the plan gives 7. The step times move from run to run on this machine: in the CI run of commit 69518f1 the tests took 355 s and the characterisation 512 s, because other runs shared the machine. The fresh-clone CI run of commit 6bb545f, which changes the re-measurement's reading of arc keys and no number, passed in 1723 s on a slower pass of the machine and missed one line: the install took 61 s against its minute. Its other steps met their lines (tests 332 s, sweeps and fits 380 s, solver step 257 s, characterisation 419 s, step halving and re-measurement 144 s, sign-off 68 s and 60 s). The fresh-clone CI run of commit 125b430, which changes only this file, passed in 1600 s and missed another line: step halving and re-measurement took 111 s and 94 s, 205 s against their 3 minutes, where the runs of 6e958db and 6bb545f took 119 s and 144 s on the same code. Its other steps met their lines (install 51 s, tests 237 s, sweeps and fits 284 s, solver step 202 s, characterisation 452 s, sign-off 91 s and 75 s). Both misses follow the machine, not the code, and the step-halving and re-measurement line has the least room of any. `python -m crossings summary` in the characterisation step prints the wall time a point of each group. In the run of commit 6e958db the worst values of the solver check at the sample corners ranged from 0.34 to 0.58 of the bound, and ngspice's wall time over the solver's from 0.31 to 2.22, as its `build/reports/solver/` gives them.
+The run of f30794f passed in 41 minutes, both sign-offs SIGNOFF PASS, on a slow pass of the machine on which every step that both runs share took 32% to 80% longer than in the run of 6e958db. It missed four lines. The install took 69 s against 1 minute. The tests took 378 s against 6 minutes, and two one-off scripts of this work ran beside them for about half a minute. The solver step took 385 s against 5.5 minutes. Step halving and re-measurement took 195 s against 3 minutes. Those four steps ran the same work as in the run of 6e958db. The receiver step met its line at 273 s, which leaves 27 s of its 5 minutes for the study and playback that share it.
+
+In the run of 6e958db every line was met, and its total of 24 minutes leaves 21 minutes of the 45 budgeted for the parts not built yet, which the plan gives 7. The step times move from run to run on this machine: in the CI run of commit 69518f1 the tests took 355 s and the characterisation 512 s, because other runs shared the machine. The fresh-clone CI run of commit 6bb545f, which changes the re-measurement's reading of arc keys and no number, passed in 1723 s on a slower pass of the machine and missed one line: the install took 61 s against its minute. Its other steps met their lines (tests 332 s, sweeps and fits 380 s, solver step 257 s, characterisation 419 s, step halving and re-measurement 144 s, sign-off 68 s and 60 s). The fresh-clone CI run of commit 125b430, which changes only this file, passed in 1600 s and missed another line: step halving and re-measurement took 111 s and 94 s, 205 s against their 3 minutes, where the runs of 6e958db and 6bb545f took 119 s and 144 s on the same code. Its other steps met their lines (install 51 s, tests 237 s, sweeps and fits 284 s, solver step 202 s, characterisation 452 s, sign-off 91 s and 75 s). Both misses follow the machine, not the code, and the step-halving and re-measurement line has the least room of any. `python -m crossings summary` in the characterisation step prints the wall time a point of each group. In the run of commit 6e958db the worst values of the solver check at the sample corners ranged from 0.34 to 0.58 of the bound, and ngspice's wall time over the solver's from 0.31 to 2.22, as its `build/reports/solver/` gives them.
 
 ## Adding a cell or corner
 
