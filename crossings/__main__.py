@@ -431,6 +431,17 @@ def run_receiver(options, argv):
     return 1 if failed else 0
 
 
+def current_inputs(kit, corner_name, cell, build, grids):
+    """A cell's store and receiver file, each refused unless made from the current files."""
+    path = store_path(build, kit.name, corner_name, cell)
+    record = load_store(path)
+    check_store_current(kit, corner_name, record, path, grids_file(kit))
+    path = receiver.receiver_path(build, kit.name, corner_name, cell)
+    measured = curves.load(path)
+    receiver.check_current(kit, corner_name, cell, grids, grids_file(kit), measured, path)
+    return record, measured
+
+
 def review_inputs(build, names):
     """Stores and receiver files of the cells of the review cases that are named."""
     kit = load_kit(review_cases.KIT)
@@ -440,14 +451,7 @@ def review_inputs(build, names):
     for name in names:
         item = review_cases.REVIEW[name]
         for cell in (item.driver, item.load):
-            path = receiver.receiver_path(build, kit.name, corner.name, cell)
-            receivers[cell] = curves.load(path)
-            receiver.check_current(kit, corner.name, cell, grids, grids_file(kit),
-                                   receivers[cell], path)
-        for cell in (item.driver, item.load):
-            path = store_path(build, kit.name, corner.name, cell)
-            records[cell] = load_store(path)
-            check_store_current(kit, corner.name, records[cell], path, grids_file(kit))
+            records[cell], receivers[cell] = current_inputs(kit, corner.name, cell, build, grids)
     return kit, corner, records, receivers
 
 
@@ -461,17 +465,7 @@ def run_predict(options, argv):
     results = {}
     for name in names:
         item = review_cases.REVIEW[name]
-        found = {}
-        for method in study_predict.METHODS:
-            try:
-                found[method] = study_predict.predict(
-                    item, records[item.driver], receivers[item.driver], receivers[item.load],
-                    kit.thresholds, method)
-            except study_predict.PredictError as error:
-                found[method] = str(error)
-        usable = found["curve"] if not isinstance(found["curve"], str) else None
-        plan = None if usable is None else study_report.chain_plan(
-            usable, item, records[item.load], kit.thresholds)
+        found, plan = study_report.predict_all(item, records, receivers, kit.thresholds)
         folder = Path(options.build) / "runs" / kit.name / corner.name / "review" / \
             name.replace(" ", "_")
         session = chains.run_chains(kit, corner, [item], [plan], folder)
@@ -521,11 +515,7 @@ def run_receiver_report(options, argv):
             cells = [cell for name, place, cell in SAMPLE if (name, place) == (kit.name,
                                                                                corner.name)]
         for cell in cells:
-            path = store_path(build, kit.name, corner.name, cell)
-            check_store_current(kit, corner.name, load_store(path), path, grids_file(kit))
-            path = receiver.receiver_path(build, kit.name, corner.name, cell)
-            receiver.check_current(kit, corner.name, cell, grids, grids_file(kit),
-                                   curves.load(path), path)
+            current_inputs(kit, corner.name, cell, build, grids)
         rows = study_report.run_corner(kit, corner.name, cells, options.points, build,
                                        options.workers)
         study_report.save_rows(study_report.rows_path(build, kit.name, corner.name), rows)

@@ -74,8 +74,8 @@ def check(path, record):
                             f"{error})") from None
 
 
-def load(path, hashes=None):
-    """Read a receiver file, check it, and refuse it where hashes differ from its own."""
+def load(path):
+    """Read a receiver file and check it; receiver.check_current compares its hashes."""
     path = Path(path)
     if not path.is_file():
         raise ReceiverError(f"{path}: no receiver curves (run python -m crossings receiver "
@@ -89,12 +89,6 @@ def load(path, hashes=None):
         raise ReceiverError(f"{path}: damaged receiver file ({type(error).__name__}: "
                             f"{error})") from None
     check(path, record)
-    if hashes is not None:
-        recorded = record["meta"].get("hashes", {})
-        changed = [key for key in hashes if recorded.get(key) != hashes[key]]
-        if changed:
-            raise ReceiverError(f"{path}: made from other files ({', '.join(changed)} changed); "
-                                f"run python -m crossings receiver again")
     return record
 
 

@@ -11,10 +11,9 @@ from .. import characterise as ch
 from .. import files, ngspice, provenance, store
 from ..kit import ROOT, KitError
 from ..liberty import check_store_current, grids_file
-from ..logic import Arc
 from ..measure import share
 from .curves import LEVELS, ReceiverError, check, receiver_key
-from .draws import parse_arc
+from .draws import arcs_of
 
 # Receiver grid: slews and loads picked from the cell's own NLDM axes, and one slew below
 # them, because a strong driver on a light net gives its load pin a faster edge than any
@@ -90,12 +89,21 @@ def charge_lines(setup, job, index, corner, header):
     return lines, duration
 
 
+def delivered_charge(time_axis, current):
+    """Charge that an ngspice source delivers to its node from the run's start, by trapezoids.
+
+    ngspice gives a source's current into its positive node, so the charge delivered
+    to the circuit is the negated integral.
+    """
+    return -np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1])
+                                             * np.diff(time_axis))))
+
+
 def charge_curve(time_axis, current, vdd, edge, duration, start=None):
     """Charge into a ramped pin at every level of its own transition, in farad-shares.
 
-    The source current of ngspice flows into the source's positive node, so the
-    charge delivered to the pin is its negated integral. A falling pin gives
-    charge up, and its curve is counted along the transition so that it rises too.
+    A falling pin gives charge up, and its curve is counted along the transition so
+    that it rises too.
     The last level is the settled charge at the end of the run, which fails
     unless the last tenth of the run adds at most SETTLED_PART of it.
     """
@@ -108,9 +116,7 @@ def charge_curve(time_axis, current, vdd, edge, duration, start=None):
     if time_axis[-1] < start + duration:
         raise ReceiverError("the charge run ends before its ramp does")
     sign = 1.0 if edge == "rise" else -1.0
-    delivered = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1])
-                                                 * np.diff(time_axis))))
-    along = -sign * delivered / vdd
+    along = sign * delivered_charge(time_axis, current) / vdd
     along -= np.interp(start, time_axis, along)
     levels = start + store.SHARES * duration
     curve = np.concatenate(([0.0], np.interp(levels, time_axis, along), [along[-1]]))
@@ -154,14 +160,11 @@ def own_lines(setup, arc, index, corner, duration):
     for pin in setup.outputs:
         lines.append(f"alter {setup.load(pin)} capacitance=0")
     lines.append(f"alter {drive_resistor(setup, arc.pin)} resistance={ngspice.number(DRIVE_ON)}")
-    corners = [f"{ngspice.number(ch.RAMP_START + k * duration / SEGMENTS)} "
-               f"{low + (high - low) * k / SEGMENTS:.9g}" for k in range(SEGMENTS + 1)]
-    lines.append(f"alter @{drive_source(setup, arc.pin)}[pwl] = [ 0 {low:g} "
-                 f"{' '.join(corners)} 1 {high:g} ]")
+    lines.append(ch.ramp(setup, arc.pin, ch.RAMP_START, duration, low, high, SEGMENTS))
     stop = ch.RAMP_START + duration
     step = duration / SEGMENTS
     lines.append(f"tran {ngspice.number(step)} {ngspice.number(stop)} 0 {ngspice.number(step)}")
-    lines.append(f"write o{index:05d}.raw i({drive_source(setup, arc.pin)})")
+    lines.append(f"write o{index:05d}.raw i({setup.source(arc.pin)})")
     lines.append("destroy all")
     lines.append(f"alter {drive_resistor(setup, arc.pin)} resistance="
                  f"{ngspice.number(DRIVE_OFF)}")
@@ -185,10 +188,9 @@ def own_capacitance(charges, durations, vdd):
 
 def ramp_charge(time_axis, current, edge, start, duration):
     """Charge delivered by an output's ramp source along its edge, over the ramp alone."""
-    delivered = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1])
-                                                 * np.diff(time_axis))))
     sign = 1.0 if edge == "rise" else -1.0
-    span = np.interp([start, start + duration], time_axis, -sign * delivered)
+    span = np.interp([start, start + duration], time_axis,
+                     sign * delivered_charge(time_axis, current))
     return float(span[1] - span[0])
 
 
@@ -200,11 +202,12 @@ def drive_resistor(setup, pin):
     return f"rdrive{setup.index}_{pin.lower()}"
 
 
-def drive_source(setup, pin):
-    return f"vdrive{setup.index}_{pin.lower()}"
-
-
 def run_session(kit, corner, setups, name, lines, folder):
+    """Run one session of lines, with a ramp source behind DRIVE_OFF on every output.
+
+    Each output's source takes the source name of a pin, so the characterisation's
+    ramp and hold lines drive it.
+    """
     values = ch.deck_values(kit, corner, setups)
     drives = []
     for setup in setups:
@@ -212,7 +215,7 @@ def run_session(kit, corner, setups, name, lines, folder):
             node = setup.node(pin)
             drives += [f"{drive_resistor(setup, pin)} {node} {node}_drive "
                        f"{ngspice.number(DRIVE_OFF)}",
-                       f"{drive_source(setup, pin)} {node}_drive 0 pwl(0 0 1 0)"]
+                       f"{setup.source(pin)} {node}_drive 0 pwl(0 0 1 0)"]
     values["instances"] += "\n" + "\n".join(drives)
     text = ngspice.render("receiver.sp", runs="\n".join(lines), **values)
     ch.write_cells(kit, setups, folder)
@@ -268,7 +271,7 @@ def measure(kit, corner, setups, jobs, points, folder, header=None, log=print, g
     # Read the own capacitance of each arc's output
     owns = []
     for index, arc in enumerate(setup.arcs):
-        source = f"i({drive_source(setup, arc.pin)})"
+        source = f"i({setup.source(arc.pin)})"
         try:
             charges = []
             for turn, duration in enumerate(OWN_RAMPS):
@@ -284,7 +287,7 @@ def measure(kit, corner, setups, jobs, points, folder, header=None, log=print, g
     edges, surveyed = {}, {}
     for index, (guide, result) in enumerate(zip(guides, found)):
         if guide is not None and not isinstance(result, str) \
-                and 2 * edge_time(result) >= edge_time(guide):
+                and 2 * edge_time(result.times) >= edge_time(guide.times):
             edges[index] = result
         elif guide is None:
             surveyed[index] = result
@@ -320,10 +323,9 @@ def measure(kit, corner, setups, jobs, points, folder, header=None, log=print, g
     return curves, [edges[i] for i in range(len(points))], owns, digests
 
 
-def edge_time(edge):
-    """10%-90% time of a stored edge."""
-    return float(np.interp(0.9, store.SHARES, edge.times) - np.interp(0.1, store.SHARES,
-                                                                      edge.times))
+def edge_time(times):
+    """10%-90% time of crossings of the stored shares."""
+    return float(np.interp(0.9, store.SHARES, times) - np.interp(0.1, store.SHARES, times))
 
 
 # Files
@@ -431,16 +433,13 @@ def stored_guides(kit, corner, setup, axes, build, grids_path):
             or list(record["meta"]["outputs"]) != setup.outputs \
             or not np.allclose(record["slews"], axes[0], rtol=1e-9):
         return None
-    arcs, guides = [], {}
-    for a, (key, out_edge) in enumerate(zip(record["arc_keys"], record["arc_out_edge"])):
-        found = parse_arc(str(key))
-        arc = Arc(found.related_pin, found.pin, found.in_edge, str(out_edge), found.side)
-        lightest = record["crossings"][a, :, 0]
-        if np.isnan(lightest).any():
-            return None
-        arcs.append(arc)
-        guides[arc.key] = [store.Edge(times, float(band)) for times, band
-                           in zip(lightest, record["dip_band"][a, :, 0])]
+    lightest = record["crossings"][:, :, 0]
+    if np.isnan(lightest).any():
+        return None
+    arcs = arcs_of(record["arc_keys"], record["arc_out_edge"])
+    guides = {arc.key: [store.Edge(times, float(band)) for times, band
+                        in zip(lightest[a], record["dip_band"][a, :, 0])]
+              for a, arc in enumerate(arcs)}
     return arcs, guides
 
 
@@ -470,6 +469,7 @@ def build_cell(kit, corner, cell, axes, build, log=print, grids_path=None):
 
 
 def check_current(kit, corner_name, cell, grids, grids_path, record, path):
+    """Fail unless a receiver file was made from the current files."""
     if (cell, corner_name) not in grids:
         raise KitError(f"{grids_path}: no grid for {cell} at {corner_name}")
     slews, loads = grids[(cell, corner_name)]

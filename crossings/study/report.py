@@ -33,10 +33,6 @@ def cell_info(record):
             "arcs": arcs, "slews": record["slews"].tolist(), "loads": record["loads"].tolist()}
 
 
-def edge_of(times):
-    return float(np.interp(0.9, store.SHARES, times) - np.interp(0.1, store.SHARES, times))
-
-
 def chain_plan(prediction, chain=None, load_record=None, header=None):
     """Step limit and stop time of a chain's ngspice run from its predicted edges.
 
@@ -45,7 +41,7 @@ def chain_plan(prediction, chain=None, load_record=None, header=None):
     so that the run lasts until the load output has settled and the step follows
     the fastest of the three edges.
     """
-    edges = [edge_of(prediction.driver), edge_of(prediction.load)]
+    edges = [receiver.edge_time(prediction.driver), receiver.edge_time(prediction.load)]
     end = float(prediction.load[-1])
     if load_record is not None:
         arc = chain.load_arc
@@ -54,12 +50,31 @@ def chain_plan(prediction, chain=None, load_record=None, header=None):
             output = predict.readout(load_record, arc.key, slew, chain.out_load)
             start = predict.at_share(prediction.load, 0.5) - 0.5 * ch.ramp_duration(
                 slew, header, arc.in_edge)
-            edges.append(edge_of(output))
+            edges.append(receiver.edge_time(output))
             end = max(end, start + float(output[-1]))
         except (predict.PredictError, driver.DriverError):
             end += CHAIN_FALLBACK
     return (min(edges) / CHAIN_STEPS_PER_EDGE,
             end + (end - ch.RAMP_START) + CHAIN_SETTLE)
+
+
+def predict_all(chain, records, receivers, header):
+    """Prediction (or failure text) of a chain by each method, and the plan of its run.
+
+    records and receivers map cells to their stores and receiver files. The plan
+    follows the curve prediction, or the plain read-out where that failed, and is
+    None (the runner's default) where both failed.
+    """
+    found = {}
+    for method in predict.METHODS:
+        try:
+            found[method] = predict.predict(chain, records[chain.driver], receivers[chain.driver],
+                                            receivers[chain.load], header, method)
+        except predict.PredictError as error:
+            found[method] = str(error)
+    usable = next((found[m] for m in ("curve", "plain") if not isinstance(found[m], str)), None)
+    plan = None if usable is None else chain_plan(usable, chain, records[chain.load], header)
+    return found, plan
 
 
 def picoseconds(values):
@@ -88,19 +103,9 @@ def run_group(kit_name, corner_name, group, build):
     # Predict every chain by each method before its reference run
     predictions, plans = [], []
     for chain in group:
-        found = {}
-        for method in predict.METHODS:
-            try:
-                found[method] = predict.predict(chain, records[chain.driver],
-                                                receivers[chain.driver], receivers[chain.load],
-                                                kit.thresholds, method)
-            except predict.PredictError as error:
-                found[method] = str(error)
+        found, plan = predict_all(chain, records, receivers, kit.thresholds)
         predictions.append(found)
-        usable = next((found[m] for m in ("curve", "plain") if not isinstance(found[m], str)),
-                      None)
-        plans.append(None if usable is None else chain_plan(usable, chain, records[chain.load],
-                                                            kit.thresholds))
+        plans.append(plan)
 
     folder = Path(build) / "runs" / kit.name / corner.name / "receiver_chains" / (
         f"{first.driver}+{first.load}")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from crossings import characterise as ch
-from crossings import logic, store
+from crossings import grid, logic, store
 from crossings.kit import KitError, load_kit
 from crossings.netlist import read_subckt
 from crossings.study import curves
@@ -163,11 +163,19 @@ def test_missing_garbled_and_stale_files_fail(tmp_path):
     with pytest.raises(curves.ReceiverError, match="damaged"):
         curves.load(garbled)
     record = synthetic_record()
-    record["meta"]["hashes"] = {"decks": "a"}
     path = rc.save(tmp_path / "one.receiver.npz", record)
-    assert curves.load(path, {"decks": "a"})["keys"][0] == "A:rise:-"
-    with pytest.raises(curves.ReceiverError, match="decks changed"):
-        curves.load(path, {"decks": "b"})
+    assert curves.load(path)["keys"][0] == "A:rise:-"
+
+    # Compare the file's hashes with those of inv_1's grid and the current files
+    kit = load_kit("sky130")
+    cell, corner = "sky130_fd_sc_hd__inv_1", kit.corner("tt_025C_1v80")
+    grids_path = kit.path.parent / "sky130.grids.toml"
+    grids = grid.read_grids(grids_path)
+    record["meta"]["hashes"] = rc.current_hashes(kit, corner, *grids[(cell, corner.name)])
+    rc.check_current(kit, corner.name, cell, grids, grids_path, record, path)
+    record["meta"]["hashes"]["decks"] = "0000000000000000"
+    with pytest.raises(curves.ReceiverError, match=r"made from other files \(decks changed\)"):
+        rc.check_current(kit, corner.name, cell, grids, grids_path, record, path)
     record["charge"] = record["charge"][:, :2]
     with pytest.raises(curves.ReceiverError, match="shape"):
         rc.save(tmp_path / "two.receiver.npz", record)
