@@ -1216,3 +1216,10 @@ The report that covers them is ``reports/receiver/<kit>.md``, written by
      - The curve is read bilinearly in the log of slew and load (2.6899 fC
        against 2.6729 fC from the direct run).
      - ``test_curve_read_off_the_grid_in_both_axes_and_the_last_interval``.
+   * - P-1
+     - Short paths where a fast-edged cell drives several real input pins miss
+       the 10% path bound: pin capacitance counts Miller charge flowing after
+       the driver's 50% point.
+     - high
+     - None yet.
+     - Pending: ``crossings:paths:*/present``.

@@ -1298,3 +1298,9 @@ review of the plan and must hold when each part is built.
        input tied to constant 1 in the techmap and to VPWR in the path deck. A
        signal is never put on two pins, because the characterised arcs switch one
        input at a time.
+       Whole timed paths are not compared with ngspice yet, and the written
+       libraries already miss the 10% path bound on short paths where a cell
+       with a fast input edge drives several real input pins: each pin
+       capacitance counts Miller charge that flows after the driving cell's 50%
+       point, so OpenSTA's delay of that cell comes out too long, which is
+       optimistic for hold checks.

@@ -43,9 +43,9 @@ make check
 | sg13g2 | fast_1p32V_m40C | sg13g2_nor2_1, sg13g2_inv_4 | 6.12% over 4696 entries |
 | sg13g2 | fast_1p32V_m55C | sg13g2_nor2_1, sg13g2_inv_4 | no shipped table |
 
-The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit 6e958db, on the libraries that the run assembled from its six fresh cell groups and the committed groups of the rest. The B1 arcs of `sky130_fd_sc_hd__a21oi_1` are written as one `when` arc per side state, so its tables hold three times as many B1 entries as before, and the entry counts of the sky130 corners rose with them. At ss_100C_1v60 the median is 20.00%, the closest of any corner to the limit, and `sky130_fd_sc_hd__clkbuf_8` lies furthest from the kit there, at 23.5%. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check.
+The sky130 cell names carry the prefix `sky130_fd_sc_hd__`. The medians come from `signoff run -j 2` on both configurations in the fresh-clone CI run of commit 6e958db, on the libraries that the run assembled from its six fresh cell groups and the committed groups of the rest. Sign-off takes each median over the entries of the written delay and transition tables that lie inside the kit's grid, with the kit's matching table read bilinearly at each entry's slew and load, so each region of a table weighs in by the number of entries that its refined grid placed there. The B1 arcs of `sky130_fd_sc_hd__a21oi_1` are written as one `when` arc per side state, so its tables hold three times as many B1 entries as before, and the entry counts of the sky130 corners rose with them. At ss_100C_1v60 the median is 20.00%, the closest of any corner to the limit, and `sky130_fd_sc_hd__clkbuf_8` lies furthest from the kit there, at 23.5%. The kits ship no Liberty file at -55 °C, so sign-off's reference check has nothing to compare at ss_n55C_1v60, ff_n55C_1v95 and fast_1p32V_m55C, and those corners are held only by the direct ngspice runs of sign-off's `arcs` check and by the project's own re-measurement check.
 
-Every cell of the specification is built at every corner, 40 cell groups in all. Two rules make the last two possible. A crossing is the last crossing of its level, and an output may return against its edge only below share 0.1, where each point records its dip band (`sky130_fd_sc_hd__clkbuf_8` at ss_100C_1v60, 5 ps and 0.5 fF, dips to share 0.021 before it falls). An arc that several side states sensitise is written as one `when` arc per state with that state's own tables, so no table mixes two states (`sky130_fd_sc_hd__a21oi_1` at ff_100C_1v95 has B1 states whose delays cross near 1.49 ns and 6.12 fF while their transitions differ by 8%). The sections "Waveform store" and "Liberty" of `doc/method.rst` give the rules. Every part that is not built yet is listed in `signoff/pending`.
+Every cell of the specification is built at every corner, 40 cell groups in all. Two rules make the last two possible. A crossing is the last crossing of its level, and an output may return against its edge only below share 0.1, where each point records its dip band (`sky130_fd_sc_hd__clkbuf_8` at ss_100C_1v60, 5 ps and 0.5 fF, dips to share 0.021 before it falls). An arc that several side states sensitise is written as one `when` arc per state with that state's own tables, so no table mixes two states (`sky130_fd_sc_hd__a21oi_1` at ff_100C_1v95 has B1 states whose delays cross near 1.49 ns and 6.12 fF while their transitions differ by 8%). The sections "Waveform store" and "Liberty" of `doc/method.rst` give the rules. Every part that is not built yet is listed in `signoff/pending`. Whole timed paths are not compared with ngspice yet, and the written libraries already miss the 10% path bound on short paths where a cell with a fast input edge drives several real input pins: each pin capacitance counts Miller charge that flows after the driving cell's 50% point, so OpenSTA's delay of that cell comes out too long, which is optimistic for hold checks.
 
 Device tables are built for every process and temperature of both kits' corners, 8 sets for sky130 and 4 for sg13g2, each swept in one ngspice process on one core. Each set is checked against direct ngspice runs off the grid, and its drain, source, body and gate charge differences against ngspice ramps on paths where no DC channel current flows.
 
