@@ -1298,6 +1298,7 @@ review of the plan and must hold when each part is built.
        input tied to constant 1 in the techmap and to VPWR in the path deck. A
        signal is never put on two pins, because the characterised arcs switch one
        input at a time.
+
        Whole timed paths are not compared with ngspice yet, and the written
        libraries already miss the 10% path bound on short paths where a cell
        with a fast input edge drives several real input pins: each pin
