@@ -69,23 +69,25 @@ These figures come from `python -m crossings receiver-report --kit sky130 --work
 
 ## CI times
 
-`.ci/run` prints the wall time of each step. CI characterises the six cell groups of its sample and takes the other 34 as committed. The table gives the step times of two fresh-clone CI runs (empty HOME, two jobs in every step, on this repository's machine) beside the budget lines of the plan: commit 6e958db, and commit f30794f, the first with the receiver step.
+`.ci/run` prints the wall time of each step. CI characterises the six cell groups of its sample and takes the other 34 as committed. The table gives the step times of three fresh-clone CI runs (empty HOME, two jobs in every step, on this repository's machine) beside the budget lines of the plan: commit 6e958db, commit f30794f, the first with the receiver step, and commit 7ff2268, the newest.
 
-| step | 6e958db | f30794f | budget line |
-|---|---|---|---|
-| install | 39 s | 69 s | 1 min |
-| tests (`make check`, 421 tests) | 280 s | 378 s | 6 min |
-| device sweeps, table checks and charge ramps, 4 sets | 293 s | 408 s | 7.5 min, with the fits |
-| alpha-power fits and table reports | 25 s | 33 s | |
-| table solver: `make check-tables` (6 tests) and the solver check at the 4 sample corners | 218 s | 385 s | 5.5 min |
-| characterisation of the 6 sample groups | 360 s | 521 s | 10 min |
-| step halving on the 6 sample grids | 68 s | 109 s | 3 min, with the re-measurement |
-| re-measurement of the 6 sample stores | 51 s | 86 s | |
-| receiver curves of 7 cells, `make check-study` (107 tests) and 40 drawn chains | not built yet | 273 s | 5 min, with the study and playback |
-| sign-off sky130 | 52 s | 89 s | 4 min, both kits |
-| sign-off sg13g2 | 45 s | 81 s | |
-| SDF, mapping and timed paths | not built yet | not built yet | 2 min |
-| total | 1432 s | 2434 s | 44 min planned, 45 budgeted, 60 allowed |
+| step | 6e958db | f30794f | 7ff2268 | budget line |
+|---|---|---|---|---|
+| install | 39 s | 69 s | 29 s | 1 min |
+| tests (`make check`, 421 tests) | 280 s | 378 s | 148 s | 6 min |
+| device sweeps, table checks and charge ramps, 4 sets | 293 s | 408 s | 174 s | 7.5 min, with the fits |
+| alpha-power fits and table reports | 25 s | 33 s | 13 s | |
+| table solver: `make check-tables` (6 tests) and the solver check at the 4 sample corners | 218 s | 385 s | 120 s | 5.5 min |
+| characterisation of the 6 sample groups | 360 s | 521 s | 211 s | 10 min |
+| step halving on the 6 sample grids | 68 s | 109 s | 44 s | 3 min, with the re-measurement |
+| re-measurement of the 6 sample stores | 51 s | 86 s | 30 s | |
+| receiver curves of 7 cells, `make check-study` (107 tests) and 40 drawn chains | not built yet | 273 s | 105 s | 5 min, with the study and playback |
+| sign-off sky130 | 52 s | 89 s | 39 s | 4 min, both kits |
+| sign-off sg13g2 | 45 s | 81 s | 35 s | |
+| SDF, mapping and timed paths | not built yet | not built yet | not built yet | 2 min |
+| total | 1432 s | 2434 s | 949 s | 44 min planned, 45 budgeted, 60 allowed |
+
+The run of 7ff2268, which changes only documents and a pending row's reason, passed in 949 s (16 minutes), both sign-offs SIGNOFF PASS, on a fast pass of the machine, and met every line. Its receiver step took 105 s of its 5 minutes.
 
 The run of f30794f passed in 41 minutes, both sign-offs SIGNOFF PASS, on a slow pass of the machine on which every step that both runs share took 32% to 80% longer than in the run of 6e958db. It missed four lines. The install took 69 s against 1 minute. The tests took 378 s against 6 minutes, and two one-off scripts of this work ran beside them for about half a minute. The solver step took 385 s against 5.5 minutes. Step halving and re-measurement took 195 s against 3 minutes. Those four steps ran the same work as in the run of 6e958db. The receiver step met its line at 273 s, which leaves 27 s of its 5 minutes for the study and playback that share it.
 
